@@ -3,8 +3,8 @@
 .subckt bias VDD VSS IBIAS VBP VBC
 
 * VBP diode, two units for the 2 uA bench current
-xmbp1 IBIAS VBP VDD VDD sg13_hv_pmos w=10u l=10u
-xmbp2 IBIAS VBP VDD VDD sg13_hv_pmos w=10u l=10u
+xmbp1 IBIAS VBP VDD VDD sg13_hv_pmos w=13.18u l=7.6u ng=2
+xmbp2 IBIAS VBP VDD VDD sg13_hv_pmos w=13.18u l=7.6u ng=2
 
 * VBP filter
 * One 20 kOhm unit into the 15 pF of unit gates puts a pole near 500 kHz, so the bench
@@ -12,12 +12,13 @@ xmbp2 IBIAS VBP VDD VDD sg13_hv_pmos w=10u l=10u
 xrf IBIAS VBP VSS rppd w=1u l=77.6u
 
 * VBC branch, 1 uA
-xmbu sink VBP VDD VDD sg13_hv_pmos w=10u l=10u
+* one unit into a long NMOS mirror that sinks the VBC diode current
+xmbu sink VBP VDD VDD sg13_hv_pmos w=13.18u l=7.6u ng=2
 xmn1 sink sink VSS VSS sg13_hv_nmos w=5u l=20u
 xmn2 VBC sink VSS VSS sg13_hv_nmos w=5u l=20u
-* W/L of 0.4 puts VBC about 1.1 V below VDD, leaving M5 0.25 V and M5C 0.14 V
-* with A3's input at 1.68 V at slow_cold
-xmbc VBC VBC VDD VDD sg13_hv_pmos w=4u l=10u
+* VBC 1.1 V below VDD at slow_cold splits the tail headroom left by A3's input at
+* 1.68 V evenly between M5 and M5C
+xmbc VBC VBC VDD VDD sg13_hv_pmos w=4.14u l=7.6u
 
 xcw1 VBP VSS cparasitic c=20f
 xcw2 VBC VSS cparasitic c=20f

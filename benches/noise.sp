@@ -1,0 +1,39 @@
+* kaoina input-referred noise at 1 kHz
+.include ../cells/kaoina.spice
+
+* supply and bench bias
+vdd vdd 0 {vdd}
+vref refsrc 0 {vdd/2}
+rref refsrc ref 100
+ibias ibias 0 2u
+ribias ibias 0 100meg
+
+* bridge, noiseless
+vbridge bridge 0 {vdd}
+rbr1 bridge bp 5k noisy=0
+rbr2 bp 0 5k noisy=0
+rbr3 bridge bn 5k noisy=0
+rbr4 bn 0 5k noisy=0
+
+* common-mode tone off, differential signal on INP alone
+vcmp cp bp dc 0
+vcmn inn bn dc 0
+vdiff inp cp dc 0 ac 1
+
+xdut vdd 0 inp inn ref ibias out kaoina
+cload out 0 5p
+
+.control
+noise v(out,ref) vdiff dec 1 1k 1k 1
+setplot noise1
+set filetype=ascii
+write noise1.raw all
+
+let noise_1k_nv = 1e9 * inoise_spectrum
+if length(frequency) = 1 & frequency = 1e3 & noise_1k_nv > 0
+  print noise_1k_nv
+else
+  echo "noise_1k_nv = failed"
+end
+.endc
+.end

@@ -1,0 +1,130 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it.
+They worked concrete cases through it by hand and reported only faults that
+they could show. A second reading of the plan and the specification added the
+last two rows. The table keeps each finding with its failing case, its
+severity, the fix that went into the design and the test or run that covers it.
+Figures named here come from ``signoff run signoff/kaoina.toml`` on the
+schematic unless a row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - For common mode Rg carries no current, so A1 and A2 are followers
+       whose feedback runs through R2 (240 kOhm) into a gate of over 1 pF.
+       That pole sits near the unity-gain frequency and took the margin
+       down to 35 to 49 deg. A bench that ties OUT straight to the input
+       reads about 83 deg and misses it.
+     - Breaks binding row 6
+     - Cf of 1.5 pF (cap_cmim) across each R2, about the 1.46 pF gate load
+       of the input device. The stability bench breaks each loop inside
+       kaoina between the network's FBP (FBN) and the core, with R2, Cf
+       and the gate in the loop, and drives A1 and A2 in common mode.
+     - Rows pm_input_p and pm_input_n at every corner, worst 64.6 deg at
+       fast_hot. The extracted repeat is pending.
+   * - 2
+     - M6 sized to M3's gate voltage inherits M3's strong inversion, gm6
+       about 59 uS, and A3's margin falls to about 51 deg.
+     - Breaks binding row 6
+     - M6 sized on its own at gm/ID 18, gm6 about 180 uS at 10 uA. The
+       systematic offset this leaves is common to A1 and A2.
+     - Row pm_difference at every corner (worst 62.2 deg at fast_hot), and
+       the mean of the offset row.
+   * - 3
+     - With a fixed bias current 1/gm6 grows about 24 % from 27 to 125 C
+       while rppd hardly moves and bcs takes 10 % off. A nulling resistor
+       sized at typ lets the zero cross into the right half plane at
+       fast_hot.
+     - Breaks binding row 6
+     - Rz of 15.6 kOhm, 2.8/gm6 at typ against the 1.4/gm6 floor. A 12 kOhm
+       Rz gave 66 deg at fast_hot in an open-loop run (design notes).
+     - Row pm_difference at every corner. The crossing run at ss, 125 C and
+       bcs resistors is pending under ``crossings``.
+   * - 4
+     - With the kit's HV PMOS flicker coefficient and a 4 um NMOS mirror,
+       the front end came to about 150 nV/rtHz against 80.
+     - Breaks binding row 5
+     - Input pair of 800 um^2 (355 um by 2.25 um), mirror at L = 20 um with
+       300 um^2, its pole carried in the phase-margin rows.
+     - Row noise at every corner, worst 67.5 nV/rtHz at slow_hot. The noise
+       bench also prints the pair, mirror and Rg shares.
+   * - 5
+     - The input sees Vos1 - Vos2, so 0.8 mV per op-amp gives 3.4 mV at
+       3 sigma, and a 13 um^2 mirror gave 4.0 to 4.8 mV. A 30-sample sigma
+       can read 20 % high.
+     - Breaks binding row 4
+     - Pair of 800 um^2 and mirror of 300 um^2.
+     - Row offset, 3 sigma of 30 samples at every corner, worst 1.41 mV.
+   * - 6
+     - The plan's layout text put the tail cascodes among the unit devices
+       on VBP. Built that way M5 goes into triode and the cascoded tail is
+       gone.
+     - Breaks LVS or the main feature
+     - In the netlist each M5C is its own wide device (73.5 um by 1 um) on
+       VBC. The layout is not drawn yet and must keep it so.
+     - LVS of the drawn core, and a run comparing the cascoded tail with a
+       plain one. Both are pending under ``core_layout`` and ``faults``.
+   * - 7
+     - A3's inputs sit at 0.8 OUTP + 0.2 REF, up to 1.68 V at slow_cold, so
+       a VBC set for A1 leaves A3's cascode near triode on positive peaks.
+     - Degrades margin
+     - VBC set about 1.1 V below VDD at slow_cold, which splits the room
+       left under A3's pair evenly between M5 and M5C.
+     - The transient prints A3's cascode and tail source-drain margins
+       (142 mV and 249 mV at slow_cold in a bench run), and row gain at
+       slow_cold.
+   * - 8
+     - At slow_cold, full scale plus 100 times a 3 sigma offset reaches
+       2.84 V at OUT, which puts M7 in triode.
+     - Degrades margin
+     - A3 must stay linear over REF +- (1 V + 100 Vos), 0.2 to 2.8 V at
+       slow_cold.
+     - A transient at slow_cold with 3 mV of input offset added. Not run
+       yet, pending under ``crossings``.
+   * - 9
+     - A transient inside each model sample put the sign-off at about 430
+       CPU-minutes.
+     - Breaks CI
+     - The mismatch deck uses .op and .ac only (0.9 to 2 s a run), and the
+       model command will too. Faults will aim at short benches.
+     - ``.ci/run`` prints the time of each configuration. The whole
+       sign-off took 45 s on 8 cores, about 5 CPU-minutes.
+   * - 10
+     - The plan divided the open-loop mismatch of A1 and A2 by G1 + A. The
+       rejection at 20 kHz is \|A(20 kHz)\| over the relative gain
+       mismatch, whatever G1 is.
+     - Degrades margin of binding row 3
+     - Tails of five 100 um^2 units, both Miller capacitors to be drawn in
+       one array, and the 20 kHz open-loop gain kept high.
+     - Row cmrr_20k at every corner, worst 80.9 dB at slow_hot. The model's
+       fitted gain mismatch is pending under ``model``.
+   * - 11
+     - The planned A3 bench measured the margin inside kaoina, where R4
+       against R3 gives a feedback factor of 0.2. The bench reads that
+       loop high where it matters: at fast_hot it gives 71.7 deg where A3
+       at unity feedback has 62.2 deg.
+     - Breaks binding row 6 unseen
+     - pm_difference now returns OUT straight to A3's inverting input,
+       with R4 and 5 pF still on OUT. The in-circuit margin is kept as the
+       project's row pm_difference_in_circuit.
+     - Rows pm_difference (worst 62.2 deg) and pm_difference_in_circuit
+       (worst 65.1 deg at fast_cold) at every corner.
+   * - 12
+     - The worst mismatch sample is known only by its seed. ngspice draws
+       deviations in netlist order, so the extracted core and the model's
+       block decks get other deviations from the same seed, and the real
+       worst sample with layout parasitics is never simulated.
+     - Breaks binding row 3 unseen once extracted
+     - Save the worst sample's deviations by device name and apply them to
+       the matching devices of the extracted core and the model's decks,
+       checking first that the schematic reproduces its CMRR.
+     - Not built yet, pending under ``worst_sample``.

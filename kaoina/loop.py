@@ -1,0 +1,205 @@
+"""Loop-gain and noise figures from the ngspice raw files of the stability and noise benches."""
+
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+LOOPS = ("a1", "a2", "a3", "a3_loop")
+
+NOISE_GROUPS = {
+    "pair": ("xcore.xa1.xm1.", "xcore.xa1.xm2.", "xcore.xa2.xm1.", "xcore.xa2.xm2."),
+    "mirror": ("xcore.xa1.xm3.", "xcore.xa1.xm4.", "xcore.xa2.xm3.", "xcore.xa2.xm4."),
+    "rg": ("xnetwork.xrg_0.",),
+}
+
+
+class LoopError(ValueError):
+    pass
+
+
+# raw files
+
+def read_raw(path):
+    """Names and values (one row a variable) of an ASCII raw file with one plot."""
+    path = Path(path)
+    if not path.is_file():
+        raise LoopError(f"{path}: no such raw file")
+    # A run's folder may still hold an earlier run's files, so a raw file older than the deck is refused.
+    deck = path.parent / "run.sp"
+    if deck.is_file() and path.stat().st_mtime < deck.stat().st_mtime:
+        raise LoopError(f"{path}: older than {deck.name}, so not this run's")
+    text = path.read_text(errors="replace")
+    head, values_mark, body = text.partition("\nValues:\n")
+    if not values_mark:
+        raise LoopError(f"{path}: no Values section; write it with filetype=ascii")
+    count = re.search(r"(?m)^No\. Variables:\s*(\d+)", head)
+    points = re.search(r"(?m)^No\. Points:\s*(\d+)", head)
+    listing = head.partition("\nVariables:\n")[2]
+    if not (count and points and listing):
+        raise LoopError(f"{path}: header lacks the variable count, point count or listing")
+    count, points = int(count[1]), int(points[1])
+    names = [line.split("\t")[2] for line in listing.split("\n") if line.strip()]
+    if len(names) != count:
+        raise LoopError(f"{path}: {len(names)} variables listed, {count} announced")
+
+    words = body.split()
+    if len(words) != points * (count + 1):
+        raise LoopError(f"{path}: {len(words)} numbers for {points} points of {count} variables")
+    try:
+        table = np.array([complex(*map(float, word.split(","))) if "," in word else complex(float(word))
+                          for word in words]).reshape(points, count + 1)
+    except ValueError as error:
+        raise LoopError(f"{path}: unreadable number ({error})") from None
+    return names, table[:, 1:].T
+
+
+def vector(names, values, name):
+    """The one vector of that name."""
+    found = [k for k, one in enumerate(names) if one == name]
+    if len(found) != 1:
+        raise LoopError(f"{len(found)} vectors named {name!r}, expected one")
+    return values[found[0]]
+
+
+# loop gain
+
+def return_ratio(v_amp, v_net, i_amp):
+    """Loop gain from Middlebrook's two injections at one break.
+
+    v_amp and v_net are the amplifier-side and network-side voltages with a unit series
+    voltage between them; i_amp is the current into the amplifier side with a unit shunt
+    current into the junction.
+    """
+    v_amp, v_net, i_amp = (np.asarray(one, complex) for one in (v_amp, v_net, i_amp))
+    voltage_ratio = -v_net / v_amp
+    current_ratio = (1 - i_amp) / i_amp
+    return (voltage_ratio * current_ratio - 1) / (voltage_ratio + current_ratio + 2)
+
+
+def phase_margins(frequency, loop):
+    """(margin in degrees, frequency) at every unity crossing of a sampled loop gain."""
+    frequency = np.asarray(frequency, float)
+    loop = np.asarray(loop, complex)
+    if frequency.ndim != 1 or frequency.shape != loop.shape or len(frequency) < 2:
+        raise LoopError("frequency and loop gain must be 1-D of one length, two points at least")
+    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(loop))):
+        raise LoopError("frequency or loop gain holds a non-finite value")
+    if frequency[0] <= 0 or np.any(np.diff(frequency) <= 0):
+        raise LoopError("frequency must be positive and rising")
+    magnitude = np.abs(loop)
+    if np.any(magnitude == 0):
+        raise LoopError("loop gain is exactly zero somewhere")
+
+    phase = np.degrees(np.unwrap(np.angle(loop)))
+    phase -= 360 * np.round(phase[0] / 360)
+    if abs(phase[0]) > 90:
+        raise LoopError(f"loop gain at {frequency[0]:g} Hz has phase {phase[0]:.0f} deg: positive feedback or a reversed break")
+
+    gain_db = 20 * np.log10(magnitude)
+    if gain_db[-1] >= 0:
+        raise LoopError(f"loop gain is still {gain_db[-1]:.1f} dB at {frequency[-1]:g} Hz, the sweep's end")
+    crossings = np.flatnonzero((gain_db[:-1] >= 0) != (gain_db[1:] >= 0))
+    if len(crossings) == 0:
+        raise LoopError(f"loop gain never reaches unity; it peaks at {gain_db.max():.1f} dB")
+
+    log_frequency = np.log10(frequency)
+    margins = []
+    for k in crossings:
+        share = gain_db[k] / (gain_db[k] - gain_db[k + 1])
+        at = log_frequency[k] + share * (log_frequency[k + 1] - log_frequency[k])
+        margins.append((180 + phase[k] + share * (phase[k + 1] - phase[k]), 10 ** at))
+    return margins
+
+
+def worst(margins):
+    """The (margin, frequency) pair with the least margin."""
+    margins = list(margins)
+    if not margins:
+        raise LoopError("no margins to choose from")
+    return min(margins, key=lambda pair: pair[0])
+
+
+def phase_margin(frequency, loop):
+    return worst(phase_margins(frequency, loop))
+
+
+# noise shares
+
+def device_totals(names, values):
+    """{name: spectrum} of every device's total output noise, without its parts."""
+    noise = [name for name in names if name.startswith("onoise_") and name != "onoise_spectrum"]
+    totals = {}
+    for name in dict.fromkeys(noise):
+        if any(other.startswith(name + "_") for other in noise):
+            totals[name] = np.abs(vector(names, values, name))
+    return totals
+
+
+def share(totals, fragments, gain):
+    """Input-referred root of the summed noise power of the devices whose paths hold the fragments."""
+    power = 0.0
+    for fragment in fragments:
+        found = [name for name in totals if fragment in name]
+        if len(found) != 1:
+            raise LoopError(f"{len(found)} noise totals hold {fragment!r}, expected one")
+        power = power + totals[found[0]] ** 2
+    return np.sqrt(power) / abs(gain)
+
+
+# bench figures
+
+def stability_figures(folder):
+    names, voltage = read_raw(Path(folder) / "loop_voltage.raw")
+    current_names, current = read_raw(Path(folder) / "loop_current.raw")
+    frequency = vector(names, voltage, "frequency").real
+    if not np.allclose(frequency, vector(current_names, current, "frequency").real):
+        raise LoopError("the two injection runs were swept over different frequencies")
+
+    figures = {}
+    for loop in LOOPS:
+        # ngspice counts a source's current from its positive (amplifier) node through it.
+        loop_gain = return_ratio(vector(names, voltage, f"v({loop}_amp)"), vector(names, voltage, f"v({loop}_net)"),
+                                 -vector(current_names, current, f"i(vbreak_{loop})"))
+        margin, crossover = phase_margin(frequency, loop_gain)
+        figures[f"pm_{loop}_deg"] = margin
+        figures[f"crossover_{loop}_mhz"] = crossover / 1e6
+        figures[f"loop_gain_{loop}_db"] = 20 * np.log10(abs(loop_gain[0]))
+    return figures
+
+
+def noise_figures(folder, frequency=1e3):
+    names, values = read_raw(Path(folder) / "noise1.raw")
+    at = np.flatnonzero(np.isclose(vector(names, values, "frequency").real, frequency, rtol=1e-3))
+    if len(at) != 1:
+        raise LoopError(f"the noise run has no point at {frequency:g} Hz")
+    values = values[:, at]
+    gain = abs(vector(names, values, "onoise_spectrum")[0]) / abs(vector(names, values, "inoise_spectrum")[0])
+    totals = device_totals(names, values)
+
+    # Rg's thermal noise comes from the kit's r3_cmc model, not ngspice's own resistor, so the run must show it.
+    thermal = [name for name in names if NOISE_GROUPS["rg"][0] in name and name.endswith("body thermal noise")]
+    if len(thermal) != 1 or not abs(vector(names, values, thermal[0])[0]) > 0:
+        raise LoopError("Rg shows no body thermal noise in the noise run")
+
+    return {f"noise_{group}_nv": 1e9 * share(totals, fragments, gain)[0] for group, fragments in NOISE_GROUPS.items()}
+
+
+def main(arguments):
+    benches = {"stability": stability_figures, "noise": noise_figures}
+    if len(arguments) not in (1, 2) or arguments[0] not in benches:
+        raise SystemExit(f"usage: python3 -m kaoina.loop {{{'|'.join(benches)}}} [folder]")
+    folder = arguments[1] if len(arguments) == 2 else os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise SystemExit("no folder given and SIGNOFF_DIR is not set")
+    for name, value in benches[arguments[0]](folder).items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv[1:])
+    except LoopError as error:
+        raise SystemExit(f"kaoina.loop: {error}") from None

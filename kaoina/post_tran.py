@@ -1,0 +1,65 @@
+import math
+import os
+import sys
+from pathlib import Path
+
+from kaoina.measure import MeasureError, columns, decibels, phasor, read_wrdata
+
+WAVES = "tran_waves.txt"
+START = 1e-3
+STOP = 3e-3
+SIGNAL_HZ = 1e3
+SIGNAL_V = 10e-3
+TONE_HZ = 20e3
+TONE_V = 100e-3
+NOMINAL_GAIN = 100
+
+
+def figures(waves):
+    time, output, differential, common = columns(waves, ("time", "output", "input", "common"), WAVES)
+
+    # bench sanity
+    signal = phasor(time, differential, SIGNAL_HZ, START, STOP)
+    tone = phasor(time, common, TONE_HZ, START, STOP)
+    for name, measured, nominal in (("signal", abs(signal), SIGNAL_V), ("tone", abs(tone), TONE_V)):
+        if not 0.8 * nominal < measured < 1.2 * nominal:
+            raise MeasureError(f"the input {name} is {measured * 1e3:.4g} mV, not the bench's {nominal * 1e3:g} mV")
+
+    # gain at 1 kHz
+    gain = phasor(time, output, SIGNAL_HZ, START, STOP) / signal
+    phase = math.degrees(math.atan2(gain.imag, gain.real))
+    if abs(phase) > 90:
+        raise MeasureError(f"OUT - REF is inverted against INP - INN (phase {phase:.1f} deg at 1 kHz)")
+
+    # tone at the output
+    residue = abs(phasor(time, output, TONE_HZ, START, STOP))
+    if residue == 0:
+        raise MeasureError("the output holds no 20 kHz term at all")
+
+    # The signal moves the operating points of A1 and A2 apart, which modulates their
+    # tone rejection and puts products at 19 and 21 kHz next to the tone's own term.
+    sideband = max(abs(phasor(time, output, TONE_HZ + offset, START, STOP)) for offset in (-SIGNAL_HZ, SIGNAL_HZ))
+
+    return {
+        "gain_db": decibels(gain),
+        "gain_phase_deg": phase,
+        "tone_residue_uv": residue / NOMINAL_GAIN * 1e6,
+        "tone_rejection_db": decibels(abs(tone) * abs(gain) / residue),
+        "tone_sideband_uv": sideband / NOMINAL_GAIN * 1e6,
+    }
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        sys.exit("post_tran: SIGNOFF_DIR is not set")
+    try:
+        results = figures(read_wrdata(Path(folder) / WAVES))
+    except MeasureError as error:
+        sys.exit(f"post_tran: {error}")
+    for name, value in results.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main()

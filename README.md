@@ -1,0 +1,83 @@
+# kaoina
+
+kaoina is the front end of a resistive-bridge pressure and strain sensor chip on IHP SG13G2. It amplifies the bridge's differential output by 100 (40 dB) and holds its common-mode rejection out to 20 kHz, where alternator ripple and ignition noise arrive on long harness wires. It is built from 3.3 V sg13_hv devices only and draws about 50 uA.
+
+It is the classic three-op-amp instrumentation amplifier. A1 and A2 give a differential gain of 25 and pass the common mode at unity, and the difference stage A3 with four matched resistors gives another 4 around the reference pin REF. What sets it apart is the tail of each input pair: a small PMOS cascode sits between the five-unit tail source and the pair's common source, so the tail node sees only the cascode's drain junction and the tail resistance grows by the cascode's intrinsic gain. Each op-amp's own rejection then holds well past 20 kHz.
+
+```
+          +---------------- core ------------------+
+ INP ---->| A1 +                              OUTP |--> R2 || Cf --> FBP --> A1 -
+ INN ---->| A2 +                              OUTN |--> R2 || Cf --> FBN --> A2 -   Rg from FBP to FBN
+ IBIAS -->| bias --> VBP, VBC (also to A3)         |
+          +----------------------------------------+
+ OUTP --> R3 --> DIFP --> A3 +    R4 from DIFP to REF
+ OUTN --> R3 --> DIFN --> A3 -    R4 from DIFN to OUT        OUT = REF + 100 (INP - INN)
+```
+
+## Results
+
+Every figure below comes from one run of `signoff run signoff/kaoina.toml` on the schematic netlists (kit devices with the junction areas the models compute, and estimated wire loads), at the five corners of the specification. The statistical rows take 30 fixed-seed mismatch samples at each corner. No figure here is extracted or from a model yet.
+
+| Row | Limit | Worst | Where | View |
+|---|---|---|---|---|
+| function_typ, gain at 1 kHz, whole front end in the transient | 39.5 to 40.5 dB | 39.988 dB | typ | schematic |
+| gain, the same at every corner | 39.5 to 40.5 dB | 39.977 dB | fast_hot | schematic |
+| cmrr_dc, worst sample | at least 76 dB | 87.2 dB | slow_hot | schematic |
+| cmrr_20k, worst sample | at least 66 dB | 80.9 dB | slow_hot | schematic |
+| cmrr_20k_stretch (extracted core in the end) | at least 76 dB | 80.9 dB | slow_hot | schematic |
+| offset, mean plus and minus 3 sigma | within 4.5 mV | 1.41 mV | fast_hot | schematic |
+| noise at 1 kHz, input-referred | at most 80 nV/rtHz | 67.5 nV/rtHz | slow_hot | schematic |
+| pm_input_p, A1 at unity feedback in the circuit | at least 55 deg | 64.6 deg | fast_hot | schematic |
+| pm_input_n, A2 at unity feedback in the circuit | at least 55 deg | 64.6 deg | fast_hot | schematic |
+| pm_difference, A3 at unity feedback into R4 and 5 pF | at least 55 deg | 62.2 deg | fast_hot | schematic |
+| pm_difference_in_circuit, A3's own loop inside kaoina | at least 55 deg | 65.1 deg | fast_cold | schematic |
+| supply, from a transient | at most 60 uA | 49.6 uA | typ | schematic |
+| model_gain, model against transistors | within 0.3 dB | not built | | |
+
+The whole run took 45 s on 8 cores, about 5 CPU-minutes. `.ci/run` prints the time of each configuration.
+
+The rows on the extracted core, the Verilog-A model, the planted faults and the runs at the crossings of the specification's ranges are not done yet. `signoff/pending` lists each of them, and the sign-off ends SIGNOFF OPEN until they are.
+
+## Running it
+
+The whole front end at the typical corner, on a fresh machine:
+
+```
+make setup typ
+```
+
+The tests:
+
+```
+make test
+```
+
+`.ci/run` installs what it needs, builds everything with make, runs the tests, then runs `signoff run` whole on each configuration in `signoff/` and prints the open items.
+
+## Tools
+
+The project needs ngspice (45), the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with numpy and pytest, and `signoff`, the project's sign-off command (`signoff help`). The last line of `signoff run` gives the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+
+## Where things are
+
+| Folder | Contents |
+|---|---|
+| cells/ | hand-written SPICE: opamp, bias, core (A1, A2 and the bias), network (typed out by network.py), kaoina (top level) |
+| benches/ | ngspice decks: tran, mismatch, noise, stability, supply |
+| kaoina/ | Python that sizes (gmid, sizing) and measures (measure, post_tran, loop) |
+| sizing/ | the deck that sweeps the gm/ID tables |
+| signoff/ | the configuration, the locked limits it includes, and the pending list |
+| tests/ | tests of the Python code, with their inputs in tests/cases/ |
+| doc/ | design review table and design notes |
+
+`make tables` sweeps both HV devices at the five corners, and `make sizing` prints the first cut that the netlists carry.
+
+## Ports
+
+| Pin | Use | Level |
+|---|---|---|
+| VDD, VSS | supply | 3.0 to 3.6 V |
+| INP, INN | bridge outputs | common mode VDD/2 with a 100 mV tone, differential +-10 mV full scale |
+| REF | output reference | VDD/2 from a buffered source |
+| IBIAS | bias current | 2 uA sunk off chip, counted in the supply current |
+| OUT | output | REF +- 1 V into 5 pF |
