@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all cells tables sizing test typ signoff setup clean
+.PHONY: all cells tables sizing test typ signoff setup plots compare-tail crossings clean
 
 all: cells sizing
 
@@ -42,6 +42,38 @@ signoff: all
 		signoff run $$config || exit 1; \
 		echo "$$config took $$(( $$(date +%s) - start )) s"; \
 	done
+
+# Datasheet plots, from a finished signoff run and the tail comparison. Needs matplotlib.
+SIGNOFF_RUNS := build/signoff/kaoina/spec
+
+plots: compare-tail
+	mkdir -p doc/plots
+	$(PYTHON) -m kaoina.plots loop $(SIGNOFF_RUNS)/stability doc/plots/loop_gain.png
+	$(PYTHON) -m kaoina.plots transient $(SIGNOFF_RUNS)/tran/typ doc/plots/transient.png
+	$(PYTHON) -m kaoina.plots rejection build/signoff/kaoina.sim.cmrr_sweep/spec/cmrr_sweep \
+		build/plain_tail/build/signoff/kaoina.sim.cmrr_sweep/spec/cmrr_sweep doc/plots/rejection.png
+
+# Rejection with the cascoded tail and, in a patched copy, with a plain one
+compare-tail: cells
+	signoff sim signoff/kaoina.toml cmrr_sweep --corner slow_hot --samples 30
+	rm -rf build/plain_tail
+	mkdir -p build/plain_tail
+	git ls-files cells benches kaoina signoff | grep -v '^signoff/pending' | xargs cp --parents -t build/plain_tail
+	patch -d build/plain_tail -p1 < benches/variants/plain_tail.patch
+	cd build/plain_tail && signoff sim signoff/kaoina.toml cmrr_sweep --corner slow_hot --samples 30
+
+# Benches at the crossings of the specification's ranges, recorded with any misses
+CROSSINGS := fast_hot_low slow_hot_bcs slow_cold_bcs fast_cold_wcs fast_hot_wcs
+
+crossings: cells
+	mkdir -p runs
+	{ for corner in $(CROSSINGS); do \
+		for bench in tran stability noise; do signoff sim benches/crossings.toml $$bench --corner $$corner; done; \
+		signoff sim benches/crossings.toml mismatch --corner $$corner --samples 30; \
+	done; \
+	for corner in slow_cold_offset_up slow_cold_offset_down; do \
+		signoff sim benches/crossings.toml tran --corner $$corner; \
+	done; } 2>&1 | grep -v '^Not a sign-off' | tee runs/crossings.txt
 
 clean:
 	rm -rf build

@@ -12,10 +12,12 @@ rb3 br bn 5k
 rb4 bn 0 5k
 
 * common-mode tone and differential signal
+* input_offset adds a DC input offset for the swing check at slow_cold
+.param input_offset=0
 vtp bp tp sin(0 100m 20k)
 vtn bn tn sin(0 100m 20k)
-vsp inp tp sin(0 5m 1k)
-vsn inn tn sin(0 -5m 1k)
+vsp inp tp sin({input_offset/2} 5m 1k)
+vsn inn tn sin({-input_offset/2} -5m 1k)
 
 * reference and bias current
 vref refs 0 pwl(0 0 20u {vdd/2})

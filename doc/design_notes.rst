@@ -26,3 +26,28 @@ left-half-plane zero moves up and helps less.
 
 Rz went to 15.6 kOhm (L = 60 um), 3.4/gm6 at typ. The same open-loop run then gave
 72 degrees at fast_hot and 84 degrees at typ.
+
+What the cascoded tail buys in this sizing
+------------------------------------------
+
+``make compare-tail`` runs the rejection sweep at slow_hot over 30 mismatch
+samples, once on the design and once on a copy patched to a plain tail
+(benches/variants/plain_tail.patch). The worst rejection at 20 kHz came out
+80.9 dB with the cascode and 81.7 dB without it (schematic, ``signoff sim``).
+The samples are not the same draws, because the device list differs, so the two
+figures agree within the spread of a 30-sample worst case.
+
+The reason is in the operating point at typ. The tail node carries 112 fF of
+source junction from the input pair itself (two devices 355 um wide), 11 fF of
+cascode drain junction and the 10 fF wire estimate. The five tail units that the
+cascode hides have only 2.3 fF of drain junction each. At 20 kHz the tail
+impedance is capacitive with or without the cascode, and the capacitance is
+nearly the same, so each op-amp's own rejection at 20 kHz hardly moves. The
+cascode still raises the tail resistance, which helps below a few kHz.
+
+At the level of the whole front end the rejection at 20 kHz is set by how well
+the open-loop gains of A1 and A2 match (the tail currents and the Miller
+capacitors). Both variants meet the 66 dB row and the 76 dB stretch figure on the
+schematic. To make the tail's part count, the pair's source junctions would
+have to shrink, for example with fewer, longer fingers shared between M1 and M2
+in the layout.

@@ -47,8 +47,9 @@ schematic unless a row says otherwise.
      - Breaks binding row 6
      - Rz of 15.6 kOhm, 2.8/gm6 at typ against the 1.4/gm6 floor. A 12 kOhm
        Rz gave 66 deg at fast_hot in an open-loop run (design notes).
-     - Row pm_difference at every corner. The crossing run at ss, 125 C and
-       bcs resistors is pending under ``crossings``.
+     - Row pm_difference at every corner. ``make crossings`` ran the
+       stability bench at ss, 125 C and bcs passives: A3 has 62.2 deg and
+       A1 64.1 deg there (runs/crossings.txt).
    * - 4
      - With the kit's HV PMOS flicker coefficient and a 4 um NMOS mirror,
        the front end came to about 150 nV/rtHz against 80.
@@ -71,8 +72,10 @@ schematic unless a row says otherwise.
      - Breaks LVS or the main feature
      - In the netlist each M5C is its own wide device (73.5 um by 1 um) on
        VBC. The layout is not drawn yet and must keep it so.
-     - LVS of the drawn core, and a run comparing the cascoded tail with a
-       plain one. Both are pending under ``core_layout`` and ``faults``.
+     - LVS of the drawn core, pending under ``core_layout``. ``make
+       compare-tail`` compares the cascoded tail with a plain one (design
+       notes): at 20 kHz the two agree, because the pair's own source
+       junctions dominate the tail node.
    * - 7
      - A3's inputs sit at 0.8 OUTP + 0.2 REF, up to 1.68 V at slow_cold, so
        a VBC set for A1 leaves A3's cascode near triode on positive peaks.
@@ -88,8 +91,10 @@ schematic unless a row says otherwise.
      - Degrades margin
      - A3 must stay linear over REF +- (1 V + 100 Vos), 0.2 to 2.8 V at
        slow_cold.
-     - A transient at slow_cold with 3 mV of input offset added. Not run
-       yet, pending under ``crossings``.
+     - ``make crossings`` runs the transient at slow_cold with 3 mV of
+       input offset either way. OUT reaches 0.20 V and 2.80 V, the gain stays at
+       39.99 dB and the 2nd and 3rd harmonics stay 82 dB down
+       (runs/crossings.txt).
    * - 9
      - A transient inside each model sample put the sign-off at about 430
        CPU-minutes.

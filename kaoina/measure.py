@@ -8,7 +8,7 @@ class MeasureError(Exception):
     pass
 
 
-def read_wrdata(path):
+def read_wrdata(path, scale="time"):
     """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
     path = Path(path)
     try:
@@ -20,7 +20,7 @@ def read_wrdata(path):
     if not lines:
         raise MeasureError(f"{path} is empty")
     names = lines[0]
-    if names[0] != "time":
+    if names[0] != scale:
         raise MeasureError(f"{path} has no header of vector names, it starts with {' '.join(names)!r}")
     if len(set(names)) != len(names):
         raise MeasureError(f"{path} repeats a column name: {' '.join(names)}")
@@ -40,7 +40,7 @@ def read_wrdata(path):
     if not np.all(np.isfinite(table)):
         raise MeasureError(f"{path} holds a value that is not finite")
     if np.any(np.diff(table[:, 0]) < 0):
-        raise MeasureError(f"{path}: time runs backwards")
+        raise MeasureError(f"{path}: {scale} runs backwards")
     return {name: table[:, index] for index, name in enumerate(names)}
 
 

@@ -40,8 +40,13 @@ def figures(waves):
     # tone rejection and puts products at 19 and 21 kHz next to the tone's own term.
     sideband = max(abs(phasor(time, output, TONE_HZ + offset, START, STOP)) for offset in (-SIGNAL_HZ, SIGNAL_HZ))
 
+    # distortion, for the swing check with an input offset
+    fundamental = abs(phasor(time, output, SIGNAL_HZ, START, STOP))
+    harmonics = math.hypot(*(abs(phasor(time, output, k * SIGNAL_HZ, START, STOP)) for k in (2, 3)))
+
     return {
         "gain_db": decibels(gain),
+        "distortion_db": decibels(harmonics / fundamental),
         "gain_phase_deg": phase,
         "tone_residue_uv": residue / NOMINAL_GAIN * 1e6,
         "tone_rejection_db": decibels(abs(tone) * abs(gain) / residue),

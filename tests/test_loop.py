@@ -1,0 +1,201 @@
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from kaoina import loop
+
+CASES = Path(__file__).parent / "cases"
+GENERATED = ["loop_stability/loop_voltage.raw", "loop_stability/loop_current.raw", "loop_noise/noise1.raw",
+             "loop_noise_cold/noise1.raw", "loop_truncated.raw", "loop_garbled.raw"]
+
+
+def two_pole(frequency, gain, first_pole, second_pole):
+    s = 2j * np.pi * np.asarray(frequency)
+    return gain / ((1 + s / (2 * np.pi * first_pole)) * (1 + s / (2 * np.pi * second_pole)))
+
+
+# phase margin
+
+def test_two_pole_margin_by_hand():
+    # Poles at 1 kHz and 1 MHz, gain set so that unity falls on the second pole:
+    # |T| = 1 needs gain = sqrt((1 + 1000^2) * 2), and the margin is 180 - atan(1000) - 45 deg.
+    frequency = np.logspace(1, 9, 321)
+    gain = math.sqrt((1 + 1000**2) * 2)
+    margin, crossover = loop.phase_margin(frequency, two_pole(frequency, gain, 1e3, 1e6))
+    assert margin == pytest.approx(180 - math.degrees(math.atan(1000)) - 45, abs=0.1)
+    assert crossover == pytest.approx(1e6, rel=0.01)
+
+
+def test_double_gain_moves_margin():
+    frequency = np.logspace(1, 9, 321)
+    gain = math.sqrt((1 + 1000**2) * 2)
+    margin, crossover = loop.phase_margin(frequency, two_pole(frequency, 2 * gain, 1e3, 1e6))
+    # |T| = 1 at x = f / 1 MHz where x^2 (1 + x^2) = 8, so x^2 = 2.372
+    assert crossover == pytest.approx(1e6 * math.sqrt(2.3723), rel=0.01)
+    assert margin == pytest.approx(90 - math.degrees(math.atan(math.sqrt(2.3723))), abs=0.2)
+
+
+def test_reversed_loop_raises():
+    frequency = np.logspace(1, 9, 321)
+    with pytest.raises(loop.LoopError, match="reversed"):
+        loop.phase_margin(frequency, -two_pole(frequency, 1e4, 1e3, 1e6))
+
+
+def test_loop_below_unity_raises():
+    frequency = np.logspace(1, 9, 321)
+    with pytest.raises(loop.LoopError, match="never reaches unity"):
+        loop.phase_margin(frequency, two_pole(frequency, 0.5, 1e3, 1e6))
+
+
+def test_loop_above_unity_at_sweep_end_raises():
+    frequency = np.logspace(1, 5, 81)
+    with pytest.raises(loop.LoopError, match="sweep's end"):
+        loop.phase_margin(frequency, two_pole(frequency, 1e4, 1e3, 1e6))
+
+
+def test_bad_samples_raise():
+    frequency = np.logspace(1, 9, 321)
+    loop_gain = two_pole(frequency, 1e4, 1e3, 1e6)
+    with pytest.raises(loop.LoopError):
+        loop.phase_margin(frequency[::-1], loop_gain)
+    with pytest.raises(loop.LoopError):
+        loop.phase_margin(frequency[:-1], loop_gain)
+    loop_gain[100] = np.nan
+    with pytest.raises(loop.LoopError):
+        loop.phase_margin(frequency, loop_gain)
+
+
+# worst of several crossings
+
+def three_crossings(first_phase, last_phase):
+    """Gain of 20, -10, 10 and -20 dB in turn, with one phase at the first crossing and another after."""
+    frequency = np.logspace(3, 7, 401)
+    gain_db = np.interp(np.log10(frequency), [3, 4, 5, 6, 7], [20, 20, -10, 10, -20])
+    phase = np.select([frequency < 2e4, frequency < 1e5], [-10, first_phase], last_phase)
+    return frequency, 10 ** (gain_db / 20) * np.exp(1j * np.radians(phase))
+
+
+@pytest.mark.parametrize("first_phase, last_phase", [(-120, -130), (-130, -120)])
+def test_worst_crossing_in_either_order(first_phase, last_phase):
+    frequency, loop_gain = three_crossings(first_phase, last_phase)
+    margins = loop.phase_margins(frequency, loop_gain)
+    assert len(margins) == 3
+    margin, _ = loop.phase_margin(frequency, loop_gain)
+    assert margin == pytest.approx(50, abs=1e-6)
+
+
+@pytest.mark.parametrize("margins", [[(60.0, 1e6), (50.0, 2e6)], [(50.0, 2e6), (60.0, 1e6)]])
+def test_worst_pick(margins):
+    assert loop.worst(margins) == (50.0, 2e6)
+
+
+def test_worst_of_nothing_raises():
+    with pytest.raises(loop.LoopError):
+        loop.worst([])
+
+
+# Middlebrook's two injections
+
+def injections(true_loop, network_side, amplifier_side):
+    """What the two runs read at a break whose network side drives the amplifier side through its impedance."""
+    thevenin = true_loop * (amplifier_side + network_side) / amplifier_side
+    v_amp = 1 / (1 + thevenin + network_side / amplifier_side)
+    v_junction = 1 / ((1 + thevenin) / network_side + 1 / amplifier_side)
+    return v_amp, v_amp - 1, v_junction / amplifier_side
+
+
+def test_return_ratio_ignores_break_loading():
+    frequency = np.logspace(1, 9, 161)
+    s = 2j * np.pi * frequency
+    true_loop = two_pole(frequency, 3e4, 100, 2e6)
+    # R2 with Cf into a 4 pF gate: voltage injection alone reads several times too high up there
+    network_side = 1 / (1 / 240e3 + s * 1.5e-12)
+    amplifier_side = 1 / (s * 4e-12)
+    v_amp, v_net, i_amp = injections(true_loop, network_side, amplifier_side)
+    assert np.allclose(loop.return_ratio(v_amp, v_net, i_amp), true_loop, rtol=1e-9)
+    assert not np.allclose(-v_net / v_amp, true_loop, rtol=0.1)
+
+
+def test_return_ratio_current_sign_matters():
+    frequency = np.logspace(1, 9, 161)
+    s = 2j * np.pi * frequency
+    true_loop = two_pole(frequency, 3e4, 100, 2e6)
+    v_amp, v_net, i_amp = injections(true_loop, 1e3 + 0 * s, 1 / (s * 4e-12))
+    assert not np.allclose(loop.return_ratio(v_amp, v_net, -i_amp), true_loop, rtol=0.01)
+
+
+# raw files and bench figures
+
+def test_stability_figures():
+    figures = loop.stability_figures(CASES / "loop_stability")
+    expected = {
+        "a1": (180 - math.degrees(math.atan(1000)) - 45, 1.0),
+        "a2": (180 - math.degrees(math.atan(1000 / math.sqrt(3))) - 30, 1 / math.sqrt(3)),
+        "a3": (180 - math.degrees(math.atan(1000 * math.sqrt(3))) - 60, math.sqrt(3)),
+        "a3_loop": (180 - math.degrees(math.atan(500)) - math.degrees(math.atan(0.5)), 0.5),
+    }
+    for name, (margin, crossover_mhz) in expected.items():
+        assert figures[f"pm_{name}_deg"] == pytest.approx(margin, abs=0.1)
+        assert figures[f"crossover_{name}_mhz"] == pytest.approx(crossover_mhz, rel=0.01)
+
+
+def test_noise_figures():
+    figures = loop.noise_figures(CASES / "loop_noise")
+    assert figures == pytest.approx({"noise_pair_nv": 40, "noise_mirror_nv": 30, "noise_rg_nv": 18}, rel=1e-6)
+
+
+def test_noise_without_resistor_thermal_raises():
+    with pytest.raises(loop.LoopError, match="thermal"):
+        loop.noise_figures(CASES / "loop_noise_cold")
+
+
+def test_noise_share_missing_device_raises():
+    with pytest.raises(loop.LoopError, match="expected one"):
+        loop.share({"onoise_n.xdut.xcore.xa1.xm1.nsg13_hv_pmos": np.ones(1)}, ("xcore.xa2.xm1.",), 100)
+
+
+def test_raw_reads_names_with_spaces():
+    names, values = loop.read_raw(CASES / "loop_noise" / "noise1.raw")
+    thermal = loop.vector(names, values, "onoise_n.xdut.xnetwork.xrg_0.nr1_body thermal noise")
+    assert thermal.real == pytest.approx([0.99 * 1.8e-6])
+
+
+def test_duplicate_vector_raises():
+    names, values = loop.read_raw(CASES / "loop_noise" / "noise1.raw")
+    with pytest.raises(loop.LoopError, match="2 vectors"):
+        loop.vector(names, values, "onoise_n.xdut.xcore.xa1.xm1.nsg13_hv_pmos_flicker")
+
+
+@pytest.mark.parametrize("name", ["loop_truncated.raw", "loop_garbled.raw", "loop_absent.raw"])
+def test_bad_raw_raises(name):
+    with pytest.raises(loop.LoopError):
+        loop.read_raw(CASES / name)
+
+
+def test_missing_folder_raises():
+    with pytest.raises(loop.LoopError):
+        loop.stability_figures(CASES / "loop_absent")
+
+
+def test_stale_raw_raises(tmp_path):
+    raw = tmp_path / "noise1.raw"
+    raw.write_text((CASES / "loop_noise" / "noise1.raw").read_text())
+    deck = tmp_path / "run.sp"
+    deck.write_text("* newer deck\n")
+    stamp = raw.stat().st_mtime
+    os.utime(raw, (stamp - 10, stamp - 10))
+    with pytest.raises(loop.LoopError, match="older"):
+        loop.read_raw(raw)
+
+
+def test_cases_match_their_generator(tmp_path):
+    subprocess.run([sys.executable, str(CASES / "loop_cases.py"), str(tmp_path)], check=True)
+    written = sorted(path.relative_to(tmp_path).as_posix() for path in tmp_path.rglob("*") if path.is_file())
+    assert written == sorted(GENERATED)
+    for name in GENERATED:
+        assert (tmp_path / name).read_text() == (CASES / name).read_text(), f"{name} differs from loop_cases.py's output"

@@ -2,7 +2,7 @@
 
 kaoina is the front end of a resistive-bridge pressure and strain sensor chip on IHP SG13G2. It amplifies the bridge's differential output by 100 (40 dB) and holds its common-mode rejection out to 20 kHz, where alternator ripple and ignition noise arrive on long harness wires. It is built from 3.3 V sg13_hv devices only and draws about 50 uA.
 
-It is the classic three-op-amp instrumentation amplifier. A1 and A2 give a differential gain of 25 and pass the common mode at unity, and the difference stage A3 with four matched resistors gives another 4 around the reference pin REF. What sets it apart is the tail of each input pair: a small PMOS cascode sits between the five-unit tail source and the pair's common source, so the tail node sees only the cascode's drain junction and the tail resistance grows by the cascode's intrinsic gain. Each op-amp's own rejection then holds well past 20 kHz.
+It is the classic three-op-amp instrumentation amplifier. A1 and A2 give a differential gain of 25 and pass the common mode at unity, and the difference stage A3 with four matched resistors gives another 4 around the reference pin REF. What sets it apart is the tail of each input pair: a small PMOS cascode sits between the five-unit tail source and the pair's common source, so the tail node sees only the cascode's drain junction and the tail resistance grows by the cascode's intrinsic gain. Each op-amp's own rejection then holds well past 20 kHz. In this first cut the tail node's capacitance is mostly the input pair's own source junctions, so at 20 kHz the cascode changes little, and the front end's rejection there is set by how well the open-loop gains of A1 and A2 match (see doc/design_notes.rst).
 
 ```
           +---------------- core ------------------+
@@ -36,7 +36,15 @@ Every figure below comes from one run of `signoff run signoff/kaoina.toml` on th
 
 The whole run took 45 s on 8 cores, about 5 CPU-minutes. `.ci/run` prints the time of each configuration.
 
-The rows on the extracted core, the Verilog-A model, the planted faults and the runs at the crossings of the specification's ranges are not done yet. `signoff/pending` lists each of them, and the sign-off ends SIGNOFF OPEN until they are.
+![Rejection against frequency](doc/plots/rejection.png)
+
+![Loop gains](doc/plots/loop_gain.png)
+
+![Transient at typ](doc/plots/transient.png)
+
+The plots come from the same schematic runs: `make plots` draws them after a sign-off run, and `make compare-tail` adds the plain-tail copy to the rejection plot. `make crossings` runs the benches once at the crossings of the specification's ranges (fast and hot at 3.0 V, slow transistors with bcs passives hot and cold, fast transistors with wcs passives hot and cold) and at slow_cold with 3 mV of input offset either way. Its record is runs/crossings.txt, and every row held there on the schematic, with 62.2 deg for A3 at slow_hot with bcs passives as the least margin.
+
+The rows on the extracted core, the Verilog-A model and the planted faults are not done yet. `signoff/pending` lists each of them, and the sign-off ends SIGNOFF OPEN until they are.
 
 ## Running it
 
