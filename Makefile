@@ -71,7 +71,7 @@ crossings: cells
 		for bench in tran stability noise; do signoff sim benches/crossings.toml $$bench --corner $$corner; done; \
 		signoff sim benches/crossings.toml mismatch --corner $$corner --samples 30; \
 	done; \
-	for corner in slow_cold_offset_up slow_cold_offset_down; do \
+	for corner in slow_cold_offset_up slow_cold_offset_down slow_hot_offset_up; do \
 		signoff sim benches/crossings.toml tran --corner $$corner; \
 	done; } 2>&1 | grep -v '^Not a sign-off' | tee runs/crossings.txt
 

@@ -14,18 +14,22 @@ of 0.21 V. Any mismatch or a colder corner would have pushed them into triode.
 
 We narrowed ``xmbc`` to W = 4 um. VBC now sits about 1.1 V below VDD, and with
 A3's input at 1.68 V at slow_cold the tail units keep 0.25 V and the cascode
-0.14 V (single op-amp, open loop, schematic, ngspice operating point).
+0.14 V (one op-amp in an open-loop ngspice deck, schematic, with the sizes of
+that time). The sizing script now sets ``xmbc`` (4.14 um by 7.6 um) from the same
+split of the headroom.
 
 Miller zero too close at fast_hot with bcs resistors
 ----------------------------------------------------
 
-With Rz at 12 kOhm (rppd, L = 46 um), A3 alone in unity feedback into 5 pF had
+With Rz at 12 kOhm (rppd, L = 46 um), one op-amp in an open-loop ngspice deck
+(schematic, the sizes of that time), loaded by 5 pF and read at unity feedback, had
 66 degrees of phase margin at ff, 3.6 V, 125 C with bcs resistors, against 76
 degrees at typ. At that corner 1/gm6 grows while rppd drops by 10 %, so the
 left-half-plane zero moves up and helps less.
 
-Rz went to 15.6 kOhm (L = 60 um), 3.4/gm6 at typ. The same open-loop run then gave
-72 degrees at fast_hot and 84 degrees at typ.
+Rz went to 15.6 kOhm (L = 60 um), 3.4/gm6 at typ with the M6 of that time. The same
+open-loop run then gave 72 degrees at fast_hot and 84 degrees at typ. The present
+M6 has gm6 of about 180 uS, so Rz is 2.8/gm6.
 
 What the cascoded tail buys in this sizing
 ------------------------------------------

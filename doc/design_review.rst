@@ -92,9 +92,9 @@ schematic unless a row says otherwise.
      - A3 must stay linear over REF +- (1 V + 100 Vos), 0.2 to 2.8 V at
        slow_cold.
      - ``make crossings`` runs the transient at slow_cold with 3 mV of
-       input offset either way. OUT reaches 0.20 V and 2.80 V, the gain stays at
-       39.99 dB and the 2nd and 3rd harmonics stay 82 dB down
-       (runs/crossings.txt).
+       input offset either way, and at slow_hot upward. OUT reaches 0.20 V
+       and 2.80 V, the gain stays within 39.98 and 39.99 dB, and the 2nd and
+       3rd harmonics stay at least 79 dB down (runs/crossings.txt).
    * - 9
      - A transient inside each model sample put the sign-off at about 430
        CPU-minutes.

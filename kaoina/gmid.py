@@ -11,6 +11,8 @@ from pathlib import Path
 
 import numpy as np
 
+from kaoina import measure
+
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "sizing" / "gmid_sweep.sp"
 BUILD = ROOT / "build" / "gmid"
@@ -62,52 +64,13 @@ def thermal_voltage(celsius):
 
 def read_raw(path):
     """Return {vector name: array} of an ASCII ngspice raw file."""
-    path = Path(path)
-    if not path.is_file():
-        raise RuntimeError(f"{path}: no raw file")
-    lines = path.read_text().splitlines()
-
-    header = {}
-    for line in lines:
-        if line.strip() in ("Variables:", "Values:"):
-            break
-        key, _, value = line.partition(":")
-        header[key.strip()] = value.strip()
-    try:
-        count = int(header["No. Variables"])
-        points = int(header["No. Points"])
-        start = lines.index("Variables:")
-        values_at = lines.index("Values:")
-    except (KeyError, ValueError) as error:
-        raise RuntimeError(f"{path}: not an ASCII raw file ({error})") from None
-    if count < 2 or points < 2:
-        raise RuntimeError(f"{path}: empty run, {count} vectors, {points} points")
-
-    names = []
-    for line in lines[start + 1:start + 1 + count]:
-        fields = line.split()
-        if len(fields) < 3:
-            raise RuntimeError(f"{path}: bad vector line {line!r}")
-        names.append(fields[1])
-    if len(names) != count:
-        raise RuntimeError(f"{path}: {len(names)} vector names, {count} expected")
-
-    # every point is an index and a value, then one value a line
-    numbers = []
-    for line in lines[values_at + 1:]:
-        fields = line.split()
-        if not fields:
-            continue
-        try:
-            numbers.append(float(fields[-1]))
-        except ValueError:
-            raise RuntimeError(f"{path}: bad value line {line!r}") from None
-    if len(numbers) != count * points:
-        raise RuntimeError(f"{path}: {len(numbers)} values, {count * points} expected")
-    data = np.array(numbers).reshape(points, count)
+    names, values = measure.read_raw(path)
+    if len(names) < 2 or values.shape[1] < 2:
+        raise RuntimeError(f"{path}: empty run, {len(names)} vectors, {values.shape[1]} points")
+    data = values.real
     if not np.all(np.isfinite(data)):
         raise RuntimeError(f"{path}: values that are not finite")
-    return {name: data[:, k] for k, name in enumerate(names)}
+    return {name: data[k] for k, name in enumerate(names)}
 
 
 def sweep_rows(vectors):

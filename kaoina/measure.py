@@ -1,10 +1,11 @@
 import math
+import re
 from pathlib import Path
 
 import numpy as np
 
 
-class MeasureError(Exception):
+class MeasureError(RuntimeError):
     pass
 
 
@@ -94,3 +95,47 @@ def phasor(time, values, frequency, start, stop, count=None):
 
 def decibels(ratio):
     return 20 * math.log10(abs(ratio))
+
+
+# raw files
+
+def read_raw(path):
+    """Names and values (one row a variable) of an ASCII raw file with one plot."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such raw file")
+    # A run's folder may still hold an earlier run's files, so a raw file older than the deck is refused.
+    deck = path.parent / "run.sp"
+    if deck.is_file() and path.stat().st_mtime < deck.stat().st_mtime:
+        raise MeasureError(f"{path}: older than {deck.name}, so not this run's")
+    text = path.read_text(errors="replace")
+    head, values_mark, body = text.partition("\nValues:\n")
+    if not values_mark:
+        raise MeasureError(f"{path}: no Values section; write it with filetype=ascii")
+    count = re.search(r"(?m)^No\. Variables:\s*(\d+)", head)
+    points = re.search(r"(?m)^No\. Points:\s*(\d+)", head)
+    listing = head.partition("\nVariables:\n")[2]
+    if not (count and points and listing):
+        raise MeasureError(f"{path}: header lacks the variable count, point count or listing")
+    count, points = int(count[1]), int(points[1])
+    names = [line.split("\t")[2] for line in listing.split("\n") if line.strip()]
+    if len(names) != count:
+        raise MeasureError(f"{path}: {len(names)} variables listed, {count} announced")
+
+    words = body.split()
+    if len(words) != points * (count + 1):
+        raise MeasureError(f"{path}: {len(words)} numbers for {points} points of {count} variables")
+    try:
+        table = np.array([complex(*map(float, word.split(","))) if "," in word else complex(float(word))
+                          for word in words]).reshape(points, count + 1)
+    except ValueError as error:
+        raise MeasureError(f"{path}: unreadable number ({error})") from None
+    return names, table[:, 1:].T
+
+
+def vector(names, values, name):
+    """The one vector of that name."""
+    found = [k for k, one in enumerate(names) if one == name]
+    if len(found) != 1:
+        raise MeasureError(f"{len(found)} vectors named {name!r}, expected one")
+    return values[found[0]]

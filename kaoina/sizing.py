@@ -291,7 +291,7 @@ def report(tables, devices):
     lines.append(f"A0 at typ about {20 * math.log10(first * second):.1f} dB "
                  f"({20 * math.log10(first):.1f} + {20 * math.log10(second):.1f}, gds at VDS 1 V)")
     lines.append(f"Cc {CC * 1e12:g} pF; supply per op-amp {(2 * I_PAIR + I_STAGE2) * 1e6:g} uA, "
-                 f"bias {(I_BIAS + I_VBC) * 1e6:g} uA")
+                 f"bias {(I_BIAS + 2 * I_VBC) * 1e6:g} uA (the VBC branch and its NMOS reference)")
     return "\n".join(lines)
 
 

@@ -18,21 +18,21 @@ It is the classic three-op-amp instrumentation amplifier. A1 and A2 give a diffe
 
 Every figure below comes from one run of `signoff run signoff/kaoina.toml` on the schematic netlists (kit devices with the junction areas the models compute, and estimated wire loads), at the five corners of the specification. The statistical rows take 30 fixed-seed mismatch samples at each corner. No figure here is extracted or from a model yet.
 
-| Row | Limit | Worst | Where | View |
-|---|---|---|---|---|
-| function_typ, gain at 1 kHz, whole front end in the transient | 39.5 to 40.5 dB | 39.988 dB | typ | schematic |
-| gain, the same at every corner | 39.5 to 40.5 dB | 39.977 dB | fast_hot | schematic |
-| cmrr_dc, worst sample | at least 76 dB | 87.2 dB | slow_hot | schematic |
-| cmrr_20k, worst sample | at least 66 dB | 80.9 dB | slow_hot | schematic |
-| cmrr_20k_stretch (extracted core in the end) | at least 76 dB | 80.9 dB | slow_hot | schematic |
-| offset, mean plus and minus 3 sigma | within 4.5 mV | 1.41 mV | fast_hot | schematic |
-| noise at 1 kHz, input-referred | at most 80 nV/rtHz | 67.5 nV/rtHz | slow_hot | schematic |
-| pm_input_p, A1 at unity feedback in the circuit | at least 55 deg | 64.6 deg | fast_hot | schematic |
-| pm_input_n, A2 at unity feedback in the circuit | at least 55 deg | 64.6 deg | fast_hot | schematic |
-| pm_difference, A3 at unity feedback into R4 and 5 pF | at least 55 deg | 62.2 deg | fast_hot | schematic |
-| pm_difference_in_circuit, A3's own loop inside kaoina | at least 55 deg | 65.1 deg | fast_cold | schematic |
-| supply, from a transient | at most 60 uA | 49.6 uA | typ | schematic |
-| model_gain, model against transistors | within 0.3 dB | not built | | |
+| Row | Bench | Limit | Worst | Where | View |
+|---|---|---|---|---|---|
+| function_typ, gain at 1 kHz, whole front end | tran | 39.5 to 40.5 dB | 39.988 dB | typ | schematic |
+| gain, the same at every corner | tran | 39.5 to 40.5 dB | 39.977 dB | fast_hot | schematic |
+| cmrr_dc, worst sample | mismatch | at least 76 dB | 87.2 dB | slow_hot | schematic |
+| cmrr_20k, worst sample | mismatch | at least 66 dB | 80.9 dB | slow_hot | schematic |
+| cmrr_20k_stretch (extracted core in the end) | mismatch | at least 76 dB | 80.9 dB | slow_hot | schematic |
+| offset, mean plus and minus 3 sigma | mismatch | within 4.5 mV | 1.41 mV | fast_hot | schematic |
+| noise at 1 kHz, input-referred | noise | at most 80 nV/rtHz | 67.5 nV/rtHz | slow_hot | schematic |
+| pm_input_p, A1 at unity feedback in the circuit | stability | at least 55 deg | 64.6 deg | fast_hot | schematic |
+| pm_input_n, A2 at unity feedback in the circuit | stability | at least 55 deg | 64.6 deg | fast_hot | schematic |
+| pm_difference, A3 at unity feedback into R4 and 5 pF | stability | at least 55 deg | 62.2 deg | fast_hot | schematic |
+| pm_difference_in_circuit, A3's own loop inside kaoina | stability | at least 55 deg | 65.1 deg | fast_cold | schematic |
+| supply, from a transient | supply | at most 60 uA | 49.6 uA | typ | schematic |
+| model_gain, model against transistors | model | within 0.3 dB | not built | | |
 
 The whole run took 45 s on 8 cores, about 5 CPU-minutes. `.ci/run` prints the time of each configuration.
 
@@ -42,7 +42,7 @@ The whole run took 45 s on 8 cores, about 5 CPU-minutes. `.ci/run` prints the ti
 
 ![Transient at typ](doc/plots/transient.png)
 
-The plots come from the same schematic runs: `make plots` draws them after a sign-off run, and `make compare-tail` adds the plain-tail copy to the rejection plot. `make crossings` runs the benches once at the crossings of the specification's ranges (fast and hot at 3.0 V, slow transistors with bcs passives hot and cold, fast transistors with wcs passives hot and cold) and at slow_cold with 3 mV of input offset either way. Its record is runs/crossings.txt, and every row held there on the schematic, with 62.2 deg for A3 at slow_hot with bcs passives as the least margin.
+The plots come from the same schematic runs: `make plots` draws them after a sign-off run, and `make compare-tail` adds the plain-tail copy to the rejection plot. `make crossings` runs the benches once at the crossings of the specification's ranges (fast and hot at 3.0 V, slow transistors with bcs passives hot and cold, fast transistors with wcs passives hot and cold) and with 3 mV of input offset at slow_cold either way and at slow_hot upward. Its record is runs/crossings.txt, and every row held there on the schematic, with 62.2 deg for A3 at slow_hot with bcs passives as the least margin.
 
 The rows on the extracted core, the Verilog-A model and the planted faults are not done yet. `signoff/pending` lists each of them, and the sign-off ends SIGNOFF OPEN until they are.
 
