@@ -101,8 +101,9 @@ schematic unless a row says otherwise.
      - Breaks CI
      - The mismatch deck uses .op and .ac only (0.9 to 2 s a run), and the
        model command will too. Faults will aim at short benches.
-     - ``.ci/run`` prints the time of each configuration. The whole
-       sign-off took 45 s on 8 cores, about 5 CPU-minutes.
+     - ``.ci/run`` prints the time of each configuration. On a fresh
+       clone on 8 cores the sign-off took 36 s, and the whole of
+       ``.ci/run`` 45 s with about 4 CPU-minutes.
    * - 10
      - The plan divided the open-loop mismatch of A1 and A2 by G1 + A. The
        rejection at 20 kHz is \|A(20 kHz)\| over the relative gain

@@ -34,7 +34,7 @@ Every figure below comes from one run of `signoff run signoff/kaoina.toml` on th
 | supply, from a transient | supply | at most 60 uA | 49.6 uA | typ | schematic |
 | model_gain, model against transistors | model | within 0.3 dB | not built | | |
 
-The whole run took 45 s on 8 cores, about 5 CPU-minutes. `.ci/run` prints the time of each configuration.
+`.ci/run` prints the time of each configuration. On a fresh clone on 8 cores the sign-off took 36 s, and the whole of `.ci/run` 45 s with about 4 CPU-minutes.
 
 ![Rejection against frequency](doc/plots/rejection.png)
 
