@@ -83,7 +83,7 @@ schematic unless a row says otherwise.
      - VBC set about 1.1 V below VDD at slow_cold, which splits the room
        left under A3's pair evenly between M5 and M5C.
      - The transient prints A3's cascode and tail source-drain margins
-       (142 mV and 249 mV at slow_cold in a bench run), and row gain at
+       (179 mV and 222 mV at slow_cold in the CI run), and row gain at
        slow_cold.
    * - 8
      - At slow_cold, full scale plus 100 times a 3 sigma offset reaches
