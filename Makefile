@@ -43,7 +43,7 @@ signoff: all
 		echo "$$config took $$(( $$(date +%s) - start )) s"; \
 	done
 
-# Datasheet plots, from a finished signoff run and the tail comparison. Needs matplotlib.
+# Datasheet plots, from a finished signoff run and the tail comparison
 SIGNOFF_RUNS := build/signoff/kaoina/spec
 
 plots: compare-tail
