@@ -107,18 +107,25 @@ def share(totals, fragments, gain):
 
 # bench figures
 
-def stability_figures(folder):
+def loop_gains(folder):
+    """Frequency and {loop: loop gain} of a stability run."""
     names, voltage = read_raw(Path(folder) / "loop_voltage.raw")
     current_names, current = read_raw(Path(folder) / "loop_current.raw")
     frequency = vector(names, voltage, "frequency").real
     if not np.allclose(frequency, vector(current_names, current, "frequency").real):
         raise LoopError("the two injection runs were swept over different frequencies")
 
+    # ngspice counts a source's current from its positive (amplifier) node through it.
+    gains = {loop: return_ratio(vector(names, voltage, f"v({loop}_amp)"), vector(names, voltage, f"v({loop}_net)"),
+                                -vector(current_names, current, f"i(vbreak_{loop})"))
+             for loop in LOOPS}
+    return frequency, gains
+
+
+def stability_figures(folder):
+    frequency, gains = loop_gains(folder)
     figures = {}
-    for loop in LOOPS:
-        # ngspice counts a source's current from its positive (amplifier) node through it.
-        loop_gain = return_ratio(vector(names, voltage, f"v({loop}_amp)"), vector(names, voltage, f"v({loop}_net)"),
-                                 -vector(current_names, current, f"i(vbreak_{loop})"))
+    for loop, loop_gain in gains.items():
         margin, crossover = phase_margin(frequency, loop_gain)
         figures[f"pm_{loop}_deg"] = margin
         figures[f"crossover_{loop}_mhz"] = crossover / 1e6

@@ -56,14 +56,9 @@ def rejection(cascoded, plain, output):
 def loop_gains(folder, output):
     figure, (magnitude, phase) = plt.subplots(2, 1, figsize=(SIZE[0], 5.5), sharex=True)
     for corner, colour in zip(CORNERS, ("k", "tab:blue", "tab:red", "tab:green", "tab:orange")):
-        run = Path(folder) / corner
-        names, voltage = loop.read_raw(run / "loop_voltage.raw")
-        current_names, current = loop.read_raw(run / "loop_current.raw")
-        frequency = loop.vector(names, voltage, "frequency").real
+        frequency, gains = loop.loop_gains(Path(folder) / corner)
         for name, style in (("a1", "-"), ("a3", "--")):
-            gain = loop.return_ratio(loop.vector(names, voltage, f"v({name}_amp)"),
-                                     loop.vector(names, voltage, f"v({name}_net)"),
-                                     -loop.vector(current_names, current, f"i(vbreak_{name})"))
+            gain = gains[name]
             label = f"{name.upper()} {corner}"
             magnitude.semilogx(frequency, 20 * np.log10(np.abs(gain)), style, color=colour, linewidth=1, label=label)
             phase.semilogx(frequency, np.degrees(np.unwrap(np.angle(gain))), style, color=colour, linewidth=1)
