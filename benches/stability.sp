@@ -1,7 +1,5 @@
 * kaoina loop gains, each loop broken at its op-amp's inverting input
-.include ../cells/core.spice
-.include ../cells/opamp.spice
-.include ../cells/network.spice
+.include ../cells/kaoina.spice
 
 vdd vdd 0 {vdd}
 
@@ -23,6 +21,7 @@ xcore_a vdd 0 ibias_a inp_a inn_a a1_amp a2_amp outp_a outn_a vbp_a vbc_a core
 xa3_a vdd 0 difp_a difn_a out_a vbp_a vbc_a opamp
 xnetwork_a outp_a outn_a a1_net a2_net difp_a difn_a out_a ref_a 0 network
 cload_a out_a 0 5p
+xroutes_a 0 outp_a outn_a a1_net a2_net difp_a difn_a out_a vbp_a vbc_a routes
 vbreak_a1 a1_amp a1_net dc 0 ac 0
 ibreak_a1 0 a1_net dc 0 ac 0
 vbreak_a2 a2_amp a2_net dc 0 ac 0
@@ -42,6 +41,7 @@ xcore_b vdd 0 ibias_b inp_b inn_b fbp_b fbn_b outp_b outn_b vbp_b vbc_b core
 xa3_b vdd 0 difp_b a3_amp a3_net vbp_b vbc_b opamp
 xnetwork_b outp_b outn_b fbp_b fbn_b difp_b difn_b a3_net ref_b 0 network
 cload_b a3_net 0 5p
+xroutes_b 0 outp_b outn_b fbp_b fbn_b difp_b difn_b a3_net vbp_b vbc_b routes
 vbreak_a3 a3_amp a3_net dc 0 ac 0
 ibreak_a3 0 a3_net dc 0 ac 0
 
@@ -59,6 +59,7 @@ xcore_c vdd 0 ibias_c inp_c inn_c fbp_c fbn_c outp_c outn_c vbp_c vbc_c core
 xa3_c vdd 0 difp_c a3_loop_amp out_c vbp_c vbc_c opamp
 xnetwork_c outp_c outn_c fbp_c fbn_c difp_c a3_loop_net out_c ref_c 0 network
 cload_c out_c 0 5p
+xroutes_c 0 outp_c outn_c fbp_c fbn_c difp_c a3_loop_net out_c vbp_c vbc_c routes
 vbreak_a3_loop a3_loop_amp a3_loop_net dc 0 ac 0
 ibreak_a3_loop 0 a3_loop_net dc 0 ac 0
 

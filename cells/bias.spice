@@ -20,7 +20,4 @@ xmn2 VBC sink VSS VSS sg13_hv_nmos w=5u l=20u
 * 1.68 V evenly between M5 and M5C
 xmbc VBC VBC VDD VDD sg13_hv_pmos w=4.14u l=7.6u
 
-xcw1 VBP VSS cparasitic c=20f
-xcw2 VBC VSS cparasitic c=20f
-
 .ends bias

@@ -48,11 +48,4 @@ xrz first zero VSS rppd w=1u l=60u
 * Cc of 6 pF sets the unity-gain frequency near 1.3 MHz; bottom plate on OUT
 xcc zero OUT cap_cmim w=63u l=63u
 
-* wire loads, estimated until the core is drawn
-xcw1 tail VSS cparasitic c=10f
-xcw2 source VSS cparasitic c=5f
-xcw3 mir VSS cparasitic c=10f
-xcw4 first VSS cparasitic c=10f
-xcw5 OUT VSS cparasitic c=10f
-
 .ends opamp
