@@ -4,8 +4,9 @@
 
 * input pair, weak inversion
 * W*L of 800 um^2 keeps flicker noise and offset in budget, gm/ID of 22.6 gives gm1 56 uS
-xm1 mir INN tail VDD sg13_hv_pmos w=355.3u l=2.25u ng=36
-xm2 first INP tail VDD sg13_hv_pmos w=355.3u l=2.25u ng=36
+* 36 fingers of 9.87 um, so the finger width falls on the 10 nm grid
+xm1 mir INN tail VDD sg13_hv_pmos w=355.32u l=2.25u ng=36
+xm2 first INP tail VDD sg13_hv_pmos w=355.32u l=2.25u ng=36
 
 * mirror load
 * L of 20 um and 300 um^2 keep its flicker noise and offset small; its pole sits near 1.5 MHz
