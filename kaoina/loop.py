@@ -9,6 +9,7 @@ import numpy as np
 from kaoina.measure import MeasureError, read_raw, vector
 
 LOOPS = ("a1", "a2", "a3", "a3_loop")
+CORE_LOOPS = ("a1", "a2")
 
 NOISE_GROUPS = {
     "pair": ("xcore.xa1.xm1.", "xcore.xa1.xm2.", "xcore.xa2.xm1.", "xcore.xa2.xm2."),
@@ -107,7 +108,7 @@ def share(totals, fragments, gain):
 
 # bench figures
 
-def loop_gains(folder):
+def loop_gains(folder, loops=LOOPS):
     """Frequency and {loop: loop gain} of a stability run."""
     names, voltage = read_raw(Path(folder) / "loop_voltage.raw")
     current_names, current = read_raw(Path(folder) / "loop_current.raw")
@@ -118,7 +119,7 @@ def loop_gains(folder):
     # ngspice counts a source's current from its positive (amplifier) node through it.
     gains = {loop: return_ratio(vector(names, voltage, f"v({loop}_amp)"), vector(names, voltage, f"v({loop}_net)"),
                                 -vector(current_names, current, f"i(vbreak_{loop})"))
-             for loop in LOOPS}
+             for loop in loops}
     return frequency, gains
 
 
@@ -130,6 +131,16 @@ def stability_figures(folder):
         figures[f"pm_{loop}_deg"] = margin
         figures[f"crossover_{loop}_mhz"] = crossover / 1e6
         figures[f"loop_gain_{loop}_db"] = 20 * np.log10(abs(loop_gain[0]))
+    return figures
+
+
+def core_figures(folder):
+    """(name, value) pairs of the core's bench, with pm_deg once for each op-amp."""
+    frequency, gains = loop_gains(folder, CORE_LOOPS)
+    figures = []
+    for loop, loop_gain in gains.items():
+        margin, crossover = phase_margin(frequency, loop_gain)
+        figures += [("pm_deg", margin), (f"pm_{loop}_deg", margin), (f"crossover_{loop}_mhz", crossover / 1e6)]
     return figures
 
 
@@ -151,13 +162,14 @@ def noise_figures(folder, frequency=1e3):
 
 
 def main(arguments):
-    benches = {"stability": stability_figures, "noise": noise_figures}
+    benches = {"stability": stability_figures, "noise": noise_figures, "core": core_figures}
     if len(arguments) not in (1, 2) or arguments[0] not in benches:
         raise SystemExit(f"usage: python3 -m kaoina.loop {{{'|'.join(benches)}}} [folder]")
     folder = arguments[1] if len(arguments) == 2 else os.environ.get("SIGNOFF_DIR")
     if not folder:
         raise SystemExit("no folder given and SIGNOFF_DIR is not set")
-    for name, value in benches[arguments[0]](folder).items():
+    figures = benches[arguments[0]](folder)
+    for name, value in figures.items() if isinstance(figures, dict) else figures:
         print(f"{name} = {value:.6g}")
 
 

@@ -199,3 +199,17 @@ def test_cases_match_their_generator(tmp_path):
     assert written == sorted(GENERATED)
     for name in GENERATED:
         assert (tmp_path / name).read_text() == (CASES / name).read_text(), f"{name} differs from loop_cases.py's output"
+
+
+def test_core_figures_print_each_margin():
+    figures = loop.core_figures(CASES / "loop_stability")
+    margins = [value for name, value in figures if name == "pm_deg"]
+    assert margins == pytest.approx([180 - math.degrees(math.atan(1000)) - 45,
+                                     180 - math.degrees(math.atan(1000 / math.sqrt(3))) - 30], abs=0.1)
+    assert dict(figures)["crossover_a2_mhz"] == pytest.approx(1 / math.sqrt(3), rel=0.01)
+
+
+def test_core_command_prints_pm_deg_twice():
+    result = subprocess.run([sys.executable, "-m", "kaoina.loop", "core", str(CASES / "loop_stability")],
+                            capture_output=True, text=True, check=True)
+    assert [line.split(" = ")[0] for line in result.stdout.splitlines()].count("pm_deg") == 2
