@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all cells tables sizing test typ signoff setup plots compare-tail crossings clean
+.PHONY: all cells tables sizing test typ signoff setup plots compare-tail opamp-cmrr crossings layout layout-plot clean
 
 all: cells sizing
 
@@ -31,6 +31,18 @@ build/sizing/first_cut.txt: build/gmid/done kaoina/sizing.py
 
 test:
 	$(PYTHON) -m pytest -q tests
+
+# Drawn core: the kit's PCells for the passives first, then the rows and wiring
+layout: build/gds/core.gds
+
+build/gds/core.gds: layout/core.py layout/pcells.py cells/core.spice cells/opamp.spice cells/bias.spice
+	mkdir -p build/gds
+	klayout -zz -r layout/pcells.py -rd out=build/gds/pcells.gds
+	$(PYTHON) layout/core.py $@
+
+layout-plot: build/gds/core.gds
+	mkdir -p doc/plots
+	$(PYTHON) layout/plot.py $< doc/plots/core_layout.png
 
 # whole front end in the transient bench, typical corner
 typ: cells
@@ -61,6 +73,25 @@ compare-tail: cells
 	git ls-files cells benches kaoina signoff | grep -v '^signoff/pending' | xargs cp --parents -t build/plain_tail
 	patch -d build/plain_tail -p1 < benches/variants/plain_tail.patch
 	cd build/plain_tail && signoff sim signoff/kaoina.toml cmrr_sweep --corner slow_hot --samples 30
+
+# Each op-amp's own rejection against its tail zero at typ, cascoded and, in a patched copy, plain
+OPAMP_CMRR := build/opamp_cmrr
+OPAMP_CMRR_RUN := build/signoff/kaoina.sim.opamp_cmrr/spec/opamp_cmrr/typ
+
+opamp-cmrr: cells
+	rm -rf $(OPAMP_CMRR)/plain_tail
+	mkdir -p $(OPAMP_CMRR)/plain_tail runs
+	cp -r cells benches kaoina signoff $(OPAMP_CMRR)/plain_tail
+	rm -rf $(OPAMP_CMRR)/plain_tail/signoff/pending
+	patch -s -d $(OPAMP_CMRR)/plain_tail -p1 < benches/variants/plain_tail.patch
+	signoff sim signoff/kaoina.toml opamp_cmrr --corner typ --schematic > $(OPAMP_CMRR)/cascoded.txt
+	cd $(OPAMP_CMRR)/plain_tail && signoff sim signoff/kaoina.toml opamp_cmrr --corner typ --schematic > ../plain.txt
+	$(PYTHON) -m kaoina.tail table $(OPAMP_CMRR_RUN) $(OPAMP_CMRR)/plain_tail/$(OPAMP_CMRR_RUN) > $(OPAMP_CMRR)/table.txt
+	{ echo "Op-amp common-mode rejection at unity feedback, typ, schematic (make opamp-cmrr)"; echo; \
+		cat $(OPAMP_CMRR)/table.txt; echo; \
+		echo "cascoded tail:"; cat $(OPAMP_CMRR)/cascoded.txt; echo; \
+		echo "plain tail (benches/variants/plain_tail.patch):"; cat $(OPAMP_CMRR)/plain.txt; } > runs/opamp_cmrr.txt
+	cat runs/opamp_cmrr.txt
 
 # Benches at the crossings of the specification's ranges, recorded with any misses
 CROSSINGS := fast_hot_low slow_hot_bcs slow_cold_bcs fast_cold_wcs fast_hot_wcs

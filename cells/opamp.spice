@@ -9,9 +9,12 @@ xm1 mir INN tail VDD sg13_hv_pmos w=355.32u l=2.25u ng=36
 xm2 first INP tail VDD sg13_hv_pmos w=355.32u l=2.25u ng=36
 
 * mirror load
-* L of 20 um and 300 um^2 keep its flicker noise and offset small; its pole sits near 1.5 MHz
-xm3 mir mir VSS VSS sg13_hv_nmos w=15u l=20u ng=2
-xm4 first mir VSS VSS sg13_hv_nmos w=15u l=20u ng=2
+* Sized so that mir sits at M6's gate voltage (within 0.1 mV at typ), because at unequal
+* drain voltages the pair's output conductances differ and turn the common mode into a
+* differential current that no tail can stop. L of 12 um and 700 um^2 hold the flicker
+* noise and offset; a longer mirror's pole costs A1 and A2 their phase margin.
+xm3 mir mir VSS VSS sg13_hv_nmos w=58.14u l=12u ng=6
+xm4 first mir VSS VSS sg13_hv_nmos w=58.14u l=12u ng=6
 
 * tail source, five 1 uA units on VBP
 * unit of 100 um^2 with Vdsat 0.15 V at slow_cold, shared with M7 and the bias

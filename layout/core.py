@@ -1,0 +1,344 @@
+# kaoina core layout: A1, A2 and the bias in common-centroid rows
+
+import math
+import re
+import sys
+from collections import defaultdict
+
+import gdstk
+
+ACTIV, GATPOLY, CONT, PSD, NWELL, THICKOX, TEXT = (1, 0), (5, 0), (6, 0), (14, 0), (31, 0), (44, 0), (63, 0)
+METALS = [(8, 0), (10, 0), (30, 0), (50, 0), (67, 0), (126, 0)]
+CUTS = [(19, 0), (29, 0), (49, 0), (66, 0), (125, 0)]
+METAL1, METAL2, METAL3, METAL4, METAL5, TOPMETAL1 = METALS
+LABEL = 25
+
+SUPPLY = {"p": "VDD", "n": "VSS"}
+TRACK = 0.6
+GAP = 0.6
+TRUNK = 1.2
+
+# Placement, from the bottom up
+# A letter is one segment of the device that it names, and a device is cut into as many
+# segments as it has letters in its table. Every row gets a dummy at both ends.
+MIRRORS = {"E": "xa1.xm3", "F": "xa1.xm4", "G": "xa2.xm3", "H": "xa2.xm4"}
+SECOND = {"M": "xa1.xm6", "N": "xa2.xm6", "S": "xbias.xmn1", "V": "xbias.xmn2"}
+PAIRS = {"A": "xa1.xm1", "B": "xa1.xm2", "C": "xa2.xm1", "D": "xa2.xm2"}
+CASCODES = {"K": "xa1.xm5cas", "L": "xa2.xm5cas", "J": "xbias.xmbc"}
+ROWS = [
+    ("n", MIRRORS, "E F H G"),
+    ("n", MIRRORS, "G H F E"),
+    ("n", SECOND, "M S V N"),
+    ("p", PAIRS, "A B C D D C B A"),
+    ("p", PAIRS, "B A D C C D A B"),
+    ("p", CASCODES, "K J L"),
+]
+
+# Unit PMOS on VBP: tails T, second-stage loads O, the VBP diode B and the VBC branch U.
+# Each row is symmetric about its centre column, so every group has its centroid there.
+UNITS = {"T1": "xa1.xm5", "T2": "xa2.xm5", "O1": "xa1.xm7", "O2": "xa2.xm7", "B": "xbias.xmbp", "U": "xbias.xmbu"}
+UNIT_ROWS = [
+    "O2 O1 O2 T1 O1 T2 O1 T1 O2 O1 O2",
+    "O2 T2 T1 O1 B  U  B  O1 T1 T2 O2",
+    "O1 O2 O1 T2 O2 T1 O2 T2 O1 O2 O1",
+]
+
+
+# Netlists
+
+def number(text):
+    match = re.fullmatch(r"([-\d.e+]+)([fpnum]?)", text.lower())
+    return float(match[1]) * {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1}[match[2]]
+
+
+def subcircuits(*paths):
+    found, name = {}, None
+    for path in paths:
+        for line in open(path):
+            words = line.split()
+            if not words or words[0][0] in "*+":
+                continue
+            if words[0].lower() == ".subckt":
+                name = words[1]
+                found[name] = {"ports": words[2:], "elements": []}
+            elif words[0][0] in "xX" and name:
+                nodes = [word for word in words[1:] if "=" not in word]
+                params = dict(word.split("=") for word in words[1:] if "=" in word)
+                found[name]["elements"].append((words[0].lower(), nodes[:-1], nodes[-1], params))
+    return found
+
+
+circuits = subcircuits("cells/opamp.spice", "cells/bias.spice", "cells/core.spice")
+devices, twin = {}, {}
+for instance, nodes, child, _ in circuits["core"]["elements"]:
+    ports = dict(zip(circuits[child]["ports"], nodes))
+    for name, terminals, model, params in circuits[child]["elements"]:
+        devices[f"{instance}.{name}"] = ([ports.get(net, f"{instance}.{net}") for net in terminals], model, params)
+opamps = {instance: nodes for instance, nodes, child, _ in circuits["core"]["elements"] if child == "opamp"}
+pairs = [(one, other) for one, other in zip(opamps["xa1"], opamps["xa2"]) if one != other]
+pairs += [(net, "xa2." + net[4:]) for net in {net for nets, *_ in devices.values() for net in nets if net.startswith("xa1.")}]
+for one, other in pairs:
+    twin |= {one: other, other: one}
+
+
+def title(name):
+    instance, device = name.split(".")
+    return f"{instance[1:].upper()} {device[1:].upper()}"
+
+
+def sizes(name):
+    params = devices[name][2]
+    fingers = int(params.get("ng", 1))
+    return fingers, number(params["w"]) * 1e6 / fingers, number(params["l"]) * 1e6
+
+
+def symmetric(nets):
+    """Tracks in an order that A1 and A2 mirror, so that their nets have like neighbours."""
+    first = [one for one, other in pairs if one in nets and other in nets]
+    first.sort(key=nets.index)
+    paired = set(first) | {twin[net] for net in first}
+    return first + [net for net in nets if net not in paired] + [twin[net] for net in reversed(first)]
+
+
+# Drawing helpers
+
+library = gdstk.Library("kaoina")
+kit = {cell.name: cell for cell in gdstk.read_gds("build/gds/pcells.gds").cells}
+cell = library.new_cell("core")
+shapes = defaultdict(list)
+
+
+def box(layer, x0, y0, x1, y1):
+    x0, y0, x1, y1 = (round(value / 0.005) * 0.005 for value in (min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
+    shapes[layer].append((x0, y0, x1, y1))
+    cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=layer[1]))
+
+
+def square(layer, x, y, size):
+    box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+
+def via(x, y, bottom, top):
+    """Cuts from metal index bottom up to top, with pads on the metals between."""
+    for level in range(bottom, top):
+        square(CUTS[level], x, y, 0.42 if level == 4 else 0.19)
+        if level > bottom:
+            square(METALS[level], x, y, 0.4)
+
+
+def contacts(x0, x1, y0, y1, pitch=0.34):
+    """One row or column of contacts, centred in the box."""
+    along_x = x1 - x0 > y1 - y0
+    length = x1 - x0 if along_x else y1 - y0
+    count = max(1, math.floor((length + 0.18) / pitch + 1e-6))
+    for n in range(count):
+        at = (length - (count - 1) * pitch) / 2 + n * pitch
+        square(CONT, x0 + at if along_x else (x0 + x1) / 2, (y0 + y1) / 2 if along_x else y0 + at, 0.16)
+
+
+def transistor(x, y, fingers, width, length):
+    """Activ, gates joined by a contacted poly strap above, contacted strips. Returns the strips' x."""
+    pitch = length + 0.38
+    right = x + fingers * pitch + 0.3
+    box(ACTIV, x, y, right, y + width)
+    strips = [x + 0.15 + n * pitch for n in range(fingers + 1)]
+    for middle in strips:
+        contacts(middle - 0.08, middle + 0.08, y + 0.07, y + width - 0.07)
+        box(METAL1, middle - 0.14, y, middle + 0.14, y + width)
+    for n in range(fingers):
+        left = x + 0.34 + n * pitch
+        box(GATPOLY, left, y - 0.18, left + length, y + width + 0.66)
+        inset = max(0.07, (length - 4 * 0.34 + 0.18) / 2)
+        contacts(left + inset, left + length - inset, y + width + 0.4, y + width + 0.56)
+    box(GATPOLY, x + 0.34, y + width + 0.3, right - 0.34, y + width + 0.66)
+    return strips, right
+
+
+def tie(kind, y, left, right):
+    """A substrate tie under NMOS, an n-well tie under PMOS, 0.5 um high."""
+    box(ACTIV, left, y, right, y + 0.5)
+    if kind == "n":
+        box(PSD, left - 0.03, y - 0.03, right + 0.03, y + 0.53)
+    contacts(left + 0.1, right - 0.1, y + 0.17, y + 0.33, pitch=1.0)
+    box(METAL1, left, y, right, y + 0.5)
+    ties.append((SUPPLY[kind], y + 0.25))
+    diffusion["tie", kind].append((left, y, right, y + 0.5))
+
+
+# Each Metal2 (or Metal4) track is (net, y, right end, metal), and reaches its net's trunk.
+tracks, ties, diffusion = [], [], defaultdict(list)
+
+
+def row(kind, y, parts):
+    """One row of segments above the tie at y, centred in the block. Returns the next tie's y."""
+    supply = SUPPLY[kind]
+    x = (width - row_width(parts)) / 2
+    bottom = y + 0.5 + (0.6 if kind == "p" else 0.7)
+    tallest, lowest = max(part[1] for part in parts), min(part[1] for part in parts)
+    drains = symmetric(list(dict.fromkeys(net for *_, d, g, s, _ in parts for net in (s, d) if net != supply)))
+    gates = symmetric(list(dict.fromkeys(g for *_, d, g, s, _ in parts if g != supply)))
+    assert 0.45 + TRACK * len(drains) < lowest, f"{len(drains)} tracks do not fit on a {lowest} um finger"
+    level = {net: bottom + 0.45 + TRACK * n for n, net in enumerate(drains)}
+    channel = bottom + tallest + 0.8
+    level |= {("gate", net): channel + TRACK * n for n, net in enumerate(gates)}
+    top = channel + TRACK * max(len(gates), 1) - 0.15
+    ends = defaultdict(float)
+    for fingers, finger, length, drain, gate, source, name in parts:
+        strips, right = transistor(x, bottom, fingers, finger, length)
+        cell.add(gdstk.Label(name, ((x + right) / 2, bottom + finger / 2), rotation=math.pi / 2, layer=TEXT[0], texttype=TEXT[1]))
+        diffusion[kind].append((x, bottom, right, bottom + finger))
+        inset = 0.01 if gate == supply else 0.34
+        box(METAL1, x + inset, bottom + finger + 0.35, right - inset, top)
+        for n, middle in enumerate(strips):
+            net = source if n % 2 == 0 else drain
+            if net != supply:
+                via(middle, level[net], 0, 1)
+                ends[net, level[net]] = max(ends[net, level[net]], middle)
+                continue
+            box(METAL1, middle - 0.14, y + 0.4, middle + 0.14, bottom)
+            if gate == supply:
+                box(METAL1, middle - 0.14, bottom + finger - 0.1, middle + 0.14, top)
+        if gate != supply:
+            middle = (x + right) / 2
+            via(middle, level["gate", gate], 0, 1)
+            ends[gate, level["gate", gate]] = max(ends[gate, level["gate", gate]], middle)
+        x = right + GAP
+    if kind == "p":
+        box(PSD, (width - row_width(parts)) / 2 - 0.18, bottom - 0.4, x - GAP + 0.18, bottom + tallest + 0.9)
+    tracks.extend((net, at, end, 1) for (net, at), end in ends.items())
+    return max(top + 0.3, bottom + tallest + 0.95)
+
+
+def row_width(parts):
+    return sum(fingers * (length + 0.38) + 0.3 for fingers, _, length, *_ in parts) + GAP * (len(parts) - 1)
+
+
+# Rows of segments, from the tables and the netlists
+
+def table_row(kind, keys, line):
+    parts = []
+    for letter in line.split():
+        nets = devices[keys[letter]][0]
+        fingers, finger, length = sizes(keys[letter])
+        share = sum(other.split().count(letter) for _, table, other in ROWS if table is keys)
+        assert fingers % share == 0, f"{keys[letter]} has {fingers} fingers for {share} segments"
+        parts.append((fingers // share, finger, length, *nets[:3], title(keys[letter])))
+    dummy = [(1, parts[end][1], parts[end][2], *[SUPPLY[kind]] * 3, "dummy") for end in (0, -1)]
+    return [dummy[0], *parts, dummy[1]]
+
+
+pools = {key: sorted(name for name in devices if re.fullmatch(re.escape(prefix) + r"\w?", name)) for key, prefix in UNITS.items()}
+assert all(" ".join(UNIT_ROWS).split().count(key) == len(pools[key]) for key in UNITS), "unit table and netlist disagree"
+assert len({sizes(name) for pool in pools.values() for name in pool}) == 1, "the unit devices differ in size"
+unit = sizes(pools["B"][0])
+rows = [(kind, table_row(kind, keys, line)) for kind, keys, line in ROWS]
+for line in UNIT_ROWS:
+    parts = [(*unit, *devices[name][0][:3], title(name)) for name in (pools[key].pop() for key in line.split())]
+    rows.append(("p", [(*unit, *["VDD"] * 3, "dummy"), *parts, (*unit, *["VDD"] * 3, "dummy")]))
+width = max(row_width(parts) for _, parts in rows)
+
+# Miller capacitors, side by side and mirrored, fed from below
+y = 10.0
+size = number(devices["xa1.xcc"][2]["w"]) * 1e6
+for n, name in enumerate(("xa1.xcc", "xa2.xcc")):
+    (top_plate, bottom_plate), _, params = devices[name]
+    x = (width - 2 * size - 3.0) / 2 + n * (size + 3.0)
+    cell.add(gdstk.Label(title(name), (x + size / 2, y + size / 2), layer=TEXT[0], texttype=TEXT[1]))
+    cell.add(gdstk.Reference(kit[f"cap_cmim_w{params['w'][:-1]}_l{params['l'][:-1]}"], (x, y)))
+    shapes[METAL5].append((x - 0.6, y - 0.6, x + size + 0.6, y + size + 0.6))
+    plate, lug = (x + 2.5, x + 9.0) if n == 0 else (x + size - 2.5, x + size - 9.0)
+    plate_y, lug_y = y - 2.5 - 4.0 * n, y - 4.5 - 4.0 * n
+    box(METAL5, plate - 0.5, y - 0.6, plate + 0.5, plate_y - 0.4)
+    via(plate, plate_y, 3, 4)
+    box(TOPMETAL1, lug - 1.0, y, lug + 1.0, lug_y - 0.8)
+    box(METAL5, lug - 0.5, lug_y - 0.5, lug + 0.5, lug_y + 0.5)
+    via(lug, lug_y, 3, 5)
+    tracks += [(bottom_plate, plate_y, plate, 3), (top_plate, lug_y, lug, 3)]
+
+# Resistors, the two Rz around the VBP filter
+y += size + 3.0
+for name in ("xa1.xrz", "xbias.xrf", "xa2.xrz"):
+    (left, right, _), _, params = devices[name]
+    length = number(params["l"]) * 1e6
+    start = (width - length) / 2
+    cell.add(gdstk.Label(title(name), (start + length / 2, y + 0.5), layer=TEXT[0], texttype=TEXT[1]))
+    cell.add(gdstk.Reference(kit[f"rppd_w{params['w'][:-1]}_l{params['l'][:-1]}"], (start, y + 1.0), rotation=-math.pi / 2))
+    via(start - 0.28, y + 0.5, 0, 1)
+    via(start + length + 0.28, y + 0.5, 0, 1)
+    box(METAL2, start + length + 0.13, y + 0.35, start + length + 0.43, y + 1.85)
+    tracks += [(left, y + 0.5, start - 0.28, 1), (right, y + 1.7, start + length + 0.28, 1)]
+    y += 3.4
+
+# Transistors: NMOS rows on the substrate, PMOS rows in one n-well
+y += 1.0
+oxide_bottom = y - 1.0
+for n, (kind, parts) in enumerate(rows):
+    if kind == "p" and rows[n - 1][0] == "n":
+        tie("n", y, -0.5, width + 0.5)
+        y += 2.5
+        well_bottom = y - 0.8
+    tie(kind, y, -0.5, width + 0.5)
+    y = row(kind, y, parts)
+tie("p", y, -0.5, width + 0.5)
+box(NWELL, -1.2, well_bottom, width + 1.2, y + 1.2)
+box(THICKOX, -2.0, oxide_bottom, width + 2.0, y + 2.0)
+
+# Trunks, one Metal3 line per net on the left, twins side by side
+named = {net for net, *_ in tracks} - {"VDD", "VSS"}
+nets = ["VDD", "VSS"] + symmetric(sorted(named, key=lambda net: (net.count("."), net)))
+trunk = {net: -2.0 - TRUNK * n for n, net in enumerate(nets)}
+reach = defaultdict(list)
+for net, at, end, metal in tracks:
+    box(METALS[metal], trunk[net] - 0.3, at - 0.15, end + 0.3, at + 0.15)
+    via(trunk[net], at, min(metal, 2), max(metal, 2))
+    reach[net].append(at)
+for net, at in ties:
+    box(METAL1, trunk[net] - 0.3, at - 0.25, 0.0, at + 0.25)
+    box(METAL2, trunk[net] - 0.25, at - 0.25, trunk[net] + 0.25, at + 0.25)
+    via(trunk[net], at, 0, 2)
+    reach[net].append(at)
+ports = circuits["core"]["ports"]
+assert set(ports) <= set(reach), f"ports without a trunk: {set(ports) - set(reach)}"
+for net, spots in reach.items():
+    box(METAL3, trunk[net] - 0.3, min(spots) - 0.4, trunk[net] + 0.3, max(spots) + 0.4)
+    if net in ports:
+        cell.add(gdstk.Label(net, (trunk[net], max(spots)), layer=METAL3[0], texttype=LABEL))
+
+
+# Latch-up reach and wide-metal spacing, as drawn
+
+def farthest(areas, near):
+    """Largest distance from a corner or edge middle of an area to its nearest tie."""
+    worst = 0.0
+    for x0, y0, x1, y1 in areas:
+        for x in (x0, (x0 + x1) / 2, x1):
+            for y in (y0, (y0 + y1) / 2, y1):
+                worst = max(worst, min(math.hypot(max(a - x, 0, x - c), max(b - y, 0, y - d)) for a, b, c, d in near))
+    return worst
+
+
+def wide_spacing(layer, wide):
+    """Smallest gap beside a line wider than wide, over a parallel run above 1 um."""
+    closest = math.inf
+    for a in shapes[layer]:
+        if min(a[2] - a[0], a[3] - a[1]) <= wide:
+            continue
+        for b in shapes[layer]:
+            gap_x, gap_y = max(b[0] - a[2], a[0] - b[2]), max(b[1] - a[3], a[1] - b[3])
+            run_x, run_y = min(a[2], b[2]) - max(a[0], b[0]), min(a[3], b[3]) - max(a[1], b[1])
+            if gap_x > 0 and run_y > 1.0 or gap_y > 0 and run_x > 1.0:
+                closest = min(closest, max(gap_x, gap_y))
+    return closest
+
+
+print(f"N+ to substrate tie: {farthest(diffusion['n'], diffusion['tie', 'n']):.2f} um at most (LU.b, 20 um)")
+print(f"P+ to n-well tie: {farthest(diffusion['p'], diffusion['tie', 'p']):.2f} um at most (LU.a, 20 um)")
+for n, (wide, rule) in enumerate([(0.3, 0.22)] + [(0.39, 0.24)] * 4):
+    gap = wide_spacing(METALS[n], wide)
+    print(f"Metal{n + 1} beside lines over {wide} um: " + (f"{gap:.2f} um at least ({rule} um)" if gap < math.inf else "none"))
+
+for one in kit.values():
+    if one.name != "pcells":
+        library.add(one)
+library.write_gds(sys.argv[1] if len(sys.argv) > 1 else "build/gds/core.gds")
+print(f"core: {width + 2.0 + TRUNK * len(nets):.0f} um by {y + 2.0:.0f} um")
