@@ -3,9 +3,9 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all cells tables sizing test typ signoff setup plots compare-tail opamp-cmrr crossings layout layout-plot clean
+.PHONY: all cells tables sizing test typ signoff setup plots compare-tail opamp-cmrr crossings layout layout-plot rules clean
 
-all: cells sizing
+all: cells sizing layout
 
 setup:
 	$(PYTHON) -m pip install -q -r requirements.txt
@@ -39,6 +39,10 @@ build/gds/core.gds: layout/core.py layout/pcells.py cells/core.spice cells/opamp
 	mkdir -p build/gds
 	klayout -zz -r layout/pcells.py -rd out=build/gds/pcells.gds
 	$(PYTHON) layout/core.py $@
+
+# LU.b tie reach and wide-metal spacing on the built core
+rules: build/gds/core.gds
+	$(PYTHON) -m kaoina.rules $< core
 
 layout-plot: build/gds/core.gds
 	mkdir -p doc/plots

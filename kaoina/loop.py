@@ -6,6 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
+from kaoina import transfer
 from kaoina.measure import MeasureError, read_raw, vector
 
 LOOPS = ("a1", "a2", "a3", "a3_loop")
@@ -144,7 +145,36 @@ def core_figures(folder):
     return figures
 
 
-def noise_figures(folder, frequency=1e3):
+def noise_groups(folder, schematic=transfer.CORE):
+    """NOISE_GROUPS, with the core's devices named as their extracted pieces when the run holds the core extracted."""
+    cells_file = Path(folder) / "cells.spice"
+    if not cells_file.exists():
+        return dict(NOISE_GROUPS)
+    cells = transfer.subcircuits(transfer.read_lines(cells_file))
+    if "core" not in cells or not transfer.is_flat(cells, "core"):
+        return dict(NOISE_GROUPS)
+
+    # An extracted piece belongs to the schematic device on its drain, gate and source nets.
+    drawn = transfer.flatten(transfer.subcircuits(transfer.read_lines(schematic)), "core")
+    owners = transfer.map_pieces(drawn, transfer.flatten(cells, "core"))
+    prefix = f"{transfer.CORE_INSTANCE}."
+    groups = {}
+    for group, fragments in NOISE_GROUPS.items():
+        named = []
+        for fragment in fragments:
+            if not fragment.startswith(prefix):
+                named.append(fragment)
+                continue
+            device = fragment[len(prefix):].rstrip(".")
+            pieces = [f"{prefix}{piece}." for piece, paths in owners.items() if device in paths]
+            if not pieces:
+                raise LoopError(f"the extracted core has no piece of {device}")
+            named += pieces
+        groups[group] = tuple(named)
+    return groups
+
+
+def noise_figures(folder, frequency=1e3, schematic=transfer.CORE):
     names, values = read_raw(Path(folder) / "noise1.raw")
     at = np.flatnonzero(np.isclose(vector(names, values, "frequency").real, frequency, rtol=1e-3))
     if len(at) != 1:
@@ -158,7 +188,8 @@ def noise_figures(folder, frequency=1e3):
     if len(thermal) != 1 or not abs(vector(names, values, thermal[0])[0]) > 0:
         raise LoopError("Rg shows no body thermal noise in the noise run")
 
-    return {f"noise_{group}_nv": 1e9 * share(totals, fragments, gain)[0] for group, fragments in NOISE_GROUPS.items()}
+    groups = noise_groups(folder, schematic)
+    return {f"noise_{group}_nv": 1e9 * share(totals, fragments, gain)[0] for group, fragments in groups.items()}
 
 
 def main(arguments):

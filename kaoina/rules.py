@@ -113,19 +113,21 @@ class Uncovered:
     box: tuple
 
 
-def tie_reach(layers, reach=TIE_REACH):
-    """N+ areas outside a well that lie partly beyond reach of every substrate tie.
+def substrate_areas(layers):
+    """(N+ areas, substrate ties), both outside NWell and the p-well block.
 
-    An N+ area is active outside pSD and its block, a tie is active under pSD; both
-    count only outside NWell and the p-well block. Returns the uncovered pieces.
+    An N+ area is active outside pSD and its block, a tie is active under pSD.
     """
     well = merge(layers.get(NWELL, []), layers.get(PWELL_BLOCK, []))
     active = merge(layers.get(ACTIV, []))
     p_plus = merge(layers.get(PSD, []))
     n_plus = subtract(subtract(active, p_plus), merge(layers.get(NSD_BLOCK, [])))
-    n_plus = subtract(n_plus, well)
-    ties = subtract(intersect(active, p_plus), well)
+    return subtract(n_plus, well), subtract(intersect(active, p_plus), well)
 
+
+def tie_reach(layers, reach=TIE_REACH):
+    """N+ areas outside a well that lie partly beyond reach of every substrate tie, as uncovered pieces."""
+    n_plus, ties = substrate_areas(layers)
     reached = gdstk.offset(ties, reach, join="round", tolerance=ROUND, precision=1e-6) if ties else []
     pieces = subtract(n_plus, merge(reached))
     return [Uncovered(polygon.area(), tuple(map(tuple, polygon.bounding_box())))
@@ -217,6 +219,13 @@ def main(arguments):
         raise SystemExit("usage: python3 -m kaoina.rules LAYOUT.gds [CELL]")
     layers = load(*arguments)
 
+    # A layout with no N+ outside a well gives LU.b nothing to judge, which is no pass.
+    n_plus, ties = substrate_areas(layers)
+    print(f"n_plus_areas = {len(n_plus)}")
+    print(f"substrate_ties = {len(ties)}")
+    if not n_plus:
+        raise RuleError("no N+ area outside a well, so LU.b has nothing to measure")
+
     uncovered = tie_reach(layers)
     for piece in uncovered:
         print(f"LU.b: {piece.area_um2:.3f} um^2 of N+ beyond {TIE_REACH:g} um of a tie, box {piece.box}")
@@ -226,7 +235,10 @@ def main(arguments):
     for one in violations:
         print(f"{one.layer}: space {one.space_um:.3f} um (rule {one.rule.space:g} beside lines wider than "
               f"{one.rule.width:g}) over a run of {one.run_um:.2f} um, box {one.box}")
-    for name in WIDE_RULES:
+    for name, rule_list in WIDE_RULES.items():
+        shapes = merge(layers.get(METALS[name], []))
+        parts = sum(len(opening(shapes, rule.width)) for rule in rule_list)
+        print(f"wide_parts_{name.lower()} = {parts}")
         print(f"wide_space_{name.lower()} = {sum(one.layer == name for one in violations)}")
     return 1 if uncovered or violations else 0
 

@@ -11,6 +11,7 @@ from kaoina import loop
 
 CASES = Path(__file__).parent / "cases"
 GENERATED = ["loop_stability/loop_voltage.raw", "loop_stability/loop_current.raw", "loop_noise/noise1.raw",
+             "loop_noise_extracted/noise1.raw",
              "loop_noise_cold/noise1.raw", "loop_truncated.raw", "loop_garbled.raw"]
 
 
@@ -147,6 +148,38 @@ def test_stability_figures():
 def test_noise_figures():
     figures = loop.noise_figures(CASES / "loop_noise")
     assert figures == pytest.approx({"noise_pair_nv": 40, "noise_mirror_nv": 30, "noise_rg_nv": 18}, rel=1e-6)
+
+
+def extracted_run(folder, extracted="transfer_extracted.spice"):
+    (folder / "noise1.raw").write_text((CASES / "loop_noise_extracted" / "noise1.raw").read_text())
+    (folder / "cells.spice").write_text((CASES / extracted).read_text())
+    return folder
+
+
+def test_noise_figures_on_extracted_pieces(tmp_path):
+    figures = loop.noise_figures(extracted_run(tmp_path), schematic=CASES / "transfer_schematic.spice")
+    assert figures == pytest.approx({"noise_pair_nv": 40, "noise_mirror_nv": 30, "noise_rg_nv": 18}, rel=1e-6)
+
+
+def test_noise_groups_name_every_piece(tmp_path):
+    groups = loop.noise_groups(extracted_run(tmp_path), schematic=CASES / "transfer_schematic.spice")
+    assert groups["pair"] == ("xcore.x0.", "xcore.x1.", "xcore.x2.", "xcore.x3.", "xcore.x12.", "xcore.x13.")
+    assert groups["mirror"] == ("xcore.x4.", "xcore.x5.", "xcore.x14.", "xcore.x15.")
+    assert groups["rg"] == loop.NOISE_GROUPS["rg"]
+
+
+def test_noise_on_extracted_pieces_without_their_netlist_raises(tmp_path):
+    (tmp_path / "noise1.raw").write_text((CASES / "loop_noise_extracted" / "noise1.raw").read_text())
+    with pytest.raises(loop.LoopError, match="expected one"):
+        loop.noise_figures(tmp_path, schematic=CASES / "transfer_schematic.spice")
+
+
+def test_noise_with_unmapped_piece_raises(tmp_path):
+    folder = extracted_run(tmp_path)
+    text = (folder / "cells.spice").read_text().replace("X5 OUTP xa1_mir VSS", "X5 OUTN xa1_mir VSS")
+    (folder / "cells.spice").write_text(text)
+    with pytest.raises(loop.LoopError, match="matches no schematic device"):
+        loop.noise_figures(folder, schematic=CASES / "transfer_schematic.spice")
 
 
 def test_noise_without_resistor_thermal_raises():

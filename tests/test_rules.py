@@ -86,3 +86,9 @@ def test_missing_gds_fails_the_command(tmp_path):
     result = subprocess.run([sys.executable, "-m", "kaoina.rules", str(tmp_path / "absent.gds")],
                             capture_output=True, text=True)
     assert result.returncode != 0 and "no such GDS" in result.stderr
+
+
+def test_layout_without_n_plus_fails_the_command(tmp_path):
+    path = write(tmp_path, rules_cases.WIDE["m1_close"][0], "metal_only")
+    result = subprocess.run([sys.executable, "-m", "kaoina.rules", str(path)], capture_output=True, text=True)
+    assert result.returncode != 0 and "nothing to measure" in result.stderr

@@ -26,6 +26,14 @@ DEVICES = [
     for device, model, total in [("xm1", "pmos", 2e-6), ("xm2", "pmos", 2e-6),
                                  ("xm3", "nmos", 1.5e-6), ("xm4", "nmos", 1.5e-6)]
 ] + [("xa3.xm1", "pmos", 1e-6)]
+# The core's devices as their extracted pieces in transfer_extracted.spice, which is drawn
+# from transfer_schematic.spice: A1's pair devices in two pieces, the rest in one.
+PIECES = {
+    "xcore.xa1.xm1": ("xcore.x0", "xcore.x1"), "xcore.xa1.xm2": ("xcore.x2", "xcore.x3"),
+    "xcore.xa2.xm1": ("xcore.x12",), "xcore.xa2.xm2": ("xcore.x13",),
+    "xcore.xa1.xm3": ("xcore.x4",), "xcore.xa1.xm4": ("xcore.x5",),
+    "xcore.xa2.xm3": ("xcore.x14",), "xcore.xa2.xm4": ("xcore.x15",),
+}
 RG_TOTAL = 1.8e-6
 RG_THERMAL = 0.99 * RG_TOTAL
 NOISE_GAIN = 100
@@ -72,14 +80,17 @@ def stability():
     return voltage, current
 
 
-def noise(rg_thermal):
+def noise(rg_thermal, extracted=False):
     """One point at 1 kHz; each device shows two flicker parts, the first empty, and idid."""
     output = np.sqrt(sum(total**2 for *_, total in DEVICES) + RG_TOTAL**2)
     parts = [("inoise_spectrum", output / NOISE_GAIN)]
     for device, model, total in DEVICES:
-        name = f"onoise_n.xdut.{device}.nsg13_hv_{model}"
-        parts += [(name, total), (f"{name}_flicker", 0.0), (f"{name}_flicker", 0.8 * total),
-                  (f"{name}_idid", 0.6 * total)]
+        pieces = PIECES.get(device, (device,)) if extracted else (device,)
+        for piece in pieces:
+            name = f"onoise_n.xdut.{piece}.nsg13_hv_{model}"
+            part = total / np.sqrt(len(pieces))
+            parts += [(name, part), (f"{name}_flicker", 0.0), (f"{name}_flicker", 0.8 * part),
+                      (f"{name}_idid", 0.6 * part)]
     name = "onoise_n.xdut.xnetwork.xrg_0.nr1"
     parts += [(name, RG_TOTAL), (f"{name}_body 1/f noise", 0.0), (f"{name}_body thermal noise", rg_thermal),
               (f"{name}_end 1 resistance thermal noise", np.sqrt(RG_TOTAL**2 - RG_THERMAL**2))]
@@ -95,6 +106,7 @@ def write(folder):
         "loop_stability/loop_voltage.raw": voltage,
         "loop_stability/loop_current.raw": current,
         "loop_noise/noise1.raw": warm,
+        "loop_noise_extracted/noise1.raw": noise(RG_THERMAL, extracted=True),
         # only Rg's thermal part zeroed
         "loop_noise_cold/noise1.raw": noise(0.0),
         # last six numbers cut off
