@@ -21,26 +21,31 @@ TRUNK = 1.2
 # Placement, from the bottom up
 # A letter is one segment of the device that it names, and a device is cut into as many
 # segments as it has letters in its table. Every row gets a dummy at both ends.
+# The second pair row is the first turned half round with each device's partner in its
+# place, so every pair device meets its partner four times, a dummy once and the other
+# op-amp three times, in A1 and A2 alike. Each mirror device meets its partner twice, a
+# dummy once and the other op-amp once.
 MIRRORS = {"E": "xa1.xm3", "F": "xa1.xm4", "G": "xa2.xm3", "H": "xa2.xm4"}
 SECOND = {"M": "xa1.xm6", "N": "xa2.xm6", "S": "xbias.xmn1", "V": "xbias.xmn2"}
 PAIRS = {"A": "xa1.xm1", "B": "xa1.xm2", "C": "xa2.xm1", "D": "xa2.xm2"}
 CASCODES = {"K": "xa1.xm5cas", "L": "xa2.xm5cas", "J": "xbias.xmbc"}
 ROWS = [
     ("n", MIRRORS, "E F H G"),
-    ("n", MIRRORS, "G H F E"),
+    ("n", MIRRORS, "F E G H"),
     ("n", SECOND, "M S V N"),
-    ("p", PAIRS, "A B C D D C B A"),
-    ("p", PAIRS, "B A D C C D A B"),
+    ("p", PAIRS, "A B C D B A D C"),
+    ("p", PAIRS, "D C B A C D A B"),
     ("p", CASCODES, "K J L"),
 ]
 
 # Unit PMOS on VBP: tails T, second-stage loads O, the VBP diode B and the VBC branch U.
-# Each row is symmetric about its centre column, so every group has its centroid there.
+# A half turn about U maps the array onto itself with A1 and A2 exchanged, so both op-amps
+# see like neighbours. T1, O1 and B each balance about U, which makes it every group's centroid.
 UNITS = {"T1": "xa1.xm5", "T2": "xa2.xm5", "O1": "xa1.xm7", "O2": "xa2.xm7", "B": "xbias.xmbp", "U": "xbias.xmbu"}
 UNIT_ROWS = [
-    "O2 O1 O2 T1 O1 T2 O1 T1 O2 O1 O2",
-    "O2 T2 T1 O1 B  U  B  O1 T1 T2 O2",
-    "O1 O2 O1 T2 O2 T1 O2 T2 O1 O2 O1",
+    "O2 O1 O2 O1 O2 O1 B  T1 T2 T1 T2",
+    "O1 O2 O1 T2 O2 U  O1 T1 O2 O1 O2",
+    "T1 T2 T1 T2 B  O2 O1 O2 O1 O2 O1",
 ]
 
 
