@@ -69,14 +69,15 @@ plots: compare-tail
 	$(PYTHON) -m kaoina.plots rejection build/signoff/kaoina.sim.cmrr_sweep/spec/cmrr_sweep \
 		build/plain_tail/build/signoff/kaoina.sim.cmrr_sweep/spec/cmrr_sweep doc/plots/rejection.png
 
-# Rejection with the cascoded tail and, in a patched copy, with a plain one
+# Rejection with the cascoded tail and, in a patched copy, with a plain one, both on the
+# schematic since the drawn core has the cascoded tail
 compare-tail: cells
-	signoff sim signoff/kaoina.toml cmrr_sweep --corner slow_hot --samples 30
+	signoff sim signoff/kaoina.toml cmrr_sweep --corner slow_hot --samples 30 --schematic
 	rm -rf build/plain_tail
 	mkdir -p build/plain_tail
 	git ls-files cells benches kaoina signoff | grep -v '^signoff/pending' | xargs cp --parents -t build/plain_tail
 	patch -d build/plain_tail -p1 < benches/variants/plain_tail.patch
-	cd build/plain_tail && signoff sim signoff/kaoina.toml cmrr_sweep --corner slow_hot --samples 30
+	cd build/plain_tail && signoff sim signoff/kaoina.toml cmrr_sweep --corner slow_hot --samples 30 --schematic
 
 # Each op-amp's own rejection against its tail zero at typ, cascoded and, in a patched copy, plain
 OPAMP_CMRR := build/opamp_cmrr

@@ -150,18 +150,204 @@ width moves the drain step by about 80 uV and the turn from 0.98 of the zero to
 gave drain steps of -1.5 to 2.1 mV and own rejections of 95 to 123 dB at 10 Hz,
 with turns at 62 to 257 times the zero.
 
-Plain tail masked by the mirror pole
-------------------------------------
+Plain tail turns below its zero
+-------------------------------
 
 With the drain step closed, the plain tail still turns at 1.59 kHz, 0.074 of its
 21.5 kHz zero (runs/opamp_cmrr.txt, schematic, typ). Below that its own path
 sets 135.0 dB. Above a few kHz both tails fall at 40 dB per decade and agree
-within 1 dB from 10 kHz up, because the tail's capacitive current (rising with
-frequency) is copied by a mirror whose own phase lag also grows with frequency.
-For the plain tail to follow its zero, the mirror pole would have to sit about
-14 times higher, or the static conversion be that much larger, which would only
-lower the rejection. We found no size within the topology that does it, so this
-part stays unmet.
+within 1 dB from 10 kHz up. The cascoded tail leads the plain one at 10 Hz by
+32.7 dB, where the ratio of the two tail resistances predicts 44.4 dB. Our first
+reading was that the mirror pole holds the turn down, since the tail's
+capacitive current is copied by a mirror whose own phase lag grows with
+frequency, and that a pole about 14 times higher would bring the turn to the
+zero. The turn is where the part of the common-mode gain that rises with
+frequency (the rising term) overtakes the flat part, and the attempts below
+show that the pole is only part of the rising term.
 
-For the same reason the cascoded tail leads the plain one at 10 Hz by 32.7 dB,
-where the ratio of the two tail impedances predicts 44.4 dB.
+We made three attempts to bring the plain tail's turn up to its zero, each in
+its own copy of the tree with the unchanged netlist beside them
+for reference. In every copy we
+trimmed the mirror width on its grid so that the cascoded drain step at typ
+stayed within 0.1 mV, and we kept the plain-tail patch as it is (it applied
+without change). All runs are on the schematic. The rejection figures come from
+``make opamp-cmrr`` in each copy at typ, the noise from
+``signoff sim signoff/kaoina.toml noise --corner slow_hot --schematic``, the
+phase margins from
+``signoff sim signoff/kaoina.toml stability --corner fast_hot --schematic``
+and the offset from
+``signoff sim -j 2 signoff/kaoina.toml mismatch --corner slow_hot --samples 30 --schematic``.
+The limits are 80 nV/rtHz for noise, 55 deg for each phase margin and 4.5 mV
+for the offset.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Plain R_SS, C_SS, zero, turn, turn/zero
+     - Cascoded turn/zero
+     - Own CMRR at 10 Hz, cascoded and plain
+     - Cascoded lead at 10 Hz, measured and predicted
+     - Noise, slow_hot
+     - PM A1, A2, A3 and A3 in circuit, fast_hot
+     - Offset, slow_hot, 3 sigma
+   * - Netlist as it is (mirror 58.14 um by 12 um, 6 fingers, pair L 2.25 um)
+     - 55.4 MOhm, 133 fF, 21.5 kHz, 1.59 kHz, 0.074
+     - 0.98
+     - 167.6 dB, 135.0 dB
+     - 32.7 dB, 44.4 dB
+     - 74.0 nV/rtHz
+     - 64.9, 64.9, 62.6, 72.0 deg
+     - 1.57 mV
+   * - Attempt 1, mirror 30.90 um by 6 um, 3 fingers (drain step 0.075 mV)
+     - 55.4 MOhm, 133 fF, 21.5 kHz, 2.06 kHz, 0.096
+     - 0.72
+     - 165.0 dB, 131.1 dB
+     - 33.9 dB, 44.4 dB
+     - 98.2 nV/rtHz (missed)
+     - 75.4, 75.4, 73.2, 76.2 deg
+     - not run
+   * - Attempt 2, mirror 17.76 um by 3 um, 2 fingers (drain step 0.038 mV)
+     - 55.4 MOhm, 133 fF, 21.5 kHz, 2.35 kHz, 0.109
+     - 0.26 (missed)
+     - 169.5 dB, 127.1 dB
+     - 42.4 dB, 44.4 dB
+     - 158.7 nV/rtHz (missed)
+     - 78.7, 78.7, 78.2, 77.4 deg
+     - not run
+   * - Attempt 3, pair L 1.5 um (W and fingers kept), mirror 58.08 um by 12 um (drain step 0.010 mV)
+     - 56.8 MOhm, 133 fF, 21.1 kHz, 2.29 kHz, 0.109
+     - 0.675
+     - 170.6 dB, 132.0 dB
+     - 38.7 dB, 44.4 dB
+     - 76.2 nV/rtHz
+     - 69.7, 69.7, 64.7, 75.1 deg
+     - 1.77 mV
+
+The shorter mirrors raise its pole as expected. From the operating point at typ
+the pole gm3 over the capacitance on ``mir`` moves from 1.5 MHz to 5.4 MHz at
+6 um and to 16.4 MHz at 3 um, 3.6 and 11 times higher. The plain turn, however,
+only moves from 1.59 kHz to 2.06 and 2.35 kHz, while the mirror noise takes the
+noise row out of its limit. The 3 um mirror also pulls
+the cascoded turn down to a quarter of its zero, and no width we tried brought it
+above 0.55 (widths from 17.70 to 17.82 um, drain steps from -0.20 to 0.27 mV).
+With the 6 um mirror the cascoded ratio ran between 0.24 and 1.6 over seven
+widths from 30.84 to 31.02 um, and we kept the one that gave 0.72.
+
+The third attempt keeps the mirror and shortens the pair. It holds every row
+we ran, but the plain turn only reaches 0.109 of its zero. The noise margin
+shrinks from 6.0 to 3.8 nV/rtHz and the offset grows by 0.2 mV. The cascoded
+turn sits at 0.675 of its zero, just inside the factor of 1.5, and the next
+grid step of the mirror width (58.14 um) gives 3.2. The worst mismatch samples
+of the same run keep 86.1 dB of DC CMRR and 78.4 dB at 20 kHz (86.0 and 78.1 dB
+for the netlist as it is).
+
+To see what holds the turn down we also ran the plain tail alone at typ
+(``signoff sim signoff/kaoina.toml opamp_cmrr --corner typ --schematic`` in a
+patched copy). The added capacitors leave the
+topology, and none of these probes was checked against any other row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change to the plain-tail op-amp
+     - Turn
+     - Turn/zero
+     - Own CMRR at 10 Hz
+   * - none
+     - 1.59 kHz
+     - 0.074
+     - 135.0 dB
+   * - 2 pF added on ``mir``
+     - 1.36 kHz
+     - 0.063
+     - 135.0 dB
+   * - 6 pF added on ``mir``
+     - 0.94 kHz
+     - 0.044
+     - 135.0 dB
+   * - Pair L 1.0 um
+     - 3.55 kHz
+     - 0.17
+     - 127.9 dB
+   * - Mirror 3 um and pair L 1.0 um
+     - 4.37 kHz
+     - 0.21
+     - 123.8 dB
+   * - Pair W and fingers halved
+     - 1.93 kHz
+     - 0.052
+     - 134.0 dB
+
+Adding capacitance on ``mir`` lowers the turn much less than in proportion, so
+the mirror pole sets only about a third of the rising term. Where the turn does
+rise, it rises with the plain tail's static conversion, and the 10 Hz
+rejection falls by about as much. We conclude that within this topology the
+plain turn cannot be brought within 1.5 times its zero while every binding row
+keeps its margin. The best figure that holds all rows we ran is 0.109
+(attempt 3), and the best figure of any run is 0.21, with noise far out of its
+limit.
+
+The netlist keeps the 12 um mirror and the 2.25 um pair. Attempt 3 would raise
+the ratio from 0.074 to 0.109 and still miss the factor of 1.5 by far, at the
+cost of a third of the noise margin and with the cascoded ratio on the edge of
+its own bound. What else sets the rising term we have not found. The figure
+stays open in signoff/pending as ``plain_tail_turn``.
+
+Noise shares lost on the extracted core
+---------------------------------------
+
+The noise post finds the pair, mirror and Rg shares by device path, such as
+``xcore.xa1.xm1``. Once signoff/kaoina.toml listed the core with its layout, the
+extracted core came in flat with Magic's device names. The post found none of
+the core's devices, and the noise bench failed with "0 noise totals hold
+'xcore.xa1.xm1.', expected one" even though the total noise was there.
+
+We gave the post the mapping that the sample transfer already uses. Each
+extracted piece belongs to the schematic device whose drain, gate and source
+nets it shares, so the groups are renamed piece by piece before the shares are
+summed. A device with no piece is an error, never a share of zero. tests/test_loop.py runs it on a small extracted case
+(tests/cases/loop_noise_extracted, typed out by tests/cases/loop_cases.py).
+
+Mirror and pair halves with unequal neighbours
+----------------------------------------------
+
+The first drawn rows were symmetric about their centres, which puts each
+device's centroid in the middle but does not give the two halves of a mirror
+like neighbours. In the mirror rows (``E F H G`` over ``G H F E``) M3 of A1 met
+a dummy twice and M4 never, and in the pair rows (``A B C D D C B A`` over
+``B A D C C D A B``) A2's devices met their own segments in the middle where
+A1's met dummies. An etch or stress gradient at a row end would then have
+moved one half of a mirror and not the other, which is an offset.
+
+The second row is now the first turned half round with each device's partner
+in its place (``F E G H`` and ``D C B A C D A B``). Each mirror device meets its
+partner twice, a dummy once and the other op-amp once, and each pair device
+meets its partner four times, a dummy once and the other op-amp three times,
+in A1 and A2 alike. The counts are written beside the rows in layout/core.py.
+
+Tail units off centre
+---------------------
+
+In the first unit array every row was symmetric about its centre column, but
+A1's tail units sat lower than A2's: the centroid of A1's five units was 0.4 of
+a row pitch below that of A2's. A vertical gradient across the array then
+gives the two tails different currents, and the match of the tails sets the
+open-loop gain match that limits the rejection at 20 kHz (design review,
+finding 10).
+
+The array is now arranged so that a half turn about the VBC branch unit maps it
+onto itself with A1 and A2 exchanged. The tails, the second-stage loads and the
+VBP diode all have their centroid on that unit, and A1's and A2's tail units
+have the same neighbours (the other tail six times, a dummy, a load of each
+op-amp and the VBP diode once each).
+
+Bias mirror drawn side by side
+------------------------------
+
+The NMOS mirror of the VBC branch (``xmn1`` and ``xmn2``, 5 um by 20 um) has
+one finger each, so it cannot be drawn as a common centroid. The two devices
+sit next to each other in the middle of the second-stage row, between the two
+M6. Their mismatch moves only VBC, which has about 0.14 V of margin for the
+tail cascode at slow_cold, so we left them so. Splitting them into two fingers
+each would allow a centroid if the margin is ever needed.

@@ -3,11 +3,12 @@ Design review
 
 The plan was reviewed before design work by reviewers who had no part in it.
 They worked concrete cases through it by hand and reported only faults that
-they could show. A second reading of the plan and the specification added the
-last two rows. The table keeps each finding with its failing case, its
-severity, the fix that went into the design and the test or run that covers it.
-Figures named here come from ``signoff run signoff/kaoina.toml`` on the
-schematic unless a row says otherwise.
+they could show. A second reading of the plan and the specification added
+rows 11 and 12, and a review of the first cut added rows 13 and 14. The table
+keeps each finding with its failing case, its severity, the fix that went into
+the design and the test or run that covers it. Figures named here come from
+``signoff run signoff/kaoina.toml`` in the CI run, where the core is extracted
+and A3 and the network are schematic, unless a row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -29,8 +30,10 @@ schematic unless a row says otherwise.
        of the input device. The stability bench breaks each loop inside
        kaoina between the network's FBP (FBN) and the core, with R2, Cf
        and the gate in the loop, and drives A1 and A2 in common mode.
-     - Rows pm_input_p and pm_input_n at every corner, worst 64.6 deg at
-       fast_hot. The extracted repeat is pending.
+     - Rows pm_input_p and pm_input_n at every corner on the extracted
+       core, worst {{pm_input}}. Row pm_core of ``signoff run
+       signoff/core.toml`` takes each op-amp of the drawn core alone at
+       unity feedback with the network's loads, worst {{pm_core}}.
    * - 2
      - M6 sized to M3's gate voltage inherits M3's strong inversion, gm6
        about 59 uS, and A3's margin falls to about 51 deg.
@@ -54,28 +57,31 @@ schematic unless a row says otherwise.
      - With the kit's HV PMOS flicker coefficient and a 4 um NMOS mirror,
        the front end came to about 150 nV/rtHz against 80.
      - Breaks binding row 5
-     - Input pair of 800 um^2 (355 um by 2.25 um), mirror at L = 20 um with
-       300 um^2, its pole carried in the phase-margin rows.
-     - Row noise at every corner, worst 67.5 nV/rtHz at slow_hot. The noise
-       bench also prints the pair, mirror and Rg shares.
+     - Input pair of 800 um^2 (355 um by 2.25 um), mirror of 58.14 um by
+       12 um (700 um^2) at the ratio that row 13 needs, its pole carried in
+       the phase-margin rows.
+     - Row noise at every corner on the extracted core, worst {{noise}}. The
+       noise bench also prints the pair, mirror and Rg shares, found by
+       extracted piece.
    * - 5
      - The input sees Vos1 - Vos2, so 0.8 mV per op-amp gives 3.4 mV at
        3 sigma, and a 13 um^2 mirror gave 4.0 to 4.8 mV. A 30-sample sigma
        can read 20 % high.
      - Breaks binding row 4
-     - Pair of 800 um^2 and mirror of 300 um^2.
-     - Row offset, 3 sigma of 30 samples at every corner, worst 1.41 mV.
+     - Pair of 800 um^2 and mirror of 700 um^2, each drawn as a common
+       centroid with dummies.
+     - Row offset, 3 sigma of 30 samples at every corner on the extracted
+       core, worst {{offset}}.
    * - 6
      - The plan's layout text put the tail cascodes among the unit devices
        on VBP. Built that way M5 goes into triode and the cascoded tail is
        gone.
      - Breaks LVS or the main feature
-     - In the netlist each M5C is its own wide device (73.5 um by 1 um) on
-       VBC. The layout is not drawn yet and must keep it so.
-     - LVS of the drawn core, pending under ``core_layout``. ``make
-       compare-tail`` compares the cascoded tail with a plain one (design
-       notes): at 20 kHz the two agree, because the pair's own source
-       junctions dominate the tail node.
+     - Each M5C is its own wide device (73.5 um by 1 um) on VBC, in the
+       netlist and in its own row of the drawn core.
+     - LVS of the drawn core matched in ``signoff run signoff/core.toml``,
+       whose planted fault (the Miller plates swapped) LVS caught. What the
+       cascode buys is in rows 13 and 14.
    * - 7
      - A3's inputs sit at 0.8 OUTP + 0.2 REF, up to 1.68 V at slow_cold, so
        a VBC set for A1 leaves A3's cascode near triode on positive peaks.
@@ -109,10 +115,13 @@ schematic unless a row says otherwise.
        rejection at 20 kHz is \|A(20 kHz)\| over the relative gain
        mismatch, whatever G1 is.
      - Degrades margin of binding row 3
-     - Tails of five 100 um^2 units, both Miller capacitors to be drawn in
-       one array, and the 20 kHz open-loop gain kept high.
-     - Row cmrr_20k at every corner, worst 80.9 dB at slow_hot. The model's
-       fitted gain mismatch is pending under ``model``.
+     - Tails of five 100 um^2 units, A1's and A2's units interleaved in one
+       array about a common centroid, both Miller capacitors in one array,
+       and the 20 kHz open-loop gain kept high.
+     - Row cmrr_20k at every corner on the extracted core, worst {{cmrr_20k}},
+       and row cmrr_20k_extracted with the schematic's samples carried to
+       the extracted core, worst {{cmrr_20k_extracted}}. The model's fitted
+       gain mismatch is pending under ``model``.
    * - 11
      - The planned A3 bench measured the margin inside kaoina, where R4
        against R3 gives a feedback factor of 0.2. The bench reads that
@@ -130,7 +139,37 @@ schematic unless a row says otherwise.
        block decks get other deviations from the same seed, and the real
        worst sample with layout parasitics is never simulated.
      - Breaks binding row 3 unseen once extracted
-     - Save the worst sample's deviations by device name and apply them to
-       the matching devices of the extracted core and the model's decks,
-       checking first that the schematic reproduces its CMRR.
-     - Not built yet, pending under ``worst_sample``.
+     - The transfer bench reads each schematic device's deviations for a
+       sample (delvto, factuo, and w and l where drawn) and applies them by
+       name to the schematic and to every extracted piece of that device.
+     - Row transfer_schematic at every corner over 30 samples, the
+       schematic with the applied deviations within {{transfer}} of the
+       kit-drawn sample, and row cmrr_20k_extracted (row 10). The model's
+       decks are pending under ``model``.
+   * - 13
+     - Each op-amp alone at unity feedback with a common-mode tone had its
+       own rejection flat at about 95 dB to 30 kHz with the cascoded and
+       the plain tail alike, so the tail zero showed in no figure. The mirror
+       node ``mir`` sat at M3's gate voltage and ``first`` at M6's, 0.19 V
+       lower, and the pair's unequal output conductances turned the common
+       mode into a differential current.
+     - Hides the main feature
+     - Mirror sized so that ``mir`` sits at M6's gate voltage (58.14 um by
+       12 um, drain step -0.07 mV at typ). Three mirror sizes and their
+       noise and margins are in the design notes.
+     - ``make opamp-cmrr`` (runs/opamp_cmrr.txt, schematic, typ): the
+       cascoded tail's own rejection is 167.6 dB at 10 Hz and turns at 0.98
+       of its 128 Hz zero. Mismatch samples bring the step back to 1 or 2
+       mV and the rejection at 10 Hz to 95 to 123 dB (design notes).
+   * - 14
+     - With the drain step closed, the plain tail's own rejection turns at
+       1.59 kHz, 0.074 of its 21.5 kHz zero, and the cascoded tail leads it
+       at 10 Hz by 32.7 dB where the two tail resistances predict 44.4 dB.
+       At 20 kHz the two tails differ by 0.2 dB (99.6 and 99.4 dB).
+     - Overstates the main feature
+     - None found within the topology. Three recorded attempts (shorter
+       mirrors, a shorter pair) reached 0.109 at best while every row held,
+       and showed that the mirror pole sets only about a third of the
+       rising term (design notes).
+     - ``make opamp-cmrr`` and ``make compare-tail``. The best figure stands
+       as the project's pending row ``plain_tail_turn``.

@@ -69,7 +69,7 @@ def loop_gains(folder, output):
     phase.set_ylabel("phase (deg)")
     phase.set_xlabel("frequency (Hz)")
     magnitude.set_ylim(-40, 110)
-    magnitude.set_title("Loop gain, A1 in circuit (solid), A3 at unity (dashed), schematic", fontsize=10)
+    magnitude.set_title("Loop gain, A1 in circuit (solid), A3 at unity (dashed), core extracted", fontsize=10)
     magnitude.legend(fontsize=6, ncol=2, loc="lower left")
     for axes in (magnitude, phase):
         axes.grid(True, which="both", alpha=0.3)
@@ -87,7 +87,7 @@ def transient(folder, output):
               label="input common mode, less its mean")
     axes.set_xlabel("time (ms)")
     axes.set_ylabel("V")
-    axes.set_title("Power-up, 1 kHz signal and 20 kHz tone at typ, schematic")
+    axes.set_title("Power-up, 1 kHz signal and 20 kHz tone at typ, core extracted")
     axes.grid(True, alpha=0.3)
     axes.legend(fontsize=8, loc="lower right")
     figure.tight_layout()

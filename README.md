@@ -2,7 +2,7 @@
 
 kaoina is the front end of a resistive-bridge pressure and strain sensor chip on IHP SG13G2. It amplifies the bridge's differential output by 100 (40 dB) and holds its common-mode rejection out to 20 kHz, where alternator ripple and ignition noise arrive on long harness wires. It is built from 3.3 V sg13_hv devices only and draws about 50 uA.
 
-It is the classic three-op-amp instrumentation amplifier. A1 and A2 give a differential gain of 25 and pass the common mode at unity, and the difference stage A3 with four matched resistors gives another 4 around the reference pin REF. What sets it apart is the tail of each input pair: a small PMOS cascode sits between the five-unit tail source and the pair's common source, so the tail node sees only the cascode's drain junction and the tail resistance grows by the cascode's intrinsic gain. Each op-amp's own rejection then holds well past 20 kHz. In this first cut the tail node's capacitance is mostly the input pair's own source junctions, so at 20 kHz the cascode changes little, and the front end's rejection there is set by how well the open-loop gains of A1 and A2 match (see doc/design_notes.rst).
+It is the classic three-op-amp instrumentation amplifier. A1 and A2 give a differential gain of 25 and pass the common mode at unity, and the difference stage A3 with four matched resistors gives another 4 around the reference pin REF. What sets it apart is the tail of each input pair: a small PMOS cascode sits between the five-unit tail source and the pair's common source, so that the tail resistance R_SS grows by the cascode's intrinsic gain. In `make opamp-cmrr` (runs/opamp_cmrr.txt, schematic, typ) it raises R_SS from 55 MOhm to 9.2 GOhm, and each op-amp's own rejection at 10 Hz from 135 dB to 168 dB, and that rejection turns at 125 Hz against a tail zero of 128 Hz. The tail node's capacitance hardly moves (133 fF against 135 fF, mostly the pair's own source junctions), so at 20 kHz both tails give the op-amp 99.5 dB within 0.2 dB, and the front end's rejection there is set by how well the open-loop gains of A1 and A2 match. The op-amp's own figures hold only while both halves of the pair see the same drain voltage, and three mismatch samples brought its rejection at 10 Hz down to 95 to 123 dB (doc/design_notes.rst, sections on the op-amp rejection).
 
 ```
           +---------------- core ------------------+
@@ -60,23 +60,33 @@ The tests:
 make test
 ```
 
-`.ci/run` installs what it needs, builds everything with make, runs the tests, then runs `signoff run` whole on each configuration in `signoff/` and prints the open items.
+`.ci/run` installs what it needs, builds everything with make (the gm/ID tables, the sizing and the drawn core), runs the tests and the rule script on the built GDS, then runs `signoff run` whole on each configuration in `signoff/` and prints the open items.
+
+The drawn core and its plot:
+
+```
+make layout layout-plot
+```
+
+`make layout` places the kit's PCells, made one at a time in KLayout, with layout/core.py (gdstk) into build/gds/core.gds, which is never committed. `make rules` measures two of the kit's rules on it (LU.b tie reach and the space beside wide metal). `make opamp-cmrr` records each op-amp's own rejection against its tail zero in runs/opamp_cmrr.txt, and `make crossings` records the benches at the crossings of the specification's ranges in runs/crossings.txt.
 
 ## Tools
 
-The project needs ngspice (45), the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with numpy, pytest and matplotlib (for the plots), and `signoff`, the project's sign-off command (`signoff help`). The last line of `signoff run` gives the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs ngspice (45), the IHP SG13G2 kit under `$PDK_ROOT`, KLayout (for the kit's PCells), Magic and Netgen (for the sign-off's extraction and LVS), Python 3 with numpy, pytest, matplotlib and gdstk, and `signoff`, the project's sign-off command (`signoff help`). The last line of `signoff run` gives the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 ## Where things are
 
 | Folder | Contents |
 |---|---|
 | cells/ | hand-written SPICE: opamp, bias, core (A1, A2 and the bias), network (typed out by network.py), kaoina (top level) |
-| benches/ | ngspice decks: tran, mismatch, noise, stability, supply |
-| kaoina/ | Python that sizes (gmid, sizing) and measures (measure, post_tran, loop) |
+| benches/ | ngspice decks: tran, mismatch, noise, stability, supply, the core's stability, the rejection sweeps and the sample transfer's deck |
+| kaoina/ | Python that sizes (gmid, sizing) and measures (measure, post_tran, loop, tail, transfer, rules, plots) |
+| layout/ | the core's layout script (core.py), the kit's PCells it places (pcells.py) and its plot (plot.py) |
+| runs/ | records of the make targets that CI does not run |
 | sizing/ | the deck that sweeps the gm/ID tables |
-| signoff/ | the configuration, the locked limits it includes, and the pending list |
+| signoff/ | the configurations (kaoina, and core for the drawn core alone), the locked limits they include, and the pending list |
 | tests/ | tests of the Python code, with their inputs in tests/cases/ |
-| doc/ | design review table and design notes |
+| doc/ | design review table, design notes and plots |
 
 `make tables` sweeps both HV devices at the five corners, and `make sizing` prints the first cut that the netlists carry.
 
