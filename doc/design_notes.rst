@@ -36,8 +36,9 @@ What the cascoded tail buys in this sizing
 
 ``make compare-tail`` runs the rejection sweep at slow_hot over 30 mismatch
 samples, once on the design and once on a copy patched to a plain tail
-(benches/variants/plain_tail.patch). The worst rejection at 20 kHz came out
-80.9 dB with the cascode and 81.7 dB without it (schematic, ``signoff sim``).
+(benches/variants/plain_tail.patch). With the first-cut mirror the worst
+rejection at 20 kHz came out 80.9 dB with the cascode and 81.7 dB without it,
+and with the present mirror 78.1 dB and 80.1 dB (schematic, ``signoff sim``).
 The samples are not the same draws, because the device list differs, so the two
 figures agree within the spread of a 30-sample worst case.
 

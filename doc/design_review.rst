@@ -31,16 +31,16 @@ and A3 and the network are schematic, unless a row says otherwise.
        kaoina between the network's FBP (FBN) and the core, with R2, Cf
        and the gate in the loop, and drives A1 and A2 in common mode.
      - Rows pm_input_p and pm_input_n at every corner on the extracted
-       core, worst {{pm_input}}. Row pm_core of ``signoff run
+       core, worst 61.7 deg (A2 at fast_hot, 64.9 deg on the schematic). Row pm_core of ``signoff run
        signoff/core.toml`` takes each op-amp of the drawn core alone at
-       unity feedback with the network's loads, worst {{pm_core}}.
+       unity feedback with the network's loads, worst 61.7 deg at fast_hot.
    * - 2
      - M6 sized to M3's gate voltage inherits M3's strong inversion, gm6
        about 59 uS, and A3's margin falls to about 51 deg.
      - Breaks binding row 6
      - M6 sized on its own at gm/ID 18, gm6 about 180 uS at 10 uA. The
        systematic offset this leaves is common to A1 and A2.
-     - Row pm_difference at every corner (worst 62.2 deg at fast_hot), and
+     - Row pm_difference at every corner (worst 62.6 deg at fast_hot), and
        the mean of the offset row.
    * - 3
      - With a fixed bias current 1/gm6 grows about 24 % from 27 to 125 C
@@ -51,8 +51,9 @@ and A3 and the network are schematic, unless a row says otherwise.
      - Rz of 15.6 kOhm, 2.8/gm6 at typ against the 1.4/gm6 floor. A 12 kOhm
        Rz gave 66 deg at fast_hot in an open-loop run (design notes).
      - Row pm_difference at every corner. ``make crossings`` ran the
-       stability bench at ss, 125 C and bcs passives: A3 has 62.2 deg and
-       A1 64.1 deg there (runs/crossings.txt).
+       stability bench at ss, 125 C and bcs passives with the core
+       extracted: A3 has 62.6 deg and A2 61.1 deg there
+       (runs/crossings.txt).
    * - 4
      - With the kit's HV PMOS flicker coefficient and a 4 um NMOS mirror,
        the front end came to about 150 nV/rtHz against 80.
@@ -60,7 +61,7 @@ and A3 and the network are schematic, unless a row says otherwise.
      - Input pair of 800 um^2 (355 um by 2.25 um), mirror of 58.14 um by
        12 um (700 um^2) at the ratio that row 13 needs, its pole carried in
        the phase-margin rows.
-     - Row noise at every corner on the extracted core, worst {{noise}}. The
+     - Row noise at every corner on the extracted core, worst 73.9 nV/rtHz at slow_hot (74.0 on the schematic). The
        noise bench also prints the pair, mirror and Rg shares, found by
        extracted piece.
    * - 5
@@ -71,7 +72,7 @@ and A3 and the network are schematic, unless a row says otherwise.
      - Pair of 800 um^2 and mirror of 700 um^2, each drawn as a common
        centroid with dummies.
      - Row offset, 3 sigma of 30 samples at every corner on the extracted
-       core, worst {{offset}}.
+       core, worst 1.28 mV at slow_hot (1.57 mV on the schematic).
    * - 6
      - The plan's layout text put the tail cascodes among the unit devices
        on VBP. Built that way M5 goes into triode and the cascoded tail is
@@ -98,9 +99,9 @@ and A3 and the network are schematic, unless a row says otherwise.
      - A3 must stay linear over REF +- (1 V + 100 Vos), 0.2 to 2.8 V at
        slow_cold.
      - ``make crossings`` runs the transient at slow_cold with 3 mV of
-       input offset either way, and at slow_hot upward. OUT reaches 0.20 V
-       and 2.80 V, the gain stays within 39.98 and 39.99 dB, and the 2nd and
-       3rd harmonics stay at least 79 dB down (runs/crossings.txt).
+       input offset either way, and at slow_hot upward, with the core
+       extracted. The gain stays within 39.977 and 39.987 dB, and the
+       distortion at least 78 dB down (runs/crossings.txt).
    * - 9
      - A transient inside each model sample put the sign-off at about 430
        CPU-minutes.
@@ -108,8 +109,9 @@ and A3 and the network are schematic, unless a row says otherwise.
      - The mismatch deck uses .op and .ac only (0.9 to 2 s a run), and the
        model command will too. Faults will aim at short benches.
      - ``.ci/run`` prints the time of each configuration. On a fresh
-       clone on 8 cores the sign-off took 36 s, and the whole of
-       ``.ci/run`` 45 s with about 4 CPU-minutes.
+       clone on 8 cores signoff/core.toml took 12 s and
+       signoff/kaoina.toml 157 s, and the whole of ``.ci/run`` 3 min 1 s
+       with about 21 CPU-minutes.
    * - 10
      - The plan divided the open-loop mismatch of A1 and A2 by G1 + A. The
        rejection at 20 kHz is \|A(20 kHz)\| over the relative gain
@@ -118,9 +120,9 @@ and A3 and the network are schematic, unless a row says otherwise.
      - Tails of five 100 um^2 units, A1's and A2's units interleaved in one
        array about a common centroid, both Miller capacitors in one array,
        and the 20 kHz open-loop gain kept high.
-     - Row cmrr_20k at every corner on the extracted core, worst {{cmrr_20k}},
+     - Row cmrr_20k at every corner on the extracted core, worst 77.7 dB at slow_hot (78.1 dB on the schematic),
        and row cmrr_20k_extracted with the schematic's samples carried to
-       the extracted core, worst {{cmrr_20k_extracted}}. The model's fitted
+       the extracted core, worst 80.1 dB at slow_hot. The model's fitted
        gain mismatch is pending under ``model``.
    * - 11
      - The planned A3 bench measured the margin inside kaoina, where R4
@@ -131,8 +133,8 @@ and A3 and the network are schematic, unless a row says otherwise.
      - pm_difference now returns OUT straight to A3's inverting input,
        with R4 and 5 pF still on OUT. The in-circuit margin is kept as the
        project's row pm_difference_in_circuit.
-     - Rows pm_difference (worst 62.2 deg) and pm_difference_in_circuit
-       (worst 65.1 deg at fast_cold) at every corner.
+     - Rows pm_difference (worst 62.6 deg) and pm_difference_in_circuit
+       (worst 65.3 deg at fast_cold) at every corner.
    * - 12
      - The worst mismatch sample is known only by its seed. ngspice draws
        deviations in netlist order, so the extracted core and the model's
@@ -143,7 +145,7 @@ and A3 and the network are schematic, unless a row says otherwise.
        sample (delvto, factuo, and w and l where drawn) and applies them by
        name to the schematic and to every extracted piece of that device.
      - Row transfer_schematic at every corner over 30 samples, the
-       schematic with the applied deviations within {{transfer}} of the
+       schematic with the applied deviations within 2.7e-7 dB of the
        kit-drawn sample, and row cmrr_20k_extracted (row 10). The model's
        decks are pending under ``model``.
    * - 13

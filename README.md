@@ -16,25 +16,35 @@ It is the classic three-op-amp instrumentation amplifier. A1 and A2 give a diffe
 
 ## Results
 
-Every figure below comes from one run of `signoff run signoff/kaoina.toml` on the schematic netlists (kit devices with the junction areas the models compute, and estimated wire loads), at the five corners of the specification. The statistical rows take 30 fixed-seed mismatch samples at each corner. No figure here is extracted or from a model yet.
+The figures below come from the CI run of commit 2517392 on a fresh clone (`.ci/run`). In `signoff run signoff/kaoina.toml` the core (A1, A2 and the bias) is the drawn layout extracted with its wiring capacitance, and A3 and the network are schematic (view "extracted"). The same benches were then run on the all-schematic netlists in that clone with `signoff sim signoff/kaoina.toml BENCH --schematic` (view "schematic"), since the specification takes rows 2 to 5 on schematic transistors. Every row is the worst over the five corners of the specification, and the statistical rows take 30 fixed-seed mismatch samples at each corner. No figure here is from a model yet.
 
-| Row | Bench | Limit | Worst | Where | View |
+| Row | Bench | Limit | Extracted, CI run | Schematic, `signoff sim` | Where (extracted) |
 |---|---|---|---|---|---|
-| function_typ, gain at 1 kHz, whole front end | tran | 39.5 to 40.5 dB | 39.988 dB | typ | schematic |
-| gain, the same at every corner | tran | 39.5 to 40.5 dB | 39.977 dB | fast_hot | schematic |
-| cmrr_dc, worst sample | mismatch | at least 76 dB | 87.2 dB | slow_hot | schematic |
-| cmrr_20k, worst sample | mismatch | at least 66 dB | 80.9 dB | slow_hot | schematic |
-| cmrr_20k_stretch (extracted core in the end) | mismatch | at least 76 dB | 80.9 dB | slow_hot | schematic |
-| offset, mean plus and minus 3 sigma | mismatch | within 4.5 mV | 1.41 mV | fast_hot | schematic |
-| noise at 1 kHz, input-referred | noise | at most 80 nV/rtHz | 67.5 nV/rtHz | slow_hot | schematic |
-| pm_input_p, A1 at unity feedback in the circuit | stability | at least 55 deg | 64.6 deg | fast_hot | schematic |
-| pm_input_n, A2 at unity feedback in the circuit | stability | at least 55 deg | 64.6 deg | fast_hot | schematic |
-| pm_difference, A3 at unity feedback into R4 and 5 pF | stability | at least 55 deg | 62.2 deg | fast_hot | schematic |
-| pm_difference_in_circuit, A3's own loop inside kaoina | stability | at least 55 deg | 65.1 deg | fast_cold | schematic |
-| supply, from a transient | supply | at most 60 uA | 49.6 uA | typ | schematic |
+| function_typ, gain at 1 kHz, whole front end | tran | 39.5 to 40.5 dB | 39.982 dB | 39.982 dB | typ |
+| gain, the same at every corner (binding row 1) | tran | 39.5 to 40.5 dB | 39.972 dB | 39.972 dB | fast_hot |
+| cmrr_dc, worst sample (binding row 2) | mismatch | at least 76 dB | 85.1 dB | 86.0 dB | slow_hot |
+| cmrr_20k, worst sample (binding row 3) | mismatch | at least 66 dB | 77.7 dB | 78.1 dB | slow_hot |
+| cmrr_20k_stretch | mismatch | at least 76 dB | 77.7 dB | 78.1 dB | slow_hot |
+| transfer_schematic, schematic samples applied by device name against the kit-drawn ones | transfer | within 0.5 dB | | 2.7e-7 dB | |
+| cmrr_20k_extracted, schematic samples carried to the extracted core (binding row 3) | transfer | at least 66 dB | 80.1 dB | | slow_hot sample 3 |
+| cmrr_20k_extracted_stretch | transfer | at least 76 dB | 80.1 dB | | slow_hot sample 3 |
+| offset, mean plus and minus 3 sigma (binding row 4) | mismatch | within 4.5 mV | 1.28 mV | 1.57 mV | slow_hot |
+| noise at 1 kHz, input-referred (binding row 5) | noise | at most 80 nV/rtHz | 73.9 nV/rtHz | 74.0 nV/rtHz | slow_hot |
+| pm_input_p, A1 at unity feedback in the circuit (binding row 6) | stability | at least 55 deg | 61.9 deg | 64.9 deg | fast_hot |
+| pm_input_n, A2 at unity feedback in the circuit (binding row 6) | stability | at least 55 deg | 61.7 deg | 64.9 deg | fast_hot |
+| pm_difference, A3 at unity feedback into R4 and 5 pF (binding row 6) | stability | at least 55 deg | 62.6 deg | 62.6 deg | fast_hot |
+| pm_difference_in_circuit, A3's own loop inside kaoina | stability | at least 55 deg | 65.3 deg | 65.3 deg | fast_cold |
+| supply (binding row 7) | supply | at most 60 uA | 49.6 uA | 49.6 uA | typ |
+| pm_core, each op-amp of the core alone (signoff/core.toml) | stability_core | at least 55 deg | 61.7 deg | | fast_hot |
 | model_gain, model against transistors | model | within 0.3 dB | not built | | |
 
-`.ci/run` prints the time of each configuration. On a fresh clone on 8 cores the sign-off took 36 s, and the whole of `.ci/run` 45 s with about 4 CPU-minutes.
+A3 is schematic in both views, so its margins differ only by the extracted load on OUTP and OUTN. The transfer rows need the two views at once: the schematic row checks that the deviations read from a kit-drawn sample, applied by device name, repeat its 20 kHz rejection, and the extracted rows apply the same deviations to every extracted piece of each device. The extracted core's own kit-drawn samples (row cmrr_20k) are other draws, because the kit draws deviations per instance.
+
+`signoff run signoff/core.toml` gives SIGNOFF PASS for the drawn core: DRC clean, LVS with 53 devices and 11 ports matched, 3170 fF of extracted wiring, 247 um by 199 um (49,209 um^2), and the planted layout fault (the Miller capacitors' plates swapped, tests/cases/faults/swapped_miller_plates.patch) caught by LVS. Note that signoff's table marks the rows of signoff/kaoina.toml "met on the schematic" although the core it simulates is the Magic extraction. `.ci/run` checks the header of that netlist after the run, and the row stays open in signoff/pending under a 'tool:' reason.
+
+`.ci/run` prints the time of each configuration. On a fresh clone on 8 cores signoff/core.toml took 12 s and signoff/kaoina.toml 157 s, and the whole of `.ci/run` 3 min 1 s with about 21 CPU-minutes.
+
+![Drawn core](doc/plots/core_layout.png)
 
 ![Rejection against frequency](doc/plots/rejection.png)
 
@@ -42,9 +52,9 @@ Every figure below comes from one run of `signoff run signoff/kaoina.toml` on th
 
 ![Transient at typ](doc/plots/transient.png)
 
-The plots come from the same schematic runs: `make plots` draws them after a sign-off run, and `make compare-tail` adds the plain-tail copy to the rejection plot. `make crossings` runs the benches once at the crossings of the specification's ranges (fast and hot at 3.0 V, slow transistors with bcs passives hot and cold, fast transistors with wcs passives hot and cold) and with 3 mV of input offset at slow_cold either way and at slow_hot upward. Its record is runs/crossings.txt, and every row held there on the schematic, with 62.2 deg for A3 at slow_hot with bcs passives as the least margin.
+The loop gains and the transient come from the CI run's folders (core extracted) and `make plots` draws them after a sign-off run. The rejection plot comes from `make compare-tail`, which runs the rejection sweep at slow_hot over 30 samples on the schematic, once as it is and once on a copy patched to a plain tail. `make layout-plot` draws the core from the built GDS. `make crossings` runs the benches once at the crossings of the specification's ranges (fast and hot at 3.0 V, slow transistors with bcs passives hot and cold, fast transistors with wcs passives hot and cold) and with 3 mV of input offset at slow_cold either way and at slow_hot upward, with the core extracted. Its record is runs/crossings.txt, and every row held there, with 61.1 deg for A2 at slow_hot with bcs passives as the least margin.
 
-The rows on the extracted core, the Verilog-A model and the planted faults are not done yet. `signoff/pending` lists each of them, and the sign-off ends SIGNOFF OPEN until they are.
+The Verilog-A model, the two planted circuit faults and the datasheet are not done yet, and with the plain tail the op-amp's own rejection turns well below its tail zero (design notes). `signoff/pending` lists each of them, and the sign-off ends SIGNOFF OPEN until they are.
 
 ## Running it
 
