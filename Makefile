@@ -3,9 +3,10 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all cells tables sizing test typ signoff setup plots compare-tail opamp-cmrr crossings layout layout-plot rules clean
+.PHONY: all cells tables sizing test typ signoff setup plots compare-tail opamp-cmrr crossings layout layout-plot rules model model-records clean
+.PHONY: datasheet load-range psrr overload noise-sweep mismatch-samples datasheet-plots
 
-all: cells sizing layout
+all: cells sizing layout model
 
 setup:
 	$(PYTHON) -m pip install -q -r requirements.txt
@@ -31,6 +32,34 @@ build/sizing/first_cut.txt: build/gmid/done kaoina/sizing.py
 
 test:
 	$(PYTHON) -m pytest -q tests
+
+# Verilog-A model of the front end
+model: build/model/kaoina.osdi
+
+build/model/kaoina.osdi: model/kaoina.va
+	mkdir -p build/model
+	openvaf $< -o $@
+
+# Model records of each corner's worst transfer sample (lowest cmrr_20k_db), too long for CI.
+# signoff sim empties a bench's folder on every call, so each corner is run and recorded in turn.
+MODEL_RECORDS := runs/model_records
+MODEL_CORNERS := typ slow_cold slow_hot fast_cold fast_hot
+MODEL_SIM := build/signoff/kaoina.sim
+
+model-records: model cells
+	rm -rf $(MODEL_RECORDS) build/model_records
+	mkdir -p $(MODEL_RECORDS) build/model_records
+	status=0; for corner in $(MODEL_CORNERS); do \
+		for bench in transfer model mismatch cmrr_sweep; do \
+			signoff sim -j 2 signoff/kaoina.toml $$bench --corner $$corner --samples 30 \
+				> build/model_records/$${corner}_$$bench.log 2>&1 || status=1; \
+		done; \
+		$(PYTHON) -m kaoina.model records $(MODEL_SIM).transfer/spec/transfer $(MODEL_SIM).model/spec/model \
+			$(MODEL_SIM).mismatch/spec/mismatch $(MODEL_SIM).cmrr_sweep/spec/cmrr_sweep $(MODEL_RECORDS) $$corner || status=1; \
+	done; \
+	{ $(PYTHON) -m kaoina.model summary; for corner in $(MODEL_CORNERS); do \
+		cat build/model_records/$${corner}_summary.txt; done; } > $(MODEL_RECORDS)/summary.txt; \
+	cat $(MODEL_RECORDS)/summary.txt; exit $$status
 
 # Drawn core: the kit's PCells for the passives first, then the rows and wiring
 layout: build/gds/core.gds
@@ -110,6 +139,59 @@ crossings: cells
 	for corner in slow_cold_offset_up slow_cold_offset_down slow_hot_offset_up; do \
 		signoff sim benches/crossings.toml tran --corner $$corner; \
 	done; } 2>&1 | grep -v '^Not a sign-off' | tee runs/crossings.txt
+
+# Datasheet benches at every corner, core extracted unless named schematic. Each record in
+# runs/ keeps a failed run's output, and make still stops on it. A signoff sim run empties its
+# bench's folder, and samples of a bench that no row reads run at typ alone unless a corner is
+# named, so psrr runs one corner at a time, keeps a copy of each, and leaves the plain corners.
+SIM := build/signoff/kaoina.sim
+DATASHEET_CORNERS := typ slow_cold slow_hot fast_cold fast_hot
+PSRR_SAMPLES := build/datasheet/psrr_samples
+
+define record
+	mkdir -p runs build/datasheet
+	{ $(2); } > build/datasheet/$(1).txt 2>&1; status=$$?; \
+	{ echo "$(3)"; echo; cat build/datasheet/$(1).txt; \
+		[ $$status = 0 ] || echo "FAILED with exit status $$status"; } > runs/$(1).txt; \
+	cat runs/$(1).txt; exit $$status
+endef
+
+datasheet: load-range psrr overload noise-sweep mismatch-samples opamp-cmrr datasheet-plots
+
+load-range: cells
+	$(call record,load_range,signoff sim -j 2 signoff/kaoina.toml load_range && \
+		$(PYTHON) -m kaoina.datasheet load-range $(SIM).load_range/spec/load_range,A3 phase margin against the load on OUT (make load-range))
+
+psrr: cells
+	$(call record,psrr,rm -rf $(PSRR_SAMPLES) && mkdir -p $(PSRR_SAMPLES) && \
+		for corner in $(DATASHEET_CORNERS); do \
+			signoff sim -j 2 signoff/kaoina.toml psrr --corner $$corner --samples 30 && \
+			cp -rp $(SIM).psrr/spec/psrr/. $(PSRR_SAMPLES)/ || { failed=1; break; }; \
+		done && [ -z "$$failed" ] && \
+		$(PYTHON) -m kaoina.datasheet psrr-samples $(PSRR_SAMPLES) && \
+		signoff sim -j 2 signoff/kaoina.toml psrr,Supply rejection at VDD over 30 mismatch samples and without mismatch (make psrr))
+
+overload: cells
+	$(call record,overload,signoff sim -j 2 signoff/kaoina.toml overload,Recovery from a twice full-scale input and settling from a full-scale step (make overload))
+
+noise-sweep: cells
+	$(call record,noise_sweep,signoff sim -j 2 signoff/kaoina.toml noise_sweep,Input-referred noise density (make noise-sweep))
+
+mismatch-samples: cells
+	$(call record,mismatch_samples,signoff sim -j 2 signoff/kaoina.toml mismatch --samples 30 --schematic && \
+		$(PYTHON) -m kaoina.datasheet mismatch $(SIM).mismatch/spec/mismatch,Mismatch spreads over 30 samples at every corner on the schematic (make mismatch-samples))
+
+# Plots from the runs above, the tail comparison and a finished signoff run
+datasheet-plots:
+	mkdir -p doc/plots
+	$(PYTHON) -m kaoina.plots histograms $(SIM).mismatch/spec/mismatch doc/plots/mismatch.png
+	$(PYTHON) -m kaoina.plots gain $(SIGNOFF_RUNS)/values.csv doc/plots/gain_corners.png
+	$(PYTHON) -m kaoina.plots noise $(SIM).noise_sweep/spec/noise_sweep doc/plots/noise.png
+	$(PYTHON) -m kaoina.plots psrr $(SIM).psrr/spec/psrr $(PSRR_SAMPLES) doc/plots/psrr.png
+	$(PYTHON) -m kaoina.plots load $(SIM).load_range/spec/load_range doc/plots/load_range.png
+	$(PYTHON) -m kaoina.plots overload $(SIM).overload/spec/overload/typ doc/plots/overload.png
+	$(PYTHON) -m kaoina.plots opamp_rejection $(OPAMP_CMRR_RUN) $(OPAMP_CMRR)/plain_tail/$(OPAMP_CMRR_RUN) \
+		doc/plots/opamp_rejection.png
 
 clean:
 	rm -rf build

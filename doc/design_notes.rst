@@ -352,3 +352,70 @@ sit next to each other in the middle of the second-stage row, between the two
 M6. Their mismatch moves only VBC, which has about 0.14 V of margin for the
 tail cascode at slow_cold, so we left them so. Splitting them into two fingers
 each would allow a centroid if the margin is ever needed.
+
+Fitting the model
+-----------------
+
+The model bench (doc/model.rst) was first run on typ sample 1 with the extracted core.
+Each of the faults below showed in that run or in the first 30 samples at typ.
+
+*All three loops open at once.* The first block deck broke the loops of A1, A2 and A3
+together and drove one at a time. A1's open-loop gain came out as -4 at 1 Hz. An
+op-amp with its loop open has a high output impedance, so the network drove OUTP from
+the other two outputs. Only the op-amp under test now has its loop open, and the other
+two are closed with 1 nH and 1 fF in place of 1 GH and 1 F.
+
+*Open-loop gain taken at the differential load.* With A1 and A2 measured one at a time,
+A1 gave 29,700 (89.4 dB) and A2 9,400 (79.5 dB). The difference is the load and not the
+sample: OUTN drives R3N into A3's virtual ground at DIFN, while OUTP drives R3P and R4P
+in series to REF. In common mode both outputs see R3 and R4 in series, so the model,
+whose op-amps have a fixed gain, turned that load difference into common-mode error and
+gave 86.7 dB at DC and 68.8 dB at 20 kHz against 91.7 dB and 88.1 dB on the transistors.
+A1 and A2 are now also driven together, so that their outputs move in common mode, and
+that run sets their gain at DC and at 20 kHz. The runs of each op-amp alone still give
+the shape (fp2).
+
+*Two poles fitted over the whole sweep.* A least-squares fit of two poles over the sweep
+left the model's gain at 20 kHz a few percent away from the transistors', and the
+difference between A1 and A2 there is what sets the front end's rejection at 20 kHz
+(design review, finding 10). In the same sample the phase lag at 20 kHz was 87.8
+degrees, less than one pole gives, so no pair of real poles matches it. The model now
+has an open-loop zero (tz), and fp1 and tz are solved from the complex gain at 20 kHz
+with fp2 from the fit. On typ sample 1 the model then gave 91.5 dB at DC and 90.2 dB at
+20 kHz against 91.7 dB and 88.1 dB.
+
+*The model's common-mode gain.* With the op-amp's own common-mode gain written as
+acm (1 + s/wz) alone, the model gave each op-amp 64 dB at 20 kHz where the transistors
+gave 98 dB (typ sample 1). In a mismatch sample the low-frequency gain is set by the
+pair's mismatch, not by the tail, and stays flat far above the tail zero (4.0e-6 from
+1 Hz to 1 kHz in A1), so the tail term taken at that level overstates the rise 150 times.
+The tail term keeps its zero from R_SS and C_SS, and the rest of the rise is fitted as
+k1 s + k2 s^2. The model's own rejection at 20 kHz then agreed within 0.1 dB.
+
+*No real poles in 2 of 30 samples.* At typ sample 6 and one other the fit of the sweep
+gave a negative s^2 coefficient. The sweep of A1 and A2 driven together has a pole and zero
+near 1 MHz, where the two open outputs load each other, and a zero below the second
+pole makes a two-pole fit fail. The fit now includes the zero
+(H (c0 + c1 s + c2 s^2) = 1 + tz s) and takes fp2 from the run of each op-amp alone.
+
+*No second pole at slow_cold.* Every sample at slow_cold failed the same fit. There the
+sweep of A1 alone still had 86 degrees of lag at its unity crossing (1.6 MHz) and less
+above it, so it shows no second pole. We take this to be feedthrough through the network
+near the crossing, but have not traced it. The fit now uses the points with a gain of 3 or more,
+and where those show no second pole either, fp2 is placed a decade above the unity
+crossing, out of the band in which the model is compared. tests/test_model.py holds
+both cases.
+
+*Slow operating point.* The block deck's first operating point took 8 s of gmin
+stepping. It now starts from nodesets taken from the schematic run that reads the
+sample's deviations, and the operating point takes 1.7 s.
+
+*Model transient at fast_cold, open.* In ``make model-records`` the 100 ms transient of
+the model stopped at 24 ns with "Timestep too small" on A2's first pole node, for
+fast_cold sample 3 (tz_a2 = -11.4 ns, a zero in the right half plane). The open-loop
+zero differentiates the op-amp's input error, which already holds the second derivative
+of the common mode (k2), so the sine sources' start at 0 s reaches that node as an
+impulse. The ac records of that corner were written. At fast_hot (sample 3) the transient ran to
+100 ms but the output held no 1 kHz component (4.6 pV), which we have not looked into.
+Moving the zero behind the first pole, or starting the sources with zero slope, are the
+fixes we would try first.

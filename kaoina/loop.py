@@ -180,7 +180,12 @@ def noise_figures(folder, frequency=1e3, schematic=transfer.CORE):
     if len(at) != 1:
         raise LoopError(f"the noise run has no point at {frequency:g} Hz")
     values = values[:, at]
-    gain = abs(vector(names, values, "onoise_spectrum")[0]) / abs(vector(names, values, "inoise_spectrum")[0])
+    output = abs(vector(names, values, "onoise_spectrum")[0])
+    referred = abs(vector(names, values, "inoise_spectrum")[0])
+    if not (0 < output < np.inf and 0 < referred < np.inf):
+        raise LoopError(f"the noise run's spectra are {output:g} at the output and {referred:g} at the input, "
+                        "so they give no gain to refer the shares by")
+    gain = output / referred
     totals = device_totals(names, values)
 
     # Rg's thermal noise comes from the kit's r3_cmc model, not ngspice's own resistor, so the run must show it.

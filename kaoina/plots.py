@@ -1,5 +1,6 @@
 """Datasheet plots from the benches' run folders."""
 
+import csv
 import sys
 from pathlib import Path
 
@@ -9,10 +10,11 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-from kaoina import loop  # noqa: E402
+from kaoina import datasheet, loop, tail  # noqa: E402
 from kaoina.measure import MeasureError, read_wrdata  # noqa: E402
 
 CORNERS = ("typ", "slow_cold", "slow_hot", "fast_cold", "fast_hot")
+COLOURS = dict(zip(CORNERS, ("k", "tab:blue", "tab:red", "tab:green", "tab:orange")))
 SIZE = (6.4, 4.0)
 
 
@@ -94,11 +96,147 @@ def transient(folder, output):
     figure.savefig(output, dpi=100)
 
 
+def finish(figure, axes, output):
+    for one in np.atleast_1d(axes):
+        one.grid(True, which="both", alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(output, dpi=100)
+
+
+def histograms(folder, output):
+    offsets = datasheet.sample_figures(folder, "offset_mv")
+    rejections = datasheet.sample_figures(folder, "cmrr_20k_db")
+    figure, (left, right) = plt.subplots(1, 2, figsize=SIZE)
+    for axes, by_corner, unit in ((left, offsets, "offset (mV)"), (right, rejections, "CMRR at 20 kHz (dB)")):
+        missing = [corner for corner in CORNERS if corner not in by_corner]
+        if missing:
+            raise MeasureError(f"no samples of {', '.join(missing)} under {folder}")
+        every = np.concatenate([by_corner[corner] for corner in CORNERS])
+        bins = np.linspace(every.min(), every.max(), 16)
+        for corner in CORNERS:
+            axes.hist(by_corner[corner], bins=bins, histtype="step", color=COLOURS[corner], label=corner)
+        axes.set_xlabel(unit)
+    right.axvline(66, color="k", linestyle="--", linewidth=1, label="66 dB limit")
+    right.axvline(76, color="k", linestyle=":", linewidth=1, label="76 dB stretch")
+    right.legend(fontsize=7, loc="upper left")
+    left.set_ylabel("samples")
+    left.legend(fontsize=7)
+    figure.suptitle(f"{len(offsets['typ'])} mismatch samples at each corner, schematic", fontsize=10)
+    finish(figure, (left, right), output)
+
+
+def gain_corners(values_csv, output):
+    try:
+        with open(values_csv, newline="") as handle:
+            rows = [row for row in csv.DictReader(handle) if row.get("row") == "gain"]
+    except OSError as error:
+        raise MeasureError(f"cannot read {values_csv}: {error.strerror}") from None
+    gains = {row["where"]: float(row["value"]) for row in rows}
+    missing = [corner for corner in CORNERS if corner not in gains]
+    if missing:
+        raise MeasureError(f"{values_csv} has no gain at {', '.join(missing)}")
+
+    figure, axes = plt.subplots(figsize=SIZE)
+    axes.plot(range(len(CORNERS)), [gains[corner] for corner in CORNERS], "o", color="tab:blue")
+    for k, corner in enumerate(CORNERS):
+        axes.annotate(f"{gains[corner]:.3f}", (k, gains[corner]), textcoords="offset points", xytext=(6, 4), fontsize=8)
+    axes.axhline(40, color="grey", linewidth=0.5)
+    axes.set_xticks(range(len(CORNERS)), CORNERS)
+    axes.set_ylim(39.95, 40.01)
+    axes.set_ylabel("gain at 1 kHz (dB)")
+    axes.set_title("Differential gain over the corners, core extracted (limits 39.5 and 40.5 dB)", fontsize=10)
+    finish(figure, axes, output)
+
+
+def noise_density(folder, output):
+    figure, axes = plt.subplots(figsize=SIZE)
+    for corner in CORNERS:
+        frequency, density = datasheet.noise_curve(Path(folder) / corner)
+        axes.loglog(frequency, 1e9 * density, color=COLOURS[corner], linewidth=1, label=corner)
+    axes.plot([1e3], [80], "kv", label="limit at 1 kHz, 80 nV/rtHz")
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("input-referred noise (nV/rtHz)")
+    axes.set_title("Input-referred noise density, bridge noiseless, core extracted", fontsize=10)
+    axes.legend(fontsize=8)
+    finish(figure, axes, output)
+
+
+def supply_rejection(folder, samples, output):
+    figure, axes = plt.subplots(figsize=SIZE)
+    for corner in CORNERS:
+        frequency, psrr = datasheet.psrr_curve(Path(folder) / corner)
+        axes.semilogx(frequency, psrr, color=COLOURS[corner], linewidth=1, label=corner)
+        curves = {run.name: datasheet.psrr_curve(run) for run in sorted(Path(samples).glob(f"{corner}_sample_*"))}
+        if not curves:
+            raise MeasureError(f"no samples of {corner} under {samples}")
+        least = min(curves, key=lambda name: datasheet.psrr_figures(*curves[name])["psrr_min_db"])
+        axes.semilogx(*curves[least], color=COLOURS[corner], linewidth=1, linestyle="--")
+    axes.axvspan(*datasheet.PSRR_BAND, color="grey", alpha=0.1)
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("PSRR, input-referred (dB)")
+    axes.set_title("Ripple on VDD, nominal (solid) and worst of 30 samples (dashed), core extracted", fontsize=9)
+    axes.legend(fontsize=8)
+    finish(figure, axes, output)
+
+
+def load_range(folder, output):
+    figure, axes = plt.subplots(figsize=SIZE)
+    for corner in CORNERS:
+        margins = datasheet.margins_by_load(Path(folder) / corner)
+        for name, style in (("a3", "-o"), ("a3_loop", ":")):
+            label = corner if name == "a3" else None
+            axes.semilogx(list(margins[name]), list(margins[name].values()), style, color=COLOURS[corner],
+                          markersize=3, linewidth=1, label=label)
+    axes.axhline(datasheet.MARGIN_FLOOR, color="k", linestyle="--", linewidth=1)
+    axes.axvline(5, color="grey", linewidth=0.5)
+    axes.set_xlabel("load on OUT (pF)")
+    axes.set_ylabel("phase margin (deg)")
+    axes.set_title("A3 at unity feedback (solid) and in its own loop (dotted), core extracted", fontsize=10)
+    axes.legend(fontsize=8)
+    finish(figure, axes, output)
+
+
+def overload(folder, output):
+    waves = read_wrdata(Path(folder) / "overload_waves.txt")
+    time = 1e6 * waves["time"]
+    shown = (time > 250) & (time < 650)
+    figure, axes = plt.subplots(figsize=SIZE)
+    for copy, label in (("pos", "+20 mV"), ("neg", "-20 mV"), ("step", "+10 mV, full scale")):
+        if f"output_{copy}" not in waves:
+            raise MeasureError(f"overload_waves.txt has no output_{copy}")
+        axes.plot(time[shown], waves[f"output_{copy}"][shown], linewidth=1, label=label)
+    axes.set_xlabel("time (us)")
+    axes.set_ylabel("OUT - REF (V)")
+    axes.set_title("Input held from 300 to 500 us, typ, core extracted", fontsize=10)
+    axes.legend(fontsize=8)
+    finish(figure, axes, output)
+
+
+def opamp_rejection(cascoded, plain, output):
+    figure, axes = plt.subplots(figsize=SIZE)
+    for folder, label, colour in ((cascoded, "cascoded tail", "tab:blue"), (plain, "plain tail", "tab:red")):
+        one = tail.figures(folder)["a1"]
+        axes.semilogx(one["frequency"], one["rejection"], color=colour, linewidth=1.5, label=label)
+        zero = one["zero_hz"]
+        axes.axvline(zero, color=colour, linestyle="--", linewidth=1,
+                     label=f"tail zero, {zero / 1e3:.3g} kHz" if zero >= 1e3 else f"tail zero, {zero:.3g} Hz")
+        axes.plot([one["turn_hz"]], [one["cmrr_low_db"] - 3], "o", color=colour, markersize=4)
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("own CMRR (dB)")
+    axes.set_title("A1 alone at unity feedback, typ, schematic (dots: 3 dB turn)", fontsize=10)
+    axes.legend(fontsize=8)
+    finish(figure, axes, output)
+
+
 def main(arguments):
-    plots = {"rejection": (rejection, 3), "loop": (loop_gains, 2), "transient": (transient, 2)}
+    plots = {"rejection": (rejection, 3), "loop": (loop_gains, 2), "transient": (transient, 2),
+             "histograms": (histograms, 2), "gain": (gain_corners, 2), "noise": (noise_density, 2),
+             "psrr": (supply_rejection, 3), "load": (load_range, 2), "overload": (overload, 2),
+             "opamp_rejection": (opamp_rejection, 3)}
     if not arguments or arguments[0] not in plots or len(arguments) != plots[arguments[0]][1] + 1:
-        raise SystemExit("usage: python3 -m kaoina.plots rejection CASCODED PLAIN PNG | loop FOLDER PNG"
-                         " | transient FOLDER PNG")
+        raise SystemExit("usage: python3 -m kaoina.plots rejection|opamp_rejection CASCODED PLAIN PNG"
+                         " | psrr FOLDER SAMPLES PNG | loop|transient|histograms|noise|load|overload FOLDER PNG"
+                         " | gain VALUES_CSV PNG")
     function, _ = plots[arguments[0]]
     function(*arguments[1:])
 

@@ -12,7 +12,9 @@ from kaoina import loop
 CASES = Path(__file__).parent / "cases"
 GENERATED = ["loop_stability/loop_voltage.raw", "loop_stability/loop_current.raw", "loop_noise/noise1.raw",
              "loop_noise_extracted/noise1.raw",
-             "loop_noise_cold/noise1.raw", "loop_truncated.raw", "loop_garbled.raw"]
+             "loop_noise_cold/noise1.raw", "loop_truncated.raw", "loop_garbled.raw",
+             "loop_swept_apart/loop_voltage.raw", "loop_swept_apart/loop_current.raw",
+             "loop_noise_no_input/noise1.raw", "loop_binary.raw", "loop_miscounted.raw"]
 
 
 def two_pole(frequency, gain, first_pole, second_pole):
@@ -145,6 +147,36 @@ def test_stability_figures():
         assert figures[f"crossover_{name}_mhz"] == pytest.approx(crossover_mhz, rel=0.01)
 
 
+def test_stability_figures_give_low_frequency_loop_gain():
+    figures = loop.stability_figures(CASES / "loop_stability")
+
+    # |T(100 Hz)| = |poles(crossover)| / |poles(100 Hz)|
+    def poles(frequency):
+        return abs((1 + 1j * frequency / 1e3) * (1 + 1j * frequency / 1e6))
+
+    for name, crossover in (("a1", 1e6), ("a2", 1e6 / math.sqrt(3)), ("a3", 1e6 * math.sqrt(3)), ("a3_loop", 0.5e6)):
+        expected = 20 * math.log10(poles(crossover) / poles(100))
+        assert figures[f"loop_gain_{name}_db"] == pytest.approx(expected, abs=0.01)
+
+
+def test_stability_runs_swept_apart_raise():
+    with pytest.raises(loop.LoopError, match="different frequencies"):
+        loop.stability_figures(CASES / "loop_swept_apart")
+
+
+def test_loop_missing_from_the_run_raises():
+    with pytest.raises(loop.LoopError, match="a4_amp"):
+        loop.loop_gains(CASES / "loop_stability", ("a1", "a4"))
+
+
+def test_zero_loop_gain_raises():
+    frequency = np.logspace(1, 9, 321)
+    loop_gain = two_pole(frequency, 1e4, 1e3, 1e6)
+    loop_gain[200] = 0
+    with pytest.raises(loop.LoopError, match="exactly zero"):
+        loop.phase_margin(frequency, loop_gain)
+
+
 def test_noise_figures():
     figures = loop.noise_figures(CASES / "loop_noise")
     assert figures == pytest.approx({"noise_pair_nv": 40, "noise_mirror_nv": 30, "noise_rg_nv": 18}, rel=1e-6)
@@ -187,6 +219,41 @@ def test_noise_without_resistor_thermal_raises():
         loop.noise_figures(CASES / "loop_noise_cold")
 
 
+@pytest.mark.parametrize("first, second", [(3e-6, 4e-6), (4e-6, 3e-6)])
+def test_noise_share_adds_powers(first, second):
+    totals = {"onoise_n.xdut.xcore.xa1.xm1.nsg13_hv_pmos": np.array([first]),
+              "onoise_n.xdut.xcore.xa2.xm1.nsg13_hv_pmos": np.array([second])}
+    referred = loop.share(totals, ("xcore.xa1.xm1.", "xcore.xa2.xm1."), -50)
+    assert referred == pytest.approx([5e-6 / 50], rel=1e-12)
+    assert loop.share(totals, ("xcore.xa2.xm1.",), 50) == pytest.approx([second / 50], rel=1e-12)
+
+
+def test_noise_share_ambiguous_device_raises():
+    totals = {"onoise_n.xdut.xcore.xa1.xm1.nsg13_hv_pmos": np.ones(1),
+              "onoise_n.xdut.xcore.xa1.xm1.nsg13_hv_nmos": np.ones(1)}
+    with pytest.raises(loop.LoopError, match="2 noise totals"):
+        loop.share(totals, ("xcore.xa1.xm1.",), 100)
+
+
+def test_device_totals_leave_out_parts_and_the_sum():
+    names, values = loop.read_raw(CASES / "loop_noise" / "noise1.raw")
+    totals = loop.device_totals(names, values)
+    assert len(totals) == 10
+    assert "onoise_spectrum" not in totals
+    assert not any(name.endswith(("_flicker", "_idid")) for name in totals)
+    assert totals["onoise_n.xdut.xcore.xa1.xm3.nsg13_hv_nmos"] == pytest.approx([1.5e-6])
+
+
+def test_noise_at_a_frequency_not_run_raises():
+    with pytest.raises(loop.LoopError, match="no point at 2000 Hz"):
+        loop.noise_figures(CASES / "loop_noise", frequency=2e3)
+
+
+def test_noise_without_input_referred_spectrum_raises():
+    with pytest.raises(loop.LoopError, match="no gain"):
+        loop.noise_figures(CASES / "loop_noise_no_input")
+
+
 def test_noise_share_missing_device_raises():
     with pytest.raises(loop.LoopError, match="expected one"):
         loop.share({"onoise_n.xdut.xcore.xa1.xm1.nsg13_hv_pmos": np.ones(1)}, ("xcore.xa2.xm1.",), 100)
@@ -198,15 +265,23 @@ def test_raw_reads_names_with_spaces():
     assert thermal.real == pytest.approx([0.99 * 1.8e-6])
 
 
+def test_absent_vector_raises():
+    names, values = loop.read_raw(CASES / "loop_noise" / "noise1.raw")
+    with pytest.raises(loop.LoopError, match="0 vectors"):
+        loop.vector(names, values, "onoise_n.xdut.xa3.xm2.nsg13_hv_pmos")
+
+
 def test_duplicate_vector_raises():
     names, values = loop.read_raw(CASES / "loop_noise" / "noise1.raw")
     with pytest.raises(loop.LoopError, match="2 vectors"):
         loop.vector(names, values, "onoise_n.xdut.xcore.xa1.xm1.nsg13_hv_pmos_flicker")
 
 
-@pytest.mark.parametrize("name", ["loop_truncated.raw", "loop_garbled.raw", "loop_absent.raw"])
-def test_bad_raw_raises(name):
-    with pytest.raises(loop.LoopError):
+@pytest.mark.parametrize("name, message", [("loop_truncated.raw", "numbers for"), ("loop_garbled.raw", "unreadable"),
+                                           ("loop_absent.raw", "no such"), ("loop_binary.raw", "no Values"),
+                                           ("loop_miscounted.raw", "announced")])
+def test_bad_raw_raises(name, message):
+    with pytest.raises(loop.LoopError, match=message):
         loop.read_raw(CASES / name)
 
 
@@ -246,3 +321,20 @@ def test_core_command_prints_pm_deg_twice():
     result = subprocess.run([sys.executable, "-m", "kaoina.loop", "core", str(CASES / "loop_stability")],
                             capture_output=True, text=True, check=True)
     assert [line.split(" = ")[0] for line in result.stdout.splitlines()].count("pm_deg") == 2
+
+
+@pytest.mark.parametrize("bench, folder", [("stability", "loop_absent"), ("stability", "loop_swept_apart"),
+                                           ("noise", "loop_noise_no_input"), ("noise", "loop_noise_cold")])
+def test_command_fails_on_a_bad_run(bench, folder):
+    result = subprocess.run([sys.executable, "-m", "kaoina.loop", bench, str(CASES / folder)],
+                            capture_output=True, text=True)
+    assert result.returncode != 0
+    assert result.stderr.startswith("kaoina.loop: ")
+    assert " = " not in result.stdout
+
+
+def test_command_needs_a_folder():
+    environment = {name: value for name, value in os.environ.items() if name != "SIGNOFF_DIR"}
+    result = subprocess.run([sys.executable, "-m", "kaoina.loop", "noise"], capture_output=True, text=True,
+                            env=environment)
+    assert result.returncode != 0 and "SIGNOFF_DIR" in result.stderr

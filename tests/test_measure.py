@@ -23,12 +23,13 @@ def tone(time, frequency, amplitude, phase=0.0):
     return amplitude * np.cos(2 * math.pi * frequency * time + phase)
 
 
-def waves(gain=100.0, signal=10e-3, common=0.1, residue=300e-6, lower=0.0, upper=0.0, second=1e-6, third=0.0):
+def waves(gain=100.0, signal=10e-3, common=0.1, residue=300e-6, lower=0.0, upper=0.0, second=1e-6, third=0.0,
+          lag=0.0):
     time = jittered_time()
     differential = tone(time, 1e3, signal, 0.3)
     output = (
         0.02
-        + gain * differential
+        + gain * tone(time, 1e3, signal, 0.3 - lag)
         + tone(time, 2e3, second, 0.7)
         + tone(time, 3e3, third, 0.2)
         + tone(time, 20e3, residue, 1.1)
@@ -78,6 +79,8 @@ def test_reader_takes_another_scale(tmp_path):
         ("measure_not_number.txt", "not a number"),
         ("measure_nan.txt", "not finite"),
         ("measure_backwards.txt", "backwards"),
+        ("measure_repeated.txt", "repeats a column"),
+        ("measure_one_row.txt", "1 data rows"),
     ],
 )
 def test_reader_refuses_bad_files(name, message):
@@ -129,6 +132,14 @@ def test_phasor_of_an_inverted_signal_turns_by_half_a_turn():
     assert abs(np.angle(inverted / upright)) == pytest.approx(math.pi, abs=1e-6)
 
 
+def test_resample_refuses_an_empty_window():
+    time = jittered_time(stop=1e-3)
+    with pytest.raises(MeasureError, match="empty window"):
+        resample(time, time, 0.5e-3, 0.5e-3, 100)
+    with pytest.raises(MeasureError, match="empty window"):
+        resample(time, time, 0.6e-3, 0.5e-3, 100)
+
+
 def test_phasor_needs_whole_periods():
     time = jittered_time()
     with pytest.raises(MeasureError, match="whole number of periods"):
@@ -157,6 +168,35 @@ def test_figures_of_a_known_front_end():
     assert results["tone_rejection_db"] == pytest.approx(20 * math.log10(0.1 * 80 / 300e-6), abs=0.05)
 
 
+@pytest.mark.parametrize("lag_deg", [30.0, -30.0])
+def test_gain_phase_follows_the_output(lag_deg):
+    results = post_tran.figures(waves(lag=math.radians(lag_deg)))
+    assert results["gain_phase_deg"] == pytest.approx(-lag_deg, abs=0.05)
+    assert results["gain_db"] == pytest.approx(40, abs=2e-3)
+
+
+def test_figures_use_the_settled_window_only():
+    # The output is dead until just before the window, as if still powering up.
+    columns = waves(gain=80.0)
+    columns["output"] = np.where(columns["time"] < 0.9e-3, 0.0, columns["output"])
+    results = post_tran.figures(columns)
+    assert results["gain_db"] == pytest.approx(20 * math.log10(80), abs=2e-3)
+    assert results["tone_residue_uv"] == pytest.approx(3.0, rel=5e-3)
+
+
+@pytest.mark.parametrize("residue, rejection_db", [(150e-6, 20 * math.log10(0.1 * 100 / 150e-6)),
+                                                   (600e-6, 20 * math.log10(0.1 * 100 / 600e-6))])
+def test_tone_rejection_falls_as_the_residue_grows(residue, rejection_db):
+    results = post_tran.figures(waves(residue=residue))
+    assert results["tone_rejection_db"] == pytest.approx(rejection_db, abs=0.05)
+    assert results["tone_residue_uv"] == pytest.approx(residue * 1e4, rel=5e-3)
+
+
+def test_distortion_of_the_second_harmonic_alone():
+    results = post_tran.figures(waves(gain=50.0, second=1e-3))
+    assert results["distortion_db"] == pytest.approx(20 * math.log10(1e-3 / 0.5), abs=0.02)
+
+
 @pytest.mark.parametrize("second, third", [(3e-3, 4e-3), (4e-3, 3e-3)])
 def test_distortion_adds_second_and_third_harmonics(second, third):
     # 5 mV of harmonics against a 1 V fundamental
@@ -182,10 +222,17 @@ def test_figures_refuse_a_broken_bench(change):
         post_tran.figures(waves(**change))
 
 
-def test_figures_refuse_missing_columns():
+@pytest.mark.parametrize("name", ["output", "input", "common", "time"])
+def test_figures_refuse_missing_columns(name):
     columns = waves()
-    del columns["common"]
-    with pytest.raises(MeasureError, match="common"):
+    del columns[name]
+    with pytest.raises(MeasureError, match=name):
+        post_tran.figures(columns)
+
+
+def test_figures_refuse_a_run_that_stopped_early():
+    columns = {name: values[: len(values) // 2] for name, values in waves().items()}
+    with pytest.raises(MeasureError, match="short of the window"):
         post_tran.figures(columns)
 
 

@@ -76,6 +76,36 @@ def test_truncated_gds(tmp_path):
         rules.load(truncated)
 
 
+def test_two_top_cells_need_a_name(tmp_path):
+    library = gdstk.Library()
+    for name in ("core", "spare"):
+        library.new_cell(name).add(gdstk.rectangle((0, 0), (1, 1), layer=8, datatype=0))
+    path = tmp_path / "two.gds"
+    library.write_gds(str(path))
+    with pytest.raises(rules.RuleError, match="2 top cells"):
+        rules.load(path)
+    assert list(rules.load(path, "spare")) == [(8, 0)]
+
+
+def test_empty_cell(tmp_path):
+    library = gdstk.Library()
+    library.new_cell("core")
+    path = tmp_path / "empty.gds"
+    library.write_gds(str(path))
+    with pytest.raises(rules.RuleError, match="empty"):
+        rules.load(path)
+
+
+def test_wide_spacing_refuses_a_slanted_edge(tmp_path):
+    library = gdstk.Library()
+    cell = library.new_cell("slanted")
+    cell.add(gdstk.Polygon([(0, 0), (12, 0), (12, 12), (1, 12)], layer=30, datatype=0))
+    path = tmp_path / "slanted.gds"
+    library.write_gds(str(path))
+    with pytest.raises(rules.RuleError, match="non-Manhattan"):
+        rules.wide_spacing(rules.load(path))
+
+
 def test_wrong_cell(tmp_path):
     path = write(tmp_path, rules_cases.LATCHUP["near_tie"][0])
     with pytest.raises(rules.RuleError, match="no cell named"):

@@ -13,8 +13,8 @@ CASES = Path(__file__).parent / "cases"
 sys.path.insert(0, str(CASES))
 import tail_cases  # noqa: E402
 
-GENERATED = ["tail_garbled_op.txt", "tail_truncated.raw"] + [
-    f"{folder}/{name}" for folder in ("tail_run", "tail_plain")
+GENERATED = ["tail_garbled_op.txt", "tail_truncated.raw", "tail_nan_op.txt", "tail_unknown_op.txt"] + [
+    f"{folder}/{name}" for folder in ("tail_run", "tail_plain", "tail_no_a3")
     for name in ("tail_op.txt", "cm_a1.raw", "cm_a2.raw", "cm_a3.raw")]
 
 
@@ -62,6 +62,29 @@ def test_missing_parameter_fails():
         tail.tail(devices)
 
 
+@pytest.mark.parametrize("dead", [tail_cases.UNITS, ("xm5cas",)])
+def test_dead_output_conductance_fails(dead):
+    devices = {name: dict(values) for name, values in tail_cases.CASCODED.items()}
+    for name in dead:
+        devices[name]["gds"] = 0.0
+    with pytest.raises(MeasureError, match="not positive"):
+        tail.tail(devices)
+
+
+def test_missing_pair_device_fails():
+    devices = {name: values for name, values in tail_cases.CASCODED.items() if name != "xm2"}
+    with pytest.raises(MeasureError, match="no xm2"):
+        tail.tail(devices)
+
+
+def test_impedance_falls_past_the_zero():
+    resistance, capacitance = 10e9, 125e-15
+    zero = tail.zero_frequency(resistance, capacitance)
+    assert tail.tail_impedance(resistance, capacitance, zero / 100) == pytest.approx(resistance, rel=1e-3)
+    assert tail.tail_impedance(resistance, capacitance, zero) == pytest.approx(resistance / math.sqrt(2), rel=1e-9)
+    assert tail.tail_impedance(resistance, capacitance, 10 * zero) == pytest.approx(resistance / math.sqrt(101), rel=1e-9)
+
+
 def test_zero_rejects_nonpositive():
     with pytest.raises(MeasureError):
         tail.zero_frequency(-1e9, 1e-13)
@@ -90,6 +113,24 @@ def test_turn_rejects_bad_sweeps():
         tail.turn_frequency([10, 100, 1000], [100, float("nan"), 80])
     with pytest.raises(MeasureError):
         tail.turn_frequency([10], [100])
+
+
+def test_rejection_reads_up_as_the_gain_falls():
+    assert tail.rejection_db([1e-4, -1e-5j, 2e-6]).tolist() == pytest.approx([80, 100, 20 * math.log10(5e5)])
+
+
+def test_turn_with_another_drop():
+    frequency = np.logspace(1, 6, 101)
+    rejection = tail.rejection_db(1e-7 * (1 + 1j * frequency / 1e3))
+    assert tail.turn_frequency(frequency, rejection, drop_db=6.0) == pytest.approx(expected_turn(1e3, drop_db=6.0),
+                                                                                   rel=0.01)
+
+
+@pytest.mark.parametrize("target", [5.0, 2e6])
+def test_value_outside_the_sweep_fails(target):
+    frequency = np.logspace(1, 6, 101)
+    with pytest.raises(MeasureError, match="outside the sweep"):
+        tail.at_frequency(frequency, np.zeros(101), target)
 
 
 def test_rejection_of_zero_gain_fails():
@@ -124,8 +165,14 @@ def test_figures_of_case_run():
         assert one["zero_hz"] == pytest.approx(zero, rel=1e-6)
         assert one["turn_hz"] == pytest.approx(expected_turn(ratio * zero), rel=0.01)
         assert one["cmrr_low_db"] == pytest.approx(160 - 20 * math.log10(abs(1 + 10j / (ratio * zero))), abs=0.01)
+        for frequency, key in ((1e3, "cmrr_1k_db"), (20e3, "cmrr_20k_db")):
+            expected = 160 - 20 * math.log10(abs(1 + 1j * frequency / (ratio * zero)))
+            assert one[key] == pytest.approx(expected, abs=0.02)
+        assert one["turn_ratio"] == pytest.approx(expected_turn(ratio * zero) / zero, rel=0.01)
     lines = tail.report(result)
     assert "turn_ratio_worst_amp = 3" in lines
+    worst = float(next(line for line in lines if line.startswith("turn_ratio_worst =")).split(" = ")[1])
+    assert worst == pytest.approx(expected_turn(zero / 3) / zero, rel=0.01)
 
 
 def test_table_gives_lead_and_prediction():
@@ -149,6 +196,21 @@ def test_table_needs_cascoded_first():
 def test_garbled_listing_fails():
     with pytest.raises(MeasureError, match="not a number"):
         tail.read_tail_op(CASES / "tail_garbled_op.txt")
+
+
+def test_listing_with_nan_fails():
+    with pytest.raises(MeasureError, match="not finite"):
+        tail.read_tail_op(CASES / "tail_nan_op.txt")
+
+
+def test_listing_with_unknown_op_amp_fails():
+    with pytest.raises(MeasureError, match="unknown op-amp xa4"):
+        tail.read_tail_op(CASES / "tail_unknown_op.txt")
+
+
+def test_run_without_one_op_amp_fails():
+    with pytest.raises(MeasureError, match="no devices of a3"):
+        tail.figures(CASES / "tail_no_a3")
 
 
 def test_empty_listing_fails(tmp_path):

@@ -147,6 +147,18 @@ def test_passive_piece_takes_its_device():
     assert transfer.piece_values(pieces["x18"], ["xa2.xcc"], {"xa2.xcc": {"scale": 0.998}}, nominal) == {"scale": pytest.approx(0.998)}
 
 
+@pytest.mark.parametrize("order", [0, 1])
+def test_passive_group_mean(order):
+    # two parallel resistors that extract as one piece
+    nominal = {device.path: device for device in schematic()}
+    piece = next(piece for piece in extracted()[1] if piece.path == "x10")
+    one = {"sw_mman": 1.0, "nsmm_rsh": -0.5, "nsmm_w": 0.2, "nsmm_l": 0.0}
+    two = {"sw_mman": 1.0, "nsmm_rsh": 1.5, "nsmm_w": -0.6, "nsmm_l": 0.4}
+    drawn = {"xa1.xrz": one, "xa2.xrz": two} if order == 0 else {"xa1.xrz": two, "xa2.xrz": one}
+    values = transfer.piece_values(piece, ["xa1.xrz", "xa2.xrz"], drawn, nominal)
+    assert values == pytest.approx({"sw_mman": 1.0, "nsmm_rsh": 0.5, "nsmm_w": -0.2, "nsmm_l": 0.2}, abs=1e-12)
+
+
 def test_alter_and_query_lines():
     device = Device("xa1.xm1", "sg13_hv_pmos", ())
     assert transfer.alter_lines([(device, {"delvto": -1.5e-4})], "xdut.") == ["alter @n.xdut.xa1.xm1.nsg13_hv_pmos[delvto] = -0.00015"]
@@ -178,15 +190,43 @@ def test_cmrr_at_20k():
     assert transfer.cmrr_20k(CASES / "transfer_gains.raw") == pytest.approx(100.0, abs=1e-9)
 
 
-@pytest.mark.parametrize("name", ["transfer_gains_10k.raw", "transfer_gains_short.raw", "no_such.raw"])
-def test_cmrr_refuses(name):
-    with pytest.raises(MeasureError):
+@pytest.mark.parametrize("name, message", [("transfer_gains_10k.raw", "20 kHz"), ("transfer_gains_short.raw", "numbers for"),
+                                           ("no_such.raw", "no such"), ("transfer_gains_low.raw", "differential gain of 5"),
+                                           ("transfer_gains_no_cm.raw", "no common-mode gain")])
+def test_cmrr_refuses(name, message):
+    with pytest.raises(MeasureError, match=message):
         transfer.cmrr_20k(CASES / name)
+
+
+def test_node_voltages():
+    voltages = transfer.node_voltages(CASES / "transfer_op.raw")
+    assert voltages == pytest.approx({"out": 1.65, "ref": 1.649, "xdut.xcore.outp": 1.71})
+    assert transfer.nodeset_lines(voltages)[2] == ".nodeset v(xdut.xcore.outp)=1.71"
+
+
+@pytest.mark.parametrize("name", ["transfer_op_no_out.raw", "transfer_op_nan.raw"])
+def test_node_voltages_refuse_a_bad_point(name):
+    with pytest.raises(MeasureError, match="no finite operating point"):
+        transfer.node_voltages(CASES / name)
 
 
 def test_node_voltages_need_a_result(tmp_path):
     with pytest.raises(MeasureError):
         transfer.node_voltages(tmp_path / "op.raw")
+
+
+def test_nodesets_drop_nodes_that_rename_to_nothing():
+    lines = transfer.nodeset_lines({"out": 1.0, "xdut.xcore.xa1.tail": 2.5}, lambda node: "" if "tail" in node else node)
+    assert lines == [".nodeset v(out)=1"]
+
+
+def test_cases_match_their_generator(tmp_path):
+    subprocess.run([sys.executable, str(CASES / "transfer_cases.py"), str(tmp_path)], check=True)
+    written = sorted(path.name for path in tmp_path.iterdir())
+    assert written == sorted(["transfer_gains_low.raw", "transfer_gains_no_cm.raw", "transfer_op.raw",
+                              "transfer_op_no_out.raw", "transfer_op_nan.raw"])
+    for name in written:
+        assert (tmp_path / name).read_text() == (CASES / name).read_text(), f"{name} differs from transfer_cases.py's output"
 
 
 def fake_ngspice(tmp_path, monkeypatch):
@@ -213,3 +253,67 @@ def test_command_needs_its_environment():
     assert done.returncode != 0
     assert "SIGNOFF_DIR" in done.stderr
     assert " = " not in done.stdout
+
+
+# whole sample transfer, on a fake ngspice
+
+def fake_run(tmp_path, monkeypatch, drawn_db, applied_db, extracted_db=None, **settings):
+    folder = tmp_path / "bin"
+    folder.mkdir()
+    fake = folder / "ngspice"
+    fake.write_text((CASES / "transfer_run_ngspice.py").read_text())
+    fake.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{folder}:{os.environ['PATH']}")
+    monkeypatch.setattr(transfer, "TOP", CASES / "transfer_top.spice")
+    monkeypatch.setattr(transfer, "CORE", CASES / "transfer_schematic.spice")
+    for name, value in dict(FAKE_DRAWN_DB=drawn_db, FAKE_APPLIED_DB=applied_db, FAKE_EXTRACTED_DB=extracted_db,
+                            **settings).items():
+        if value is not None:
+            monkeypatch.setenv(name, str(value))
+    header = tmp_path / "header.spice"
+    header.write_text(".lib /kit/cornerMOShv.lib mos_tt_mismatch\n.lib /kit/cornerRES.lib res_typ_mismatch\n")
+    (tmp_path / "run").mkdir()
+    return header
+
+
+@pytest.mark.parametrize("drawn_db, applied_db", [(80.0, 79.6), (79.6, 80.0)])
+def test_sample_transfer_error_either_way(tmp_path, monkeypatch, drawn_db, applied_db):
+    header = fake_run(tmp_path, monkeypatch, drawn_db, applied_db)
+    figures, pieces = transfer.run(tmp_path / "run", header, CASES / "transfer_schematic.spice")
+    assert pieces is None
+    assert figures == pytest.approx({"cmrr_20k_drawn_db": drawn_db, "cmrr_20k_applied_db": applied_db,
+                                     "cmrr_20k_error_db": 0.4}, abs=1e-9)
+    assert "mos_tt\n" in (tmp_path / "run" / "nominal_header.spice").read_text()
+
+
+def test_sample_transfer_to_the_extracted_core(tmp_path, monkeypatch):
+    header = fake_run(tmp_path, monkeypatch, 80.0, 80.1, 72.0)
+    figures, pieces = transfer.run(tmp_path / "run", header, CASES / "transfer_extracted.spice")
+    assert pieces == 19
+    assert figures["cmrr_20k_db"] == pytest.approx(72.0, abs=1e-9)
+    assert figures["cmrr_20k_error_db"] == pytest.approx(0.1, abs=1e-9)
+
+    # a piece of a pair device takes that device's deviation, and the tail pieces their pair's mean
+    carried = {(row[0], row[1]): float(row[2]) for row in
+               (line.split(",") for line in (tmp_path / "run" / "deviations_extracted.csv").read_text().splitlines()[1:])}
+    drawn = {(row[0], row[1]): float(row[2]) for row in
+             (line.split(",") for line in (tmp_path / "run" / "deviations.csv").read_text().splitlines()[1:])}
+    assert carried["xdut.xcore.x0", "delvto"] == drawn["xdut.xcore.xa1.xm1", "delvto"]
+    tail = (drawn["xdut.xcore.xa1.xm5a", "delvto"] + drawn["xdut.xcore.xa1.xm5b", "delvto"]) / 2
+    assert carried["xdut.xcore.x7", "delvto"] == pytest.approx(tail, rel=1e-12)
+    assert carried["xdut.xr4", "sw_mman"] == drawn["xdut.xr4", "sw_mman"]
+
+
+@pytest.mark.parametrize("settings, message", [({"FAKE_DROP_ALTER": "1"}, "was applied"),
+                                               ({"FAKE_SHORT": "1"}, "parameters read")])
+def test_sample_transfer_refuses_a_run_that_lost_the_sample(tmp_path, monkeypatch, settings, message):
+    header = fake_run(tmp_path, monkeypatch, 80.0, 80.0, **settings)
+    with pytest.raises(TransferError, match=message):
+        transfer.run(tmp_path / "run", header, CASES / "transfer_schematic.spice")
+
+
+def test_sample_transfer_needs_a_mismatch_header(tmp_path, monkeypatch):
+    header = fake_run(tmp_path, monkeypatch, 80.0, 80.0)
+    header.write_text(".lib /kit/cornerMOShv.lib mos_tt\n")
+    with pytest.raises(TransferError, match="no mismatch section"):
+        transfer.run(tmp_path / "run", header, CASES / "transfer_schematic.spice")

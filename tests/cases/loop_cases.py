@@ -1,5 +1,6 @@
 """Writes the loop_* raw files that tests/test_loop.py reads; edit this script, not them."""
 
+import re
 import sys
 from pathlib import Path
 
@@ -56,7 +57,7 @@ def poles(frequency):
     return (1 + 1j * frequency / 1e3) * (1 + 1j * frequency / 1e6)
 
 
-def stability():
+def stability(current_shift=1.0):
     """Voltage and current injection runs, by the break equations of injections() in tests/test_loop.py."""
     frequency = np.logspace(2, 8, 121)
     s = 2j * np.pi * frequency
@@ -76,14 +77,14 @@ def stability():
     voltage = raw("AC Analysis", [SWEEP] + [(node, "voltage") for node in nodes],
                   np.column_stack([frequency + 0j] + voltages))
     current = raw("AC Analysis", [SWEEP] + [(f"i(vbreak_{loop})", "current") for loop in LOOPS],
-                  np.column_stack([frequency + 0j] + currents))
+                  np.column_stack([frequency * current_shift + 0j] + currents))
     return voltage, current
 
 
-def noise(rg_thermal, extracted=False):
+def noise(rg_thermal, extracted=False, gain=NOISE_GAIN):
     """One point at 1 kHz; each device shows two flicker parts, the first empty, and idid."""
     output = np.sqrt(sum(total**2 for *_, total in DEVICES) + RG_TOTAL**2)
-    parts = [("inoise_spectrum", output / NOISE_GAIN)]
+    parts = [("inoise_spectrum", output / gain if gain else 0.0)]
     for device, model, total in DEVICES:
         pieces = PIECES.get(device, (device,)) if extracted else (device,)
         for piece in pieces:
@@ -102,6 +103,7 @@ def noise(rg_thermal, extracted=False):
 def write(folder):
     voltage, current = stability()
     warm = noise(RG_THERMAL)
+    head = warm.partition("Values:\n")[0]
     files = {
         "loop_stability/loop_voltage.raw": voltage,
         "loop_stability/loop_current.raw": current,
@@ -113,6 +115,15 @@ def write(folder):
         "loop_truncated.raw": "".join(warm.splitlines(keepends=True)[:-6]),
         # xa1.xm1's idid part unreadable
         "loop_garbled.raw": warm.replace("\t1.200000000000e-06\n", "\t1.2e-0x6\n", 1),
+        # current run swept 1 % higher than the voltage run
+        "loop_swept_apart/loop_voltage.raw": voltage,
+        "loop_swept_apart/loop_current.raw": stability(current_shift=1.01)[1],
+        # input-referred spectrum of zero, so no gain to refer by
+        "loop_noise_no_input/noise1.raw": noise(RG_THERMAL, gain=0),
+        # binary raw file
+        "loop_binary.raw": head + "Binary:\n",
+        # one variable more announced than listed
+        "loop_miscounted.raw": re.sub(r"No\. Variables: (\d+)", lambda found: f"No. Variables: {int(found[1]) + 1}", warm, count=1),
     }
     for name, text in files.items():
         path = Path(folder) / name

@@ -80,6 +80,11 @@ def cases():
     files = {f"tail_run/{name}": text for name, text in run(CASCODED, CASCODED_R, CASCODED_C, CASCODED_GAIN).items()}
     files.update({f"tail_plain/{name}": text for name, text in run(PLAIN, PLAIN_R, PLAIN_C, PLAIN_GAIN).items()})
     files["tail_garbled_op.txt"] = files["tail_run/tail_op.txt"].replace("1.5e-08", "1.5e-0x", 1)
+    files["tail_nan_op.txt"] = files["tail_run/tail_op.txt"].replace("1.5e-08", "nan", 1)
+    files["tail_unknown_op.txt"] = files["tail_run/tail_op.txt"].replace("device xa3 ", "device xa4 ")
+    # A3's devices left out of the listing, its sweep still there
+    files.update({f"tail_no_a3/{name}": text for name, text in run(CASCODED, CASCODED_R, CASCODED_C, CASCODED_GAIN).items()})
+    files["tail_no_a3/tail_op.txt"] = files["tail_run/tail_op.txt"].split("device xa3 ")[0]
     raw_text = files["tail_run/cm_a1.raw"]
     files["tail_truncated.raw"] = raw_text[: len(raw_text) // 2]
     return files

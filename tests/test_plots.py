@@ -1,0 +1,56 @@
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from kaoina import plots
+from kaoina.measure import MeasureError
+
+CASES = Path(__file__).parent / "cases"
+GENERATED = ["plots_sweep/slow_hot_sample_0/cmrr_sweep.txt", "plots_sweep/slow_hot_sample_1/cmrr_sweep.txt",
+             "plots_garbled/slow_hot_sample_0/cmrr_sweep.txt"]
+
+
+# worst sample
+
+def test_samples_read_every_sweep():
+    curves = plots.samples(CASES / "plots_sweep")
+    assert sorted(curves) == ["slow_hot_sample_0", "slow_hot_sample_1"]
+    frequency, rejection = curves["slow_hot_sample_1"]
+    assert frequency[0] == pytest.approx(1.0) and frequency[-1] == pytest.approx(1e6)
+    assert rejection[0] == pytest.approx(90, abs=1e-4)
+
+
+@pytest.mark.parametrize("frequency, worst", [(1e3, "slow_hot_sample_1"), (20e3, "slow_hot_sample_0")])
+def test_worst_sample_at_a_frequency(frequency, worst):
+    assert plots.worst_at(plots.samples(CASES / "plots_sweep"), frequency) == worst
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_worst_sample_in_either_order(order):
+    frequency = np.array([1e3, 1e4, 1e5])
+    curves = [("first", (frequency, np.array([90.0, 80.0, 70.0]))), ("second", (frequency, np.array([90.0, 70.0, 80.0])))]
+    if order:
+        curves.reverse()
+    assert plots.worst_at(dict(curves), 1e4) == "second"
+    assert plots.worst_at(dict(curves), 1e5) == "first"
+
+
+def test_no_samples_fail(tmp_path):
+    with pytest.raises(MeasureError, match="no cmrr_sweep samples"):
+        plots.samples(tmp_path)
+
+
+def test_garbled_sample_fails():
+    with pytest.raises(MeasureError, match="not a number"):
+        plots.samples(CASES / "plots_garbled")
+
+
+def test_cases_match_their_generator(tmp_path):
+    subprocess.run([sys.executable, str(CASES / "plots_cases.py"), str(tmp_path)], check=True)
+    written = sorted(path.relative_to(tmp_path).as_posix() for path in tmp_path.rglob("*") if path.is_file())
+    assert written == sorted(GENERATED)
+    for name in GENERATED:
+        assert (tmp_path / name).read_text() == (CASES / name).read_text(), f"{name} differs from plots_cases.py's output"

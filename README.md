@@ -56,6 +56,8 @@ The loop gains and the transient come from the CI run's folders (core extracted)
 
 The Verilog-A model, the two planted circuit faults and the datasheet are not done yet, and with the plain tail the op-amp's own rejection turns well below its tail zero (design notes). `signoff/pending` lists each of them, and the sign-off ends SIGNOFF OPEN until they are.
 
+The datasheet (doc/datasheet.rst) gives these figures per corner, with the output load range, supply rejection, overload recovery and noise density from `make datasheet`, and leaves a place for the model's curves.
+
 ## Running it
 
 The whole front end at the typical corner, on a fresh machine:
