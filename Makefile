@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all cells tables sizing test typ signoff setup plots compare-tail opamp-cmrr crossings layout layout-plot rules model model-records clean
+.PHONY: all cells tables sizing test typ signoff setup plots compare-tail opamp-cmrr crossings layout layout-plot rules model model-records model-plots clean
 .PHONY: datasheet load-range psrr overload noise-sweep mismatch-samples datasheet-plots
 
 all: cells sizing layout model
@@ -61,6 +61,12 @@ model-records: model cells
 		cat build/model_records/$${corner}_summary.txt; done; } > $(MODEL_RECORDS)/summary.txt; \
 	cat $(MODEL_RECORDS)/summary.txt; exit $$status
 
+# Model plots from the records above
+model-plots:
+	mkdir -p doc/plots
+	$(PYTHON) -m kaoina.plots model_rejection $(MODEL_RECORDS) doc/plots/model_rejection.png
+	$(PYTHON) -m kaoina.plots spectrum build/model_records/typ/model_waves.txt doc/plots/spectrum.png
+
 # Drawn core: the kit's PCells for the passives first, then the rows and wiring
 layout: build/gds/core.gds
 
@@ -77,8 +83,8 @@ layout-plot: build/gds/core.gds
 	mkdir -p doc/plots
 	$(PYTHON) layout/plot.py $< doc/plots/core_layout.png
 
-# whole front end in the transient bench, typical corner
-typ: cells
+# whole front end in the transient bench, typical corner, core extracted
+typ: cells layout
 	signoff sim signoff/kaoina.toml tran --corner typ
 
 signoff: all

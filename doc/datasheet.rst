@@ -141,7 +141,7 @@ corner. A row over mismatch takes the worst of 30 fixed-seed samples at each
 corner first. The limit is the specification's, and the binding row that sets it
 is named where there is one. The view says whether the figure comes from the
 extracted core (with A3 and the network schematic, since they are not drawn) or
-from the schematic throughout. No figure here comes from the model. The runs are
+from the schematic throughout. Only the model's agreement row comes from the model. The runs are
 listed under `Runs`_.
 
 .. list-table::
@@ -364,6 +364,14 @@ listed under `Runs`_.
      -
      - extracted
      - overload
+   * - Model against transistors, differential gain at 1 kHz, worst of 30 samples
+     - 0.006
+     - 0.009
+     - 0.014
+     - dB
+     - at most 0.3
+     - model
+     - CI model
    * - Supply current, including the gain network and IBIAS
      -
      - 49.6
@@ -500,10 +508,75 @@ front end's rejection is set by mismatch, as in the characteristics above.
 Model figures
 ~~~~~~~~~~~~~
 
-The Verilog-A model is not built yet. Its rejection from 1 Hz to 1 MHz and its
-output spectrum with the common-mode tone will be placed here, each marked
-model and named by its make target and run file. Until then the curves above are
-the only rejection sweeps, and no output spectrum is given.
+The Verilog-A model (doc/model.rst) is fitted to each sample in the model bench and
+agrees with the transistors on the differential gain at 1 kHz within 0.014 dB at
+every corner over 30 samples (row model_gain, at most 0.3 dB, CI run). ``make
+model-records`` takes each corner's worst sample, the one with the least 20 kHz
+rejection once the schematic samples are carried to the extracted core, and runs its
+model from 1 Hz to 1 MHz and through a 100 ms transient (runs/model_records/).
+
+.. figure:: plots/model_rejection.png
+
+   Front-end CMRR of the model (lines) and of the transistors with the same carried
+   sample (dots), worst sample of each corner, core extracted.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Worst sample
+     - Transistors at 20 kHz
+     - Model at 20 kHz
+     - Model gain at 1 kHz
+     - Tone residue at OUT
+   * - typ
+     - 3
+     - 82.2 dB
+     - 83.6 dB
+     - 39.997 dB
+     - 622 uV
+   * - slow_cold
+     - 3
+     - 82.6 dB
+     - 83.5 dB
+     - 39.999 dB
+     - 633 uV
+   * - slow_hot
+     - 3
+     - 80.1 dB
+     - 81.6 dB
+     - 39.993 dB
+     - 729 uV
+   * - fast_cold
+     - 3
+     - 84.5 dB
+     - 85.9 dB
+     - 39.998 dB
+     - 491 uV
+   * - fast_hot
+     - 3
+     - 82.3 dB
+     - 84.4 dB
+     - 39.992 dB
+     - 555 uV
+
+At the worst samples the model reads 0.9 to 2.1 dB above the transistors at 20 kHz.
+Over all samples its 20 kHz rejection is a looser match, and in 1 to 11 of the 30
+samples of a corner it differs by more than 5 dB (doc/model.rst), so the model's
+curves are a record of the worst sample and not a prediction for any other. The
+tail zero that the model carries is 1/(2 pi R_SS C_SS) from each op-amp's operating
+point, 127.6 Hz on the nominal schematic at typ, as ``make opamp-cmrr`` measures it.
+
+.. figure:: plots/spectrum.png
+
+   Output spectrum of the model at typ, worst sample, 10 mV at 1 kHz with 100 mV of
+   common mode at 20 kHz, window 20 to 100 ms (``make model-plots``).
+
+The 20 kHz tone leaves 491 to 729 uV at OUT over the corners, 83 to 86 dB of
+rejection in the transient.
+The harmonics in the spectrum (62 to 68 dB below the fundamental) come from the
+model's output limit, which is not fitted, and say nothing about the circuit's
+linearity. The transistors' own distortion is in the characteristics above.
 
 Noise
 -----
@@ -566,6 +639,14 @@ network as schematics. The ``make`` targets ran in this tree with
        (``.ci/run``) that the README's results quote, benches tran, mismatch,
        transfer, noise, stability and supply. Its per-corner and per-sample
        figures are in spec/values.csv and spec/table.md of that run.
+   * - CI model
+     - model
+     - The model bench of the same CI run, fitted to each sample of the
+       extracted core (row model_gain).
+   * - model-records
+     - model
+     - ``make model-records`` and ``make model-plots``: the model of each
+       corner's worst carried sample (runs/model_records/).
    * - mismatch-samples
      - schematic
      - ``make mismatch-samples``: the mismatch bench over 30 samples at every

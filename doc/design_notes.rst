@@ -410,12 +410,44 @@ both cases.
 stepping. It now starts from nodesets taken from the schematic run that reads the
 sample's deviations, and the operating point takes 1.7 s.
 
-*Model transient at fast_cold, open.* In ``make model-records`` the 100 ms transient of
-the model stopped at 24 ns with "Timestep too small" on A2's first pole node, for
-fast_cold sample 3 (tz_a2 = -11.4 ns, a zero in the right half plane). The open-loop
-zero differentiates the op-amp's input error, which already holds the second derivative
-of the common mode (k2), so the sine sources' start at 0 s reaches that node as an
-impulse. The ac records of that corner were written. At fast_hot (sample 3) the transient ran to
-100 ms but the output held no 1 kHz component (4.6 pV), which we have not looked into.
-Moving the zero behind the first pole, or starting the sources with zero slope, are the
-fixes we would try first.
+*Model transient at fast_cold and fast_hot.* In ``make model-records`` the 100 ms
+transient of the model stopped at 24 ns with "Timestep too small" on A2's first pole
+node for fast_cold sample 3 (tz_a2 = -11.4 ns, a zero in the right half plane). At
+fast_hot sample 3 it ran to 100 ms, but the output held no 1 kHz component (4.6 pV).
+Both failures repeat with the model alone and the saved parameters. The sources' start
+turned out not to be the cause. The open-loop zero acted on the whole input error, the
+common-mode terms included, and the common mode holds the inverting input, which is a
+node of the loop. Through the zero, k2 s^2 of that node adds a loop gain that rises as
+s above the second pole, and with tz < 0 it closes as positive feedback. The
+characteristic polynomial of A2 with its feedback network (the other inputs held) has a
+real pole at +77 MHz for fast_cold sample 3 and at +33 MHz for fast_hot sample 3, which
+an ac sweep cannot show. At fast_cold the growth stopped the step control. At fast_hot
+OUTN reached the swing limit within 60 ns and A2 stayed in a fast relaxation, with OUTN
+switching between the limits (1.55 V either side of REF) and its first pole node running
+away, so OUT sat at REF. The same check
+finds such a pole in all 30 samples of fast_cold and fast_hot and in 3 of slow_cold.
+
+One attempt fixed it. The zero now acts on the differential error only, and the
+common-mode error is added behind it at the first pole node, so no loop gain rises with
+frequency. The check then finds no pole in the right half plane in any of the 150
+samples. A follower now shows the common-mode error divided by (1 + s tz), so the fit
+multiplies the unity-feedback common-mode gain by (1 + s tz) before it fits
+a + b s + c s^2. This moved k2 by about 2 % (A1 of fast_cold sample 3, -3.81e-16 to
+-3.89e-16 s^2). With the old parameters the new model gave 39.998 dB and a tone residue
+of 488 uV at fast_cold and 39.992 dB and 551 uV at fast_hot. The rerun of
+``make model-records`` (model, extracted core, refitted) then completed at every corner:
+
+========== ====== ============= ============= ============= ============
+Corner     Sample Model 20 kHz  Transistors   Gain at       Tone
+                  (dB)          20 kHz (dB)   1 kHz (dB)    residue (uV)
+========== ====== ============= ============= ============= ============
+typ        3      83.56         82.19         39.9968       622
+slow_cold  3      83.48         82.55         39.9991       633
+slow_hot   3      81.61         80.14         39.9932       729
+fast_cold  3      85.91         84.53         39.9982       491
+fast_hot   3      84.42         82.28         39.9920       555
+========== ====== ============= ============= ============= ============
+
+The row model_gain held at every corner, with a worst of 0.014 dB (fast_hot) over the
+30 samples of each corner. The figures at typ, slow_cold and slow_hot moved by no more
+than 0.02 dB and 2 uV from the run before the fix.

@@ -4,7 +4,9 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it.
 They worked concrete cases through it by hand and reported only faults that
 they could show. A second reading of the plan and the specification added
-rows 11 and 12, and a review of the first cut added rows 13 and 14. The table
+rows 11 and 12, and a review of the first cut added rows 13 and 14. Rows 15
+to 21 were found while the model, the planted faults and the datasheet were
+built. The table
 keeps each finding with its failing case, its severity, the fix that went into
 the design and the test or run that covers it. Figures named here come from
 ``signoff run signoff/kaoina.toml`` in the CI run, where the core is extracted
@@ -107,7 +109,9 @@ and A3 and the network are schematic, unless a row says otherwise.
        CPU-minutes.
      - Breaks CI
      - The mismatch deck uses .op and .ac only (0.9 to 2 s a run), and the
-       model command will too. Faults will aim at short benches.
+       model bench .op, .ac and .noise (about 15 s of CPU a sample). One
+       circuit fault aims at the supply bench, and the model's fault must
+       rerun the model bench.
      - ``.ci/run`` prints the time of each configuration. On a fresh
        clone on 8 cores signoff/core.toml took 12 s and
        signoff/kaoina.toml 157 s, and the whole of ``.ci/run`` 3 min 1 s
@@ -122,8 +126,9 @@ and A3 and the network are schematic, unless a row says otherwise.
        and the 20 kHz open-loop gain kept high.
      - Row cmrr_20k at every corner on the extracted core, worst 77.7 dB at slow_hot (78.1 dB on the schematic),
        and row cmrr_20k_extracted with the schematic's samples carried to
-       the extracted core, worst 80.1 dB at slow_hot. The model's fitted
-       gain mismatch is pending under ``model``.
+       the extracted core, worst 80.1 dB at slow_hot. The model bench
+       prints the fitted open-loop gain and unity-gain frequency of A1 and
+       A2 for every sample.
    * - 11
      - The planned A3 bench measured the margin inside kaoina, where R4
        against R3 gives a feedback factor of 0.2. The bench reads that
@@ -146,8 +151,9 @@ and A3 and the network are schematic, unless a row says otherwise.
        name to the schematic and to every extracted piece of that device.
      - Row transfer_schematic at every corner over 30 samples, the
        schematic with the applied deviations within 2.7e-7 dB of the
-       kit-drawn sample, and row cmrr_20k_extracted (row 10). The model's
-       decks are pending under ``model``.
+       kit-drawn sample, and row cmrr_20k_extracted (row 10). The model
+       bench's block decks take the same carried deviations, through the
+       transfer's own functions.
    * - 13
      - Each op-amp alone at unity feedback with a common-mode tone had its
        own rejection flat at about 95 dB to 30 kHz with the cascoded and
@@ -175,3 +181,76 @@ and A3 and the network are schematic, unless a row says otherwise.
        rising term (design notes).
      - ``make opamp-cmrr`` and ``make compare-tail``. The best figure stands
        as the project's pending row ``plain_tail_turn``.
+   * - 15
+     - The specification loads OUT with 5 pF. At fast_hot A3 at unity
+       feedback keeps 55 deg only up to 8.5 pF (62.6 deg at 5 pF, 52.4 deg
+       at 10 pF), so wiring and the next stage's input may add only 3.5 pF.
+     - Limits integration
+     - None in the circuit. The datasheet gives 8.5 pF as the largest load
+       and 19.9 pF for A3 in its own loop.
+     - ``make load-range`` (runs/load_range.txt, core extracted).
+   * - 16
+     - A noise run whose input-referred spectrum was zero gave 0 nV for
+       every share, silently, and a zero output spectrum gave infinity.
+     - Hides a failed run
+     - The noise post refuses a spectrum that is not positive and finite.
+     - tests/test_loop.py, case loop_noise_no_input.
+   * - 17
+     - The model's op-amp common-mode gain written as acm (1 + s/wz) alone
+       gave 64 dB at 20 kHz where the transistors gave 98 dB (typ sample 1).
+       In a mismatch sample the gain below the zero is set by the pair's
+       mismatch and stays flat far above the tail zero, so the tail term
+       taken at that level overstated the rise 150 times.
+     - Breaks the model's rejection
+     - The tail term keeps its zero from R_SS and C_SS, and the rest of the
+       rise is fitted as k1 s + k2 s^2 (doc/model.rst).
+     - The model bench prints each op-amp's own rejection at 20 kHz on the
+       transistors and on the model, within 0.1 dB at typ sample 1.
+   * - 18
+     - Fitted one at a time, A1 gave 89.4 dB of open-loop gain and A2 79.5
+       dB, because OUTN drives R3N into A3's virtual ground while OUTP
+       drives R3P and R4P in series. The model turned that load difference
+       into common-mode error, 68.8 dB at 20 kHz against 88.1 dB on the
+       transistors.
+     - Breaks the model's rejection
+     - A1 and A2 are also driven together in the fit, so that their
+       outputs move in common mode, and that run sets their gain at DC and
+       at 20 kHz.
+     - Row model_gain at every corner over 30 samples, and the model
+       bench's rejection figures beside the transistors'.
+   * - 19
+     - The model's front-end rejection at 20 kHz differs from the
+       transistors' by more than 5 dB in 1 (typ) to 11 (fast_hot) of the 30
+       samples, mostly reading low, where the transistors give 84 to 107
+       dB. At each corner's worst carried sample it reads 0.9 to 2.1 dB
+       high.
+     - Degrades the model
+     - Not found. The worst samples, which the model must carry, agree
+       within 2.1 dB, and doc/model.rst states the spread.
+     - The model bench prints cmrr_20k_model_db and
+       cmrr_20k_transistor_db for every sample. ``make model-records``
+       (runs/model_records/).
+   * - 20
+     - The model's 100 ms transient stopped at 24 ns with "Timestep too
+       small" at fast_cold and gave no output at fast_hot. Its open-loop
+       zero acted on the whole input error, which holds the inverting
+       input's k2 s^2 term, so the loop gain kept rising above fp2, and
+       with a negative tz each op-amp had a real pole in the right half
+       plane in 30 of 30 samples at the fast corners. An ac sweep does not
+       show it.
+     - Breaks the model's records
+     - The zero acts on the differential error only, and the common-mode
+       error is added after it. The fit divides the same factor out, so
+       k1 and k2 mean the same in both.
+     - tests/test_model.py runs a 3 ms transient with the fast_hot sample's
+       values. ``make model-records`` runs at all five corners
+       (runs/model_records/summary.txt).
+   * - 21
+     - Without mismatch the supply rejection is 155 to 159 dB at 50 Hz, but
+       the worst of 30 samples keeps only 88.4 dB there and 77.4 dB at
+       100 kHz (slow_hot). A datasheet figure taken without mismatch would
+       overstate it by 60 dB.
+     - Overstates a datasheet figure
+     - The datasheet gives the worst sample's figures for budgeting.
+     - ``make psrr`` (runs/psrr.txt, core extracted, 30 samples at every
+       corner).

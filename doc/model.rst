@@ -16,8 +16,9 @@ For each op-amp, with v+ and v- its inputs and s the Laplace variable:
 .. code-block:: text
 
    vc = (v+ + v-)/2 - v(REF)
-   e  = v+ - v- + vos + vn + acm (1 + s/wz) vc + k1 s vc + k2 s^2 vc
-   v1 = a0 (1 + s tz) e / (1 + s/w1)
+   e  = v+ - v- + vos + vn
+   ec = acm (1 + s/wz) vc + k1 s vc + k2 s^2 vc
+   v1 = a0 ((1 + s tz) e + ec) / (1 + s/w1)
    v2 = v1 / (1 + s/w2)
    v(out) = v(REF) + vswing tanh(v2 / vswing), through ro
 
@@ -26,6 +27,13 @@ en^2 (1 + fc/f). The term acm (1 + s/wz) is the common-mode gain of the tail, wh
 above its zero fz = 1/(2 pi R_SS C_SS). The terms k1 and k2 hold the part of the
 op-amp's own common-mode gain that the tail does not explain (see the design notes,
 section on the model's common-mode gain).
+
+The open-loop zero acts on the differential error e only, and the common-mode error ec
+is added behind it. Because vc holds the inverting input, which is a node of the loop,
+k2 s^2 taken through the zero as well gives a loop gain that keeps rising with frequency.
+With tz < 0 that places a real pole of the model in the right half plane at tens of MHz,
+which an ac sweep does not show but a transient does (design notes, section on fitting
+the model).
 
 The network is R2P and Cf (CFP) from OUTP to FBP, R2N and CFN from OUTN to FBN, Rg from
 FBP to FBN, R3P from OUTP to DIFP, R4P from DIFP to REF, R3N from OUTN to DIFN and R4N
@@ -81,8 +89,10 @@ From that run:
   are solved so that the model is exact at 20 kHz. A3 takes all four from its own run. With W = a0 / (H (1 + j f/fp2)) at f = 20 kHz,
   tz = (Re W - 1) / (Im W 2 pi f) and fp1 = f / (Im W + 2 pi f tz Re W).
 - vos is v(out) - v(in) at unity feedback in the operating point.
-- acm, k1 and k2 come from a + b s + c s^2 fitted to the unity-feedback common-mode gain
-  up to 30 kHz, with acm = a, k1 = b - a/wz and k2 = c.
+- acm, k1 and k2 come from a + b s + c s^2 fitted up to 30 kHz to the unity-feedback
+  common-mode gain times (1 + s tz), with acm = a, k1 = b - a/wz and k2 = c. The factor
+  takes out the open-loop zero, which divides ec at the follower's output because ec
+  enters behind it.
 - fz comes from R_SS and C_SS read from the operating point with the formula of
   kaoina/tail.py, summed over the extracted pieces of each tail device.
 - en and fc come from en^2 + en^2 fc/f fitted to the .noise input density from 10 Hz to
@@ -110,11 +120,11 @@ Corner     gain_error   20 kHz rejection  DC rejection,     lowest 20 kHz model 
                         transistors,      transistors,      transistors
                         median (range)    median (range)    (dB)
 ========== ============ ================= ================= ============= ============= ============
-typ        0.0086       1.4 (-7.5, 4.3)   0.3 (-8.7, 3.6)   82.2          83.6          124 to 137
-slow_cold  0.0061       0.9 (-18.6, 2.2)  0.2 (-16.9, 2.3)  82.6          83.5          147 to 161
-slow_hot   0.0111       1.6 (-29.8, 6.3)  0.3 (-3.1, 8.5)   80.1          81.6          165 to 181
-fast_cold  0.0079       1.5 (-12.2, 3.2)  0.3 (-2.6, 8.0)   84.5          85.9          116 to 127
-fast_hot   0.0140       3.5 (-27.7, 10.6) 0.5 (-12.1, 16.4) 82.3          84.4          122 to 135
+typ        0.0086       1.4 (-7.4, 4.2)   0.3 (-8.7, 3.6)   82.2          83.6          124 to 137
+slow_cold  0.0061       0.9 (-18.6, 2.1)  0.2 (-16.9, 2.3)  82.6          83.5          147 to 161
+slow_hot   0.0111       1.6 (-29.8, 6.0)  0.3 (-3.1, 8.5)   80.1          81.6          165 to 181
+fast_cold  0.0079       1.5 (-12.2, 3.3)  0.3 (-2.6, 8.0)   84.5          85.9          116 to 127
+fast_hot   0.0140       3.5 (-27.7, 10.7) 0.5 (-12.1, 16.4) 82.3          84.4          122 to 135
 ========== ============ ================= ================= ============= ============= ============
 
 The row model_gain (at most 0.3 dB) held for all 150 samples. The gain error is nearly
@@ -170,6 +180,5 @@ sample, so those points are for orientation only.
 
 In the last run of ``make model-records`` (model, extracted core, sample 3 at every
 corner) the model's rejection at 20 kHz read 0.9 to 2.1 dB above the carried transistors'
-at every corner. The transient gave a gain of 39.99 to 40.00 dB and a tone residue of 622
-to 727 uV at typ, slow_cold and slow_hot, and failed at fast_cold and fast_hot (design
-notes, model transient at fast_cold), so the target exits non-zero.
+at every corner. The transient ran at all five corners and gave a gain of 39.99 to
+40.00 dB and a tone residue of 491 to 729 uV (runs/model_records/summary.txt).

@@ -93,6 +93,22 @@ def phasor(time, values, frequency, start, stop, count=None):
     return 2 * np.mean(samples * np.exp(-2j * math.pi * frequency * grid))
 
 
+def amplitude_spectrum(time, values, start, stop, count=None):
+    """Frequencies and peak amplitudes over start to stop, Hann window, for tones on the bin grid."""
+    time = np.asarray(time, dtype=float)
+    covers(time, start, stop)
+    inside = np.count_nonzero((time >= start) & (time <= stop))
+    if inside < 64:
+        raise MeasureError(f"{inside} samples in the window are too few for a spectrum")
+    count = count or 2 * inside
+    grid, samples = resample(time, values, start, stop, count)
+
+    # The Hann window's coherent gain is one half, so a tone on a bin reads its own amplitude.
+    window = 0.5 - 0.5 * np.cos(2 * math.pi * np.arange(len(samples)) / len(samples))
+    amplitude = 2 * np.abs(np.fft.rfft((samples - np.mean(samples)) * window)) / np.sum(window)
+    return np.fft.rfftfreq(len(samples), grid[1] - grid[0]), amplitude
+
+
 def decibels(ratio):
     return 20 * math.log10(abs(ratio))
 

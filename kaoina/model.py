@@ -142,8 +142,12 @@ def unity_frequency(frequency, response):
     return float(10 ** (math.log10(frequency[k - 1]) + share * math.log10(frequency[k] / frequency[k - 1])))
 
 
-def fit_common_mode(frequency, gain, top=30e3):
-    """(a, b, c) of the own common-mode gain v(out)/vcm = a + b s + c s^2, real, up to top."""
+def fit_common_mode(frequency, gain, tz=0.0, top=30e3):
+    """(a, b, c) of the own common-mode gain v(out)/vcm = (a + b s + c s^2) / (1 + s tz), real, up to top.
+
+    The model adds the common-mode error behind the open-loop zero, so a follower shows it
+    divided by (1 + s tz). We take that out before fitting the polynomial.
+    """
     frequency, gain = checked(frequency, gain, "common-mode gain")
     used = frequency <= top
     if np.count_nonzero(used) < 3:
@@ -151,10 +155,11 @@ def fit_common_mode(frequency, gain, top=30e3):
     if np.any(gain[used] == 0):
         raise ModelError("the common-mode gain is exactly zero")
     s = 2j * math.pi * frequency[used]
+    gain = gain[used] * (1 + s * tz)
     # relative weights, so the flat low end counts as much as the rise
-    weight = 1 / np.abs(gain[used])
+    weight = 1 / np.abs(gain)
     columns = np.stack([np.ones(len(s)), s, s * s], axis=1) * weight[:, None]
-    target = gain[used] * weight
+    target = gain * weight
     matrix = np.vstack([columns.real, columns.imag])
     (a, b, c), *_ = np.linalg.lstsq(matrix, np.concatenate([target.real, target.imag]), rcond=None)
     return float(a), float(b), float(c)
@@ -263,7 +268,7 @@ def figures(parameters, blocks):
         out[f"cmrr_own_{amp}_db"] = -20 * math.log10(abs(one["acm"]))
         out[f"cmrr_own_20k_{amp}_db"] = one["cmrr_own_20k_db"]
         s = 2j * math.pi * 2e4
-        own = one["acm"] * (1 + s / (2 * math.pi * one["zero"])) + one["k1"] * s + one["k2"] * s * s
+        own = (one["acm"] * (1 + s / (2 * math.pi * one["zero"])) + one["k1"] * s + one["k2"] * s * s) / (1 + s * one["tz"])
         out[f"cmrr_own_20k_model_{amp}_db"] = -20 * math.log10(abs(own))
         out[f"rss_{amp}_mohm"] = one["rss"] / 1e6
         out[f"css_{amp}_ff"] = one["css"] * 1e15
@@ -506,7 +511,7 @@ def read_blocks(folder, found):
         noise_names, noise_values = read_raw(folder / f"noise_{amp}.raw")
         en, fc = fit_noise(vector(noise_names, noise_values, "frequency").real,
                            vector(noise_names, noise_values, "inoise_spectrum"))
-        acm, rise, curve = fit_common_mode(frequency, common)
+        acm, rise, curve = fit_common_mode(frequency, common, tz)
         zero = tail.zero_frequency(resistance, capacitance)
         k1, k2 = rising_terms(acm, rise, curve, zero)
         blocks[amp] = {

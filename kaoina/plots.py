@@ -11,7 +11,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 from kaoina import datasheet, loop, tail  # noqa: E402
-from kaoina.measure import MeasureError, read_wrdata  # noqa: E402
+from kaoina.measure import MeasureError, amplitude_spectrum, read_wrdata  # noqa: E402
 
 CORNERS = ("typ", "slow_cold", "slow_hot", "fast_cold", "fast_hot")
 COLOURS = dict(zip(CORNERS, ("k", "tab:blue", "tab:red", "tab:green", "tab:orange")))
@@ -228,14 +228,69 @@ def opamp_rejection(cascoded, plain, output):
     finish(figure, axes, output)
 
 
+def read_rejection_record(path):
+    """Frequency, model and carried-transistor rejection from a model record's table."""
+    rows = []
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error.strerror}") from None
+    for line in lines:
+        fields = line.split()
+        if len(fields) != 4:
+            continue
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            continue
+    if len(rows) < 2:
+        raise MeasureError(f"{path} holds no rejection table")
+    table = np.array(rows)
+    if not np.all(np.isfinite(table)) or np.any(np.diff(table[:, 0]) <= 0):
+        raise MeasureError(f"{path}: the table is not finite and rising in frequency")
+    if np.any(np.abs(table[:, 1] - table[:, 2] - table[:, 3]) > 0.021):
+        raise MeasureError(f"{path}: a difference column does not match its model and carried columns")
+    return table[:, 0], table[:, 1], table[:, 2]
+
+
+def model_rejection(records, output):
+    figure, axes = plt.subplots(figsize=SIZE)
+    for corner in CORNERS:
+        frequency, model, carried = read_rejection_record(Path(records) / f"{corner}_rejection.txt")
+        axes.semilogx(frequency, model, color=COLOURS[corner], linewidth=1, label=f"{corner}, model")
+        axes.semilogx(frequency, carried, "o", color=COLOURS[corner], markersize=2.5)
+    axes.plot([20e3], [66], "kv", label="66 dB at 20 kHz")
+    axes.axvline(20e3, color="grey", linewidth=0.5)
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("CMRR (dB)")
+    axes.set_title("Model (lines) and transistors (dots), worst carried sample, core extracted", fontsize=9)
+    axes.legend(fontsize=7, loc="lower left")
+    finish(figure, axes, output)
+
+
+def output_spectrum(waves_file, output, start=0.02, stop=0.1):
+    waves = read_wrdata(waves_file)
+    frequency, amplitude = amplitude_spectrum(waves["time"], waves["output"], start, stop)
+    shown = (frequency > 0) & (frequency <= 100e3)
+    figure, axes = plt.subplots(figsize=SIZE)
+    axes.semilogx(frequency[shown], 20 * np.log10(np.maximum(amplitude[shown], 1e-12)), linewidth=0.7)
+    axes.set_ylim(-200, 10)
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("OUT - REF (dBV, peak)")
+    axes.set_title("Model output, 10 mV at 1 kHz and a 100 mV tone at 20 kHz, typ", fontsize=10)
+    finish(figure, axes, output)
+
+
 def main(arguments):
     plots = {"rejection": (rejection, 3), "loop": (loop_gains, 2), "transient": (transient, 2),
              "histograms": (histograms, 2), "gain": (gain_corners, 2), "noise": (noise_density, 2),
              "psrr": (supply_rejection, 3), "load": (load_range, 2), "overload": (overload, 2),
-             "opamp_rejection": (opamp_rejection, 3)}
+             "opamp_rejection": (opamp_rejection, 3), "model_rejection": (model_rejection, 2),
+             "spectrum": (output_spectrum, 2)}
     if not arguments or arguments[0] not in plots or len(arguments) != plots[arguments[0]][1] + 1:
         raise SystemExit("usage: python3 -m kaoina.plots rejection|opamp_rejection CASCODED PLAIN PNG"
-                         " | psrr FOLDER SAMPLES PNG | loop|transient|histograms|noise|load|overload FOLDER PNG"
+                         " | psrr FOLDER SAMPLES PNG | loop|transient|histograms|noise|load|overload|model_rejection FOLDER PNG"
+                         " | spectrum WAVES PNG"
                          " | gain VALUES_CSV PNG")
     function, _ = plots[arguments[0]]
     function(*arguments[1:])

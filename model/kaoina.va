@@ -4,17 +4,21 @@
 `include "disciplines.vams"
 
 // One op-amp: offset, own common-mode gain, input noise, two poles and a soft output limit
-// around REF. The first pole node carries a0 (1 + s tz) times the input, the second follows
-// it, and the output is driven through ro. The common-mode gain is the tail's, acm (1 + s/wz), plus the
+// around REF. The first pole node carries a0 times the input, the second follows it, and the
+// output is driven through ro. The common-mode gain is the tail's, acm (1 + s/wz), plus the
 // rising terms k1 s + k2 s^2 that the tail zero does not account for.
+// The open-loop zero acts on the differential error only. Through the zero, k2 s^2 of the
+// inverting input (a loop node) gives a loop gain that rises with s, and with tz < 0 that
+// puts a real pole of the model in the right half plane at tens of MHz.
 `define OPAMP(plus, minus, output, first, second, noise, a0, fp1, fp2, tz, vos, acm, fz, k1, k2, en, fc, ro) \
     common = (V(plus) + V(minus)) / 2 - V(ref); \
     rate = ddt(common); \
-    error = V(plus) - V(minus) + vos + V(noise) + acm * (common + rate / (`M_TWO_PI * fz)) + k1 * rate + k2 * ddt(rate); \
+    error = V(plus) - V(minus) + vos + V(noise); \
+    leak = acm * (common + rate / (`M_TWO_PI * fz)) + k1 * rate + k2 * ddt(rate); \
     I(noise) <+ V(noise); \
     I(noise) <+ white_noise(en * en); \
     I(noise) <+ flicker_noise(en * en * fc, 1); \
-    I(first) <+ V(first) - a0 * (error + tz * ddt(error)) + ddt(V(first)) / (`M_TWO_PI * fp1); \
+    I(first) <+ V(first) - a0 * (error + tz * ddt(error) + leak) + ddt(V(first)) / (`M_TWO_PI * fp1); \
     I(second) <+ V(second) - V(first) + ddt(V(second)) / (`M_TWO_PI * fp2); \
     I(output) <+ (V(output) - V(ref) - vswing * tanh(V(second) / vswing)) / ro;
 
@@ -78,7 +82,7 @@ module kaoina(inp, inn, ref, out);
     parameter real r4p = 400e3 from (0:inf);
     parameter real r4n = 400e3 from (0:inf);
 
-    real common, rate, error;
+    real common, rate, error, leak;
 
     analog begin
         `OPAMP(inp, fbp, outp, first1, second1, noise1, a0_a1, fp1_a1, fp2_a1, tz_a1, vos_a1, acm_a1, fz_a1, k1_a1, k2_a1, en_a1, fc_a1, ro)

@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from kaoina import post_tran
-from kaoina.measure import MeasureError, decibels, phasor, read_wrdata, resample
+from kaoina.measure import MeasureError, amplitude_spectrum, decibels, phasor, read_wrdata, resample
 
 CASES = Path(__file__).parent / "cases"
 
@@ -263,3 +263,30 @@ def test_main_fails_without_its_folder(monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     with pytest.raises(SystemExit, match="SIGNOFF_DIR"):
         post_tran.main()
+
+
+def test_spectrum_reads_tone_amplitudes_on_their_bins():
+    time = np.linspace(0, 0.1, 100001)
+    values = 0.5 + 1.0 * np.cos(2 * math.pi * 1e3 * time) + 2e-3 * np.sin(2 * math.pi * 20e3 * time)
+    frequency, amplitude = amplitude_spectrum(time, values, 0.02, 0.1)
+    assert frequency[1] == pytest.approx(12.5)
+
+    def at(where):
+        return amplitude[np.argmin(np.abs(frequency - where))]
+
+    assert at(1e3) == pytest.approx(1.0, rel=1e-3)
+    assert at(20e3) == pytest.approx(2e-3, rel=5e-3)
+    assert at(2e3) < 1e-9
+    assert amplitude[0] < 1e-9
+
+
+def test_spectrum_refuses_a_window_past_the_data():
+    time = np.linspace(0, 0.01, 1001)
+    with pytest.raises(MeasureError):
+        amplitude_spectrum(time, np.zeros_like(time), 0.0, 0.02)
+
+
+def test_spectrum_needs_samples():
+    time = np.linspace(0, 0.01, 11)
+    with pytest.raises(MeasureError, match="too few"):
+        amplitude_spectrum(time, np.zeros_like(time), 0.0, 0.01)

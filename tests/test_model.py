@@ -94,6 +94,18 @@ def test_common_mode_fit_keeps_its_sign(a):
     assert found[2] == pytest.approx(-6.5e-16, rel=1e-6)
 
 
+@pytest.mark.parametrize("tz", [-1.14e-8, 1.46e-7])
+def test_common_mode_fit_takes_out_the_open_loop_zero(tz):
+    s = 2j * math.pi * FREQUENCY
+    a, b, c = 1e-5, -1.3e-8, -3.9e-16
+    gain = (a + b * s + c * s * s) / (1 + s * tz)
+    assert model.fit_common_mode(FREQUENCY, gain, tz) == pytest.approx((a, b, c), rel=1e-6)
+
+    # the zero taken the wrong way round moves k2 by about 2 b tz
+    _, _, wrong = model.fit_common_mode(FREQUENCY, gain, -tz)
+    assert abs(wrong - c) > 0.8 * abs(2 * b * tz)
+
+
 def test_rising_terms_take_out_the_tail():
     # a tail term alone leaves nothing
     a, zero = 4e-9, 128.0
@@ -282,3 +294,16 @@ def test_model_gain_and_rejection(tmp_path):
     common = divider * (1 + ratio) - ratio - 100 / (500e3 + 100)
     assert found["gain_db"] == pytest.approx(20 * math.log10(differential), abs=0.001)
     assert found["cmrr_dc_db"] == pytest.approx(20 * math.log10(differential / abs(common)), abs=0.1)
+
+
+def test_model_transient_with_a_right_half_plane_zero(tmp_path):
+    """A2 of fast_hot sample 3, whose zero and k2 once gave the model a pole at +33 MHz."""
+    parameters = {"a0_a1": 4.49e4, "fp1_a1": 30.7, "fp2_a1": 1.01e6, "tz_a1": 1.10e-7, "k1_a1": -2.4e-8, "k2_a1": -9.1e-16,
+                  "a0_a2": 4.51e4, "fp1_a2": 30.4, "fp2_a2": 1.09e7, "tz_a2": -3.42e-8, "k1_a2": 1.8e-8, "k2_a2": -9.6e-16,
+                  "a0_a3": 6.03e3, "fp1_a3": 202.0, "fp2_a3": 1.09e7, "tz_a3": 3.37e-7, "k2_a3": -9.5e-16}
+    time, output = model.model_transient(tmp_path, parameters, [".param vdd=3.6", ".temp 125"], stop=3e-3)
+    found = model.spectrum(time, output, 1e3, 2e4, 1e-3, 3e-3)
+
+    # 10 mV at G1 G2 = 100
+    assert found["fundamental"] == pytest.approx(1.0, rel=0.01)
+    assert np.max(np.abs(output)) < 1.2

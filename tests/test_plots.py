@@ -54,3 +54,21 @@ def test_cases_match_their_generator(tmp_path):
     assert written == sorted(GENERATED)
     for name in GENERATED:
         assert (tmp_path / name).read_text() == (CASES / name).read_text(), f"{name} differs from plots_cases.py's output"
+
+
+def test_model_record_reads_its_table():
+    frequency, model, carried = plots.read_rejection_record(CASES / "plots_model_record" / "typ_rejection.txt")
+    assert list(frequency) == [1, 1000, 2e4, 1e6]
+    assert model[2] == pytest.approx(83.56)
+    assert carried[2] == pytest.approx(82.19)
+
+
+@pytest.mark.parametrize("name, message", [
+    ("swapped_rejection.txt", "difference column"),
+    ("falling_rejection.txt", "rising in frequency"),
+    ("empty_rejection.txt", "no rejection table"),
+    ("absent_rejection.txt", "cannot read"),
+])
+def test_bad_model_records_fail(name, message):
+    with pytest.raises(MeasureError, match=message):
+        plots.read_rejection_record(CASES / "plots_model_record" / name)

@@ -16,7 +16,7 @@ It is the classic three-op-amp instrumentation amplifier. A1 and A2 give a diffe
 
 ## Results
 
-The figures below come from the CI run of commit 2517392 on a fresh clone (`.ci/run`). In `signoff run signoff/kaoina.toml` the core (A1, A2 and the bias) is the drawn layout extracted with its wiring capacitance, and A3 and the network are schematic (view "extracted"). The same benches were then run on the all-schematic netlists in that clone with `signoff sim signoff/kaoina.toml BENCH --schematic` (view "schematic"), since the specification takes rows 2 to 5 on schematic transistors. Every row is the worst over the five corners of the specification, and the statistical rows take 30 fixed-seed mismatch samples at each corner. No figure here is from a model yet.
+The figures below come from the CI run of commit 2517392 on a fresh clone (`.ci/run`). In `signoff run signoff/kaoina.toml` the core (A1, A2 and the bias) is the drawn layout extracted with its wiring capacitance, and A3 and the network are schematic (view "extracted"). The same benches were then run on the all-schematic netlists in that clone with `signoff sim signoff/kaoina.toml BENCH --schematic` (view "schematic"), since the specification takes rows 2 to 5 on schematic transistors. Every row is the worst over the five corners of the specification, and the statistical rows take 30 fixed-seed mismatch samples at each corner. Only row model_gain involves the model.
 
 | Row | Bench | Limit | Extracted, CI run | Schematic, `signoff sim` | Where (extracted) |
 |---|---|---|---|---|---|
@@ -36,7 +36,7 @@ The figures below come from the CI run of commit 2517392 on a fresh clone (`.ci/
 | pm_difference_in_circuit, A3's own loop inside kaoina | stability | at least 55 deg | 65.3 deg | 65.3 deg | fast_cold |
 | supply (binding row 7) | supply | at most 60 uA | 49.6 uA | 49.6 uA | typ |
 | pm_core, each op-amp of the core alone (signoff/core.toml) | stability_core | at least 55 deg | 61.7 deg | | fast_hot |
-| model_gain, model against transistors | model | within 0.3 dB | not built | | |
+| model_gain, model against transistors, 30 samples (model) | model | within 0.3 dB | {{model_gain}} | | {{model_gain_where}} |
 
 A3 is schematic in both views, so its margins differ only by the extracted load on OUTP and OUTN. The transfer rows need the two views at once: the schematic row checks that the deviations read from a kit-drawn sample, applied by device name, repeat its 20 kHz rejection, and the extracted rows apply the same deviations to every extracted piece of each device. The extracted core's own kit-drawn samples (row cmrr_20k) are other draws, because the kit draws deviations per instance.
 
@@ -54,9 +54,13 @@ A3 is schematic in both views, so its margins differ only by the extracted load 
 
 The loop gains and the transient come from the CI run's folders (core extracted) and `make plots` draws them after a sign-off run. The rejection plot comes from `make compare-tail`, which runs the rejection sweep at slow_hot over 30 samples on the schematic, once as it is and once on a copy patched to a plain tail. `make layout-plot` draws the core from the built GDS. `make crossings` runs the benches once at the crossings of the specification's ranges (fast and hot at 3.0 V, slow transistors with bcs passives hot and cold, fast transistors with wcs passives hot and cold) and with 3 mV of input offset at slow_cold either way and at slow_hot upward, with the core extracted. Its record is runs/crossings.txt, and every row held there, with 61.1 deg for A2 at slow_hot with bcs passives as the least margin.
 
-The Verilog-A model, the two planted circuit faults and the datasheet are not done yet, and with the plain tail the op-amp's own rejection turns well below its tail zero (design notes). `signoff/pending` lists each of them, and the sign-off ends SIGNOFF OPEN until they are.
+The Verilog-A model (model/kaoina.va, doc/model.rst) is fitted in the model bench from block runs of the extracted core, A3 and the network, for each corner and each mismatch sample carried to the extracted core by device name, and is then compared with the transistors' whole front end in the same run. `make model-records` runs the model of each corner's worst carried sample over the records too long for CI (rejection from 1 Hz to 1 MHz, and a 100 ms transient with full-scale signal and the common-mode tone) and keeps them in runs/model_records/.
 
-The datasheet (doc/datasheet.rst) gives these figures per corner, with the output load range, supply rejection, overload recovery and noise density from `make datasheet`, and leaves a place for the model's curves.
+signoff/kaoina.toml plants two circuit faults, each a patch in tests/cases/faults/ that signoff applies to a copy. In swapped_a3_bias A3's VBP and VBC are swapped at the top level, and the supply row must catch it. In ref_on_outn the network's REF pin sits on OUTN, which the model fitted from the blocks cannot see, and row model_gain must catch it. {{faults_ci}}
+
+The datasheet (doc/datasheet.rst) gives these figures per corner, with the output load range, supply rejection, overload recovery and noise density from `make datasheet`, and the model's rejection and output spectrum from `make model-records model-plots`.
+
+Two items stay open in `signoff/pending`, so the sign-off ends SIGNOFF OPEN. With the plain tail the op-amp's own rejection turns at 0.074 of its tail zero, which three recorded attempts did not bring within the factor of 1.5 (design notes, "Plain tail turns below its zero"). And signoff's table calls every row of signoff/kaoina.toml "met on the schematic", though the core it simulates is extracted.
 
 ## Running it
 
@@ -80,25 +84,26 @@ The drawn core and its plot:
 make layout layout-plot
 ```
 
-`make layout` places the kit's PCells, made one at a time in KLayout, with layout/core.py (gdstk) into build/gds/core.gds, which is never committed. `make rules` measures two of the kit's rules on it (LU.b tie reach and the space beside wide metal). `make opamp-cmrr` records each op-amp's own rejection against its tail zero in runs/opamp_cmrr.txt, and `make crossings` records the benches at the crossings of the specification's ranges in runs/crossings.txt.
+`make layout` places the kit's PCells, made one at a time in KLayout, with layout/core.py (gdstk) into build/gds/core.gds, which is never committed. `make rules` measures two of the kit's rules on it (LU.b tie reach and the space beside wide metal). `make opamp-cmrr` records each op-amp's own rejection against its tail zero in runs/opamp_cmrr.txt, and `make crossings` records the benches at the crossings of the specification's ranges in runs/crossings.txt. `make datasheet` and `make model-records model-plots` make the datasheet's records in runs/ and its plots in doc/plots.
 
 ## Tools
 
-The project needs ngspice (45), the IHP SG13G2 kit under `$PDK_ROOT`, KLayout (for the kit's PCells), Magic and Netgen (for the sign-off's extraction and LVS), Python 3 with numpy, pytest, matplotlib and gdstk, and `signoff`, the project's sign-off command (`signoff help`). The last line of `signoff run` gives the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs ngspice (45), the IHP SG13G2 kit under `$PDK_ROOT`, KLayout (for the kit's PCells), Magic and Netgen (for the sign-off's extraction and LVS), OpenVAF (for the model), Python 3 with numpy, pytest, matplotlib and gdstk, and `signoff`, the project's sign-off command (`signoff help`). The last line of `signoff run` gives the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 ## Where things are
 
 | Folder | Contents |
 |---|---|
 | cells/ | hand-written SPICE: opamp, bias, core (A1, A2 and the bias), network (typed out by network.py), kaoina (top level) |
-| benches/ | ngspice decks: tran, mismatch, noise, stability, supply, the core's stability, the rejection sweeps and the sample transfer's deck |
-| kaoina/ | Python that sizes (gmid, sizing) and measures (measure, post_tran, loop, tail, transfer, rules, plots) |
+| benches/ | ngspice decks: tran, mismatch, noise, stability, supply, the core's stability, the rejection sweeps, the sample transfer's and the model's decks, and the datasheet's load range, supply rejection, overload and noise sweep |
+| model/ | the Verilog-A model of the front end (kaoina.va), compiled by OpenVAF into build/model |
+| kaoina/ | Python that sizes (gmid, sizing), fits the model (model) and measures (measure, post_tran, loop, tail, transfer, rules, datasheet, plots) |
 | layout/ | the core's layout script (core.py), the kit's PCells it places (pcells.py) and its plot (plot.py) |
 | runs/ | records of the make targets that CI does not run |
 | sizing/ | the deck that sweeps the gm/ID tables |
 | signoff/ | the configurations (kaoina, and core for the drawn core alone), the locked limits they include, and the pending list |
 | tests/ | tests of the Python code, with their inputs in tests/cases/ |
-| doc/ | design review table, design notes and plots |
+| doc/ | datasheet, model, design review table, design notes and plots |
 
 `make tables` sweeps both HV devices at the five corners, and `make sizing` prints the first cut that the netlists carry.
 
