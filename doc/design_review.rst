@@ -113,9 +113,10 @@ and A3 and the network are schematic, unless a row says otherwise.
        circuit fault aims at the supply bench, and the model's fault must
        rerun the model bench.
      - ``.ci/run`` prints the time of each configuration. On a fresh
-       clone on 8 cores signoff/core.toml took 12 s and
-       signoff/kaoina.toml 157 s, and the whole of ``.ci/run`` 3 min 1 s
-       with about 21 CPU-minutes.
+       clone on 8 cores signoff/core.toml took 10 s and
+       signoff/kaoina.toml 1050 s, of which the two circuit faults took
+       577 s, and the whole of ``.ci/run`` 18 min with about 100
+       CPU-minutes.
    * - 10
      - The plan divided the open-loop mismatch of A1 and A2 by G1 + A. The
        rejection at 20 kHz is \|A(20 kHz)\| over the relative gain

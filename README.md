@@ -16,7 +16,7 @@ It is the classic three-op-amp instrumentation amplifier. A1 and A2 give a diffe
 
 ## Results
 
-The figures below come from the CI run of commit 2517392 on a fresh clone (`.ci/run`). In `signoff run signoff/kaoina.toml` the core (A1, A2 and the bias) is the drawn layout extracted with its wiring capacitance, and A3 and the network are schematic (view "extracted"). The same benches were then run on the all-schematic netlists in that clone with `signoff sim signoff/kaoina.toml BENCH --schematic` (view "schematic"), since the specification takes rows 2 to 5 on schematic transistors. Every row is the worst over the five corners of the specification, and the statistical rows take 30 fixed-seed mismatch samples at each corner. Only row model_gain involves the model.
+The figures below come from the CI run of commit e7404ec on a fresh clone (`.ci/run`). In `signoff run signoff/kaoina.toml` the core (A1, A2 and the bias) is the drawn layout extracted with its wiring capacitance, and A3 and the network are schematic (view "extracted"). The same benches were run on the all-schematic netlists with `signoff sim signoff/kaoina.toml BENCH --schematic` (view "schematic") in a clone of commit 2517392, whose cells, layout and benches are the same, and whose CI run gave every extracted figure here but model_gain, since the specification takes rows 2 to 5 on schematic transistors. Every row is the worst over the five corners of the specification, and the statistical rows take 30 fixed-seed mismatch samples at each corner. Only row model_gain involves the model.
 
 | Row | Bench | Limit | Extracted, CI run | Schematic, `signoff sim` | Where (extracted) |
 |---|---|---|---|---|---|
@@ -36,13 +36,13 @@ The figures below come from the CI run of commit 2517392 on a fresh clone (`.ci/
 | pm_difference_in_circuit, A3's own loop inside kaoina | stability | at least 55 deg | 65.3 deg | 65.3 deg | fast_cold |
 | supply (binding row 7) | supply | at most 60 uA | 49.6 uA | 49.6 uA | typ |
 | pm_core, each op-amp of the core alone (signoff/core.toml) | stability_core | at least 55 deg | 61.7 deg | | fast_hot |
-| model_gain, model against transistors, 30 samples (model) | model | within 0.3 dB | {{model_gain}} | | {{model_gain_where}} |
+| model_gain, model against transistors, 30 samples (model) | model | within 0.3 dB | 0.014 dB | | fast_hot |
 
 A3 is schematic in both views, so its margins differ only by the extracted load on OUTP and OUTN. The transfer rows need the two views at once: the schematic row checks that the deviations read from a kit-drawn sample, applied by device name, repeat its 20 kHz rejection, and the extracted rows apply the same deviations to every extracted piece of each device. The extracted core's own kit-drawn samples (row cmrr_20k) are other draws, because the kit draws deviations per instance.
 
 `signoff run signoff/core.toml` gives SIGNOFF PASS for the drawn core: DRC clean, LVS with 53 devices and 11 ports matched, 3170 fF of extracted wiring, 247 um by 199 um (49,209 um^2), and the planted layout fault (the Miller capacitors' plates swapped, tests/cases/faults/swapped_miller_plates.patch) caught by LVS. Note that signoff's table marks the rows of signoff/kaoina.toml "met on the schematic" although the core it simulates is the Magic extraction. `.ci/run` checks the header of that netlist after the run, and the row stays open in signoff/pending under a 'tool:' reason.
 
-`.ci/run` prints the time of each configuration. On a fresh clone on 8 cores signoff/core.toml took 12 s and signoff/kaoina.toml 157 s, and the whole of `.ci/run` 3 min 1 s with about 21 CPU-minutes.
+`.ci/run` prints the time of each configuration. On a fresh clone on 8 cores signoff/core.toml took 10 s and signoff/kaoina.toml 1050 s (473 s for the rows and 577 s for the two circuit faults, since the model's fault reruns the model bench for all 150 samples), and the whole of `.ci/run` 18 min with about 100 CPU-minutes. Both configurations end SIGNOFF PASS.
 
 ![Drawn core](doc/plots/core_layout.png)
 
@@ -56,11 +56,11 @@ The loop gains and the transient come from the CI run's folders (core extracted)
 
 The Verilog-A model (model/kaoina.va, doc/model.rst) is fitted in the model bench from block runs of the extracted core, A3 and the network, for each corner and each mismatch sample carried to the extracted core by device name, and is then compared with the transistors' whole front end in the same run. `make model-records` runs the model of each corner's worst carried sample over the records too long for CI (rejection from 1 Hz to 1 MHz, and a 100 ms transient with full-scale signal and the common-mode tone) and keeps them in runs/model_records/.
 
-signoff/kaoina.toml plants two circuit faults, each a patch in tests/cases/faults/ that signoff applies to a copy. In swapped_a3_bias A3's VBP and VBC are swapped at the top level, and the supply row must catch it. In ref_on_outn the network's REF pin sits on OUTN, which the model fitted from the blocks cannot see, and row model_gain must catch it. {{faults_ci}}
+signoff/kaoina.toml plants two circuit faults, each a patch in tests/cases/faults/ that signoff applies to a copy. In swapped_a3_bias A3's VBP and VBC are swapped at the top level, and the supply row must catch it. In ref_on_outn the network's REF pin sits on OUTN, which the model fitted from the blocks cannot see, and row model_gain must catch it. In the CI run the supply row read 76.9 uA with the first, and model_gain 1.18 dB with the second, so both were caught.
 
 The datasheet (doc/datasheet.rst) gives these figures per corner, with the output load range, supply rejection, overload recovery and noise density from `make datasheet`, and the model's rejection and output spectrum from `make model-records model-plots`.
 
-Two items stay open in `signoff/pending`, so the sign-off ends SIGNOFF OPEN. With the plain tail the op-amp's own rejection turns at 0.074 of its tail zero, which three recorded attempts did not bring within the factor of 1.5 (design notes, "Plain tail turns below its zero"). And signoff's table calls every row of signoff/kaoina.toml "met on the schematic", though the core it simulates is extracted.
+Both configurations now end SIGNOFF PASS, and `signoff/pending` holds two of the project's own items, which signoff does not judge. With the plain tail the op-amp's own rejection turns at 0.074 of its tail zero, which three recorded attempts did not bring within the factor of 1.5 (design notes, "Plain tail turns below its zero"). And signoff's table calls every row of signoff/kaoina.toml "met on the schematic", though the core it simulates is extracted.
 
 ## Running it
 
