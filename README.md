@@ -16,7 +16,7 @@ It is the classic three-op-amp instrumentation amplifier. A1 and A2 give a diffe
 
 ## Results
 
-The figures below come from the CI run of commit e7404ec on a fresh clone (`.ci/run`). In `signoff run signoff/kaoina.toml` the core (A1, A2 and the bias) is the drawn layout extracted with its wiring capacitance, and A3 and the network are schematic (view "extracted"). The same benches were run on the all-schematic netlists with `signoff sim signoff/kaoina.toml BENCH --schematic` (view "schematic") in a clone of commit 2517392, whose cells, layout and benches are the same, and whose CI run gave every extracted figure here but model_gain, since the specification takes rows 2 to 5 on schematic transistors. Every row is the worst over the five corners of the specification, and the statistical rows take 30 fixed-seed mismatch samples at each corner. Only row model_gain involves the model.
+The figures below come from the CI run of commit e7404ec on a fresh clone (`.ci/run`). In `signoff run signoff/kaoina.toml` the core (A1, A2 and the bias) is the drawn layout extracted with its wiring capacitance, and A3 and the network are schematic (view "extracted"). Since the specification takes rows 2 to 5 on schematic transistors, the same benches were also run on the all-schematic netlists with `signoff sim signoff/kaoina.toml BENCH --schematic` (view "schematic"). Those runs were made in a clone of commit 2517392, whose cells, layout and benches are the same and whose CI run gave the same extracted figures. Every row is the worst over the five corners of the specification, and the statistical rows take 30 fixed-seed mismatch samples at each corner. Only row model_gain involves the model.
 
 | Row | Bench | Limit | Extracted, CI run | Schematic, `signoff sim` | Where (extracted) |
 |---|---|---|---|---|---|
@@ -40,7 +40,7 @@ The figures below come from the CI run of commit e7404ec on a fresh clone (`.ci/
 
 A3 is schematic in both views, so its margins differ only by the extracted load on OUTP and OUTN. The transfer rows need the two views at once: the schematic row checks that the deviations read from a kit-drawn sample, applied by device name, repeat its 20 kHz rejection, and the extracted rows apply the same deviations to every extracted piece of each device. The extracted core's own kit-drawn samples (row cmrr_20k) are other draws, because the kit draws deviations per instance.
 
-`signoff run signoff/core.toml` gives SIGNOFF PASS for the drawn core: DRC clean, LVS with 53 devices and 11 ports matched, 3170 fF of extracted wiring, 247 um by 199 um (49,209 um^2), and the planted layout fault (the Miller capacitors' plates swapped, tests/cases/faults/swapped_miller_plates.patch) caught by LVS. Note that signoff's table marks the rows of signoff/kaoina.toml "met on the schematic" although the core it simulates is the Magic extraction. `.ci/run` checks the header of that netlist after the run, and the row stays open in signoff/pending under a 'tool:' reason.
+`signoff run signoff/core.toml` gives SIGNOFF PASS for the drawn core: DRC clean, LVS with 53 devices and 11 ports matched, 3170 fF of extracted wiring, 247 um by 199 um (49,209 um^2), and the planted layout fault (the Miller capacitors' plates swapped, tests/cases/faults/swapped_miller_plates.patch) caught by LVS. Note that signoff's table marks the rows of signoff/kaoina.toml "met on the schematic" although the core it simulates is the Magic extraction. `.ci/run` checks the header of that netlist after the run, and the item stays open in signoff/pending under a 'tool:' reason.
 
 `.ci/run` prints the time of each configuration. On a fresh clone on 8 cores signoff/core.toml took 10 s and signoff/kaoina.toml 1050 s (473 s for the rows and 577 s for the two circuit faults, since the model's fault reruns the model bench for all 150 samples), and the whole of `.ci/run` 18 min with about 100 CPU-minutes. Both configurations end SIGNOFF PASS.
 
