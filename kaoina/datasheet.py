@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from kaoina import loop
-from kaoina.measure import MeasureError, read_raw, read_wrdata, vector
+from kaoina.measure import MeasureError, read_raw, read_wrdata, sweep, vector
 
 CORNERS = ("typ", "slow_cold", "slow_hot", "fast_cold", "fast_hot")
 MARGIN_FLOOR = 55.0
@@ -106,14 +106,7 @@ def load_limit(loads, margins, floor=MARGIN_FLOOR):
     The margin must hold from the smallest load up. The edge is interpolated linearly in
     margin against log load between the last load that holds and the first that does not.
     """
-    loads = np.asarray(loads, float)
-    margins = np.asarray(margins, float)
-    if loads.ndim != 1 or loads.shape != margins.shape or len(loads) < 2:
-        raise MeasureError("loads and margins must be 1-D of one length, two points at least")
-    if not (np.all(np.isfinite(loads)) and np.all(np.isfinite(margins))):
-        raise MeasureError("a load or margin is not finite")
-    if loads[0] <= 0 or np.any(np.diff(loads) <= 0):
-        raise MeasureError("loads must be positive and rising")
+    loads, margins = sweep(loads, margins, ("loads", "margins"))
     if margins[0] < floor:
         raise MeasureError(f"the margin is {margins[0]:.1f} deg at the smallest load, {loads[0]:g} pF")
 

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from kaoina import transfer
-from kaoina.measure import MeasureError, read_raw, vector
+from kaoina.measure import MeasureError, read_raw, sweep, vector
 
 LOOPS = ("a1", "a2", "a3", "a3_loop")
 CORE_LOOPS = ("a1", "a2")
@@ -39,14 +39,7 @@ def return_ratio(v_amp, v_net, i_amp):
 
 def phase_margins(frequency, loop):
     """(margin in degrees, frequency) at every unity crossing of a sampled loop gain."""
-    frequency = np.asarray(frequency, float)
-    loop = np.asarray(loop, complex)
-    if frequency.ndim != 1 or frequency.shape != loop.shape or len(frequency) < 2:
-        raise LoopError("frequency and loop gain must be 1-D of one length, two points at least")
-    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(loop))):
-        raise LoopError("frequency or loop gain holds a non-finite value")
-    if frequency[0] <= 0 or np.any(np.diff(frequency) <= 0):
-        raise LoopError("frequency must be positive and rising")
+    frequency, loop = sweep(frequency, loop, ("frequency", "loop gain"), complex)
     magnitude = np.abs(loop)
     if np.any(magnitude == 0):
         raise LoopError("loop gain is exactly zero somewhere")

@@ -109,6 +109,20 @@ def amplitude_spectrum(time, values, start, stop, count=None):
     return np.fft.rfftfreq(len(samples), grid[1] - grid[0]), amplitude
 
 
+def sweep(abscissa, values, names, dtype=float):
+    """The abscissa and values of a sampled sweep as arrays, checked as one: finite, and rising from above zero."""
+    abscissa = np.asarray(abscissa, float)
+    values = np.asarray(values, dtype)
+    across, along = names
+    if abscissa.ndim != 1 or abscissa.shape != values.shape or len(abscissa) < 2:
+        raise MeasureError(f"{across} and {along} must be 1-D of one length, two points at least")
+    if not (np.all(np.isfinite(abscissa)) and np.all(np.isfinite(values))):
+        raise MeasureError(f"{across} or {along} holds a non-finite value")
+    if abscissa[0] <= 0 or np.any(np.diff(abscissa) <= 0):
+        raise MeasureError(f"{across} must be positive and rising")
+    return abscissa, values
+
+
 def decibels(ratio):
     return 20 * math.log10(abs(ratio))
 

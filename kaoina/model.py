@@ -4,7 +4,6 @@ import json
 import math
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -296,17 +295,7 @@ def carried_sample(folder, header, netlist):
     the block runs start from. With no mismatch in the header nothing is carried.
     """
     header_text = Path(header).read_text()
-    given = transfer.read_lines(netlist)
-    cells = transfer.subcircuits(given + transfer.read_lines(transfer.TOP))
-    extracted = transfer.is_flat(cells, "core")
-    if extracted:
-        schematic_file = folder / "schematic_cells.spice"
-        schematic_file.write_text("\n".join(transfer.without(given, "core")) + "\n")
-        schematic_cells = transfer.subcircuits(transfer.without(given, "core") + transfer.read_lines(transfer.CORE)
-                                               + transfer.read_lines(transfer.TOP))
-        includes = [schematic_file, transfer.CORE, transfer.TOP]
-    else:
-        schematic_cells, includes = cells, [Path(netlist), transfer.TOP]
+    cells, schematic_cells, includes, extracted = transfer.views(folder, netlist)
 
     schematic_core = transfer.flatten(schematic_cells, "core")
     pieces = transfer.flatten(cells, "core")
@@ -326,18 +315,10 @@ def carried_sample(folder, header, netlist):
     transfer.save(folder / "deviations.csv", {f"{transfer.DUT}.{path}": numbers for path, numbers in drawn.items()})
     plain = folder / "nominal_header.spice"
     plain.write_text(transfer.nominal_header(header_text))
-    core_prefix = f"{transfer.CORE_INSTANCE}."
     if not extracted:
         return plain, [(device, drawn[device.path]) for device in devices], voltages, core
 
-    nominal = {device.path: device for device in schematic_core}
-    core_drawn = {path[len(core_prefix):]: numbers for path, numbers in drawn.items() if path.startswith(core_prefix)}
-    carried = [(device, drawn[device.path]) for device in transfer.flatten(cells, "kaoina")
-               if not device.path.startswith(core_prefix)]
-    for piece in pieces:
-        if piece.path in groups:
-            numbers = transfer.piece_values(piece, groups[piece.path], core_drawn, nominal)
-            carried.append((transfer.Device(core_prefix + piece.path, piece.model, piece.nets, piece.parameters), numbers))
+    carried = transfer.carry(drawn, cells, schematic_core, pieces, groups)
     transfer.save(folder / "deviations_extracted.csv", {f"{transfer.DUT}.{device.path}": numbers for device, numbers in carried})
     return plain, carried, voltages, core
 
@@ -436,13 +417,9 @@ def run_ngspice(folder, deck, outputs):
     for name in outputs:
         (folder / name).unlink(missing_ok=True)
     log = folder / (Path(deck).stem + ".log")
-    with open(log, "w") as stream:
-        done = subprocess.run(["ngspice", "-b", Path(deck).name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
-    text = log.read_text(errors="replace")
-    found = transfer.ERRORS.search(text)
-    if done.returncode or found:
-        line = text[text.rfind("\n", 0, found.start()) + 1:text.find("\n", found.start())] if found else f"exit code {done.returncode}"
-        raise ModelError(f"ngspice failed in {folder / log.name}: {line.strip()}")
+    failure = transfer.batch(folder, deck, log)
+    if failure:
+        raise ModelError(f"ngspice failed in {log}: {failure}")
     for name in outputs:
         if not (folder / name).is_file():
             raise ModelError(f"{folder / deck}: wrote no {name}")

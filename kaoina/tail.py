@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from kaoina.measure import MeasureError, read_raw, vector
+from kaoina.measure import MeasureError, read_raw, sweep, vector
 
 AMPS = {"xcore.xa1": "a1", "xcore.xa2": "a2", "xa3": "a3"}
 PAIR = ("xm1", "xm2")
@@ -127,14 +127,7 @@ def rejection_db(gain):
 
 def turn_frequency(frequency, rejection, drop_db=3.0):
     """Frequency where the rejection has first fallen drop_db below its value at the sweep's start."""
-    frequency = np.asarray(frequency, float)
-    rejection = np.asarray(rejection, float)
-    if frequency.ndim != 1 or frequency.shape != rejection.shape or len(frequency) < 2:
-        raise MeasureError("frequency and rejection must be 1-D of one length, two points at least")
-    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(rejection))):
-        raise MeasureError("frequency or rejection holds a non-finite value")
-    if frequency[0] <= 0 or np.any(np.diff(frequency) <= 0):
-        raise MeasureError("frequency must be positive and rising")
+    frequency, rejection = sweep(frequency, rejection, ("frequency", "rejection"))
 
     level = rejection[0] - drop_db
     below = np.nonzero(rejection <= level)[0]

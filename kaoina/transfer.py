@@ -272,6 +272,17 @@ def write_deck(folder, header, cells, alters, queries, nodesets=(), operating_po
     return deck
 
 
+def batch(folder, deck, log):
+    """Run ngspice on deck in folder with its output in log. The line that failed the run, or None."""
+    with open(log, "w") as stream:
+        done = subprocess.run(["ngspice", "-b", Path(deck).name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
+    text = Path(log).read_text(errors="replace")
+    found = ERRORS.search(text)
+    if found:
+        return text[text.rfind("\n", 0, found.start()) + 1:text.find("\n", found.start())].strip()
+    return f"exit code {done.returncode}" if done.returncode else None
+
+
 def simulate(folder, header, cells, devices, alters=(), nodesets=(), operating_point=False):
     """Run one circuit. Returns ({device path: {parameter: value}}, the op's node voltages or the 20 kHz CMRR in dB)."""
     folder.mkdir(parents=True, exist_ok=True)
@@ -280,14 +291,9 @@ def simulate(folder, header, cells, devices, alters=(), nodesets=(), operating_p
         (folder / stale).unlink(missing_ok=True)
     names, queries = query_lines(devices, f"{DUT}.")
     deck = write_deck(folder, header, cells, alters, queries, nodesets, operating_point)
-    log = folder / "run.log"
-    with open(log, "w") as stream:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
-    text = log.read_text(errors="replace")
-    if done.returncode or ERRORS.search(text):
-        found = ERRORS.search(text)
-        line = text[text.rfind("\n", 0, found.start()) + 1:text.find("\n", found.start())] if found else f"exit code {done.returncode}"
-        raise TransferError(f"ngspice failed in {folder}: {line.strip()}")
+    failure = batch(folder, deck, folder / "run.log")
+    if failure:
+        raise TransferError(f"ngspice failed in {folder}: {failure}")
     raw_names, raw_values = read_raw(folder / "deviations.raw")
     numbers = vector(raw_names, raw_values, "deviations")
     if len(numbers) != len(names):
@@ -339,20 +345,34 @@ def save(path, values):
         table.writerows([device, parameter, f"{value:.15g}"] for device, numbers in values.items() for parameter, value in numbers.items())
 
 
-def run(folder, header, netlist):
-    folder, header_text = Path(folder), Path(header).read_text()
+def views(folder, netlist):
+    """(cells as given, schematic cells, the includes of a schematic run, whether the core is extracted)."""
     given = read_lines(netlist)
     cells = subcircuits(given + read_lines(TOP))
-    extracted = is_flat(cells, "core")
+    if not is_flat(cells, "core"):
+        return cells, cells, [Path(netlist), TOP], False
+    schematic_file = Path(folder) / "schematic_cells.spice"
+    schematic_file.write_text("\n".join(without(given, "core")) + "\n")
+    schematic_cells = subcircuits(without(given, "core") + read_lines(CORE) + read_lines(TOP))
+    return cells, schematic_cells, [schematic_file, CORE, TOP], True
 
-    # schematic cells
-    if extracted:
-        schematic_file = folder / "schematic_cells.spice"
-        schematic_file.write_text("\n".join(without(given, "core")) + "\n")
-        schematic_cells = subcircuits(without(given, "core") + read_lines(CORE) + read_lines(TOP))
-        schematic_includes = [schematic_file, CORE, TOP]
-    else:
-        schematic_cells, schematic_includes = cells, [Path(netlist), TOP]
+
+def carry(drawn, cells, schematic_core, pieces, groups):
+    """[(Device, deviations)] of kaoina, with each extracted piece of the core given its schematic device's."""
+    core_prefix = f"{CORE_INSTANCE}."
+    nominal = {device.path: device for device in schematic_core}
+    core_drawn = {path[len(core_prefix):]: numbers for path, numbers in drawn.items() if path.startswith(core_prefix)}
+    carried = [(device, drawn[device.path]) for device in flatten(cells, "kaoina") if not device.path.startswith(core_prefix)]
+    for piece in pieces:
+        if piece.path in groups:
+            numbers = piece_values(piece, groups[piece.path], core_drawn, nominal)
+            carried.append((Device(core_prefix + piece.path, piece.model, piece.nets, piece.parameters), numbers))
+    return carried
+
+
+def run(folder, header, netlist):
+    folder, header_text = Path(folder), Path(header).read_text()
+    cells, schematic_cells, schematic_includes, extracted = views(folder, netlist)
     devices = flatten(schematic_cells, "kaoina")
 
     # kit-drawn sample
@@ -374,21 +394,13 @@ def run(folder, header, netlist):
         return figures, None
 
     # extracted core with the carried sample
-    core_prefix = f"{CORE_INSTANCE}."
     schematic_core = flatten(schematic_cells, "core")
     pieces = flatten(cells, "core")
     groups = map_pieces(schematic_core, pieces)
-    nominal = {device.path: device for device in schematic_core}
-    outside = [device for device in flatten(cells, "kaoina") if not device.path.startswith(core_prefix)]
-    carried = [(device, drawn[device.path]) for device in outside]
-    core_drawn = {path[len(core_prefix):]: numbers for path, numbers in drawn.items() if path.startswith(core_prefix)}
-    for piece in pieces:
-        if piece.path in groups:
-            numbers = piece_values(piece, groups[piece.path], core_drawn, nominal)
-            carried.append((Device(core_prefix + piece.path, piece.model, piece.nets, piece.parameters), numbers))
+    carried = carry(drawn, cells, schematic_core, pieces, groups)
     save(folder / "deviations_extracted.csv", {f"{DUT}.{device.path}": numbers for device, numbers in carried})
     flat_nets = {net for piece in pieces for net in piece.nets} | set(cells["core"][0])
-    inside = f"{DUT}.{core_prefix}"
+    inside = f"{DUT}.{CORE_INSTANCE}."
 
     def rename(node):
         if not node.startswith(inside):
