@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all cells tables sizing test typ signoff setup plots compare-tail opamp-cmrr crossings layout layout-plot rules model model-records model-plots clean
+.PHONY: all cells tables sizing test typ signoff setup plots compare-tail opamp-cmrr crossings layout layout-plot rules model model-records model-plots chop-records clean
 .PHONY: datasheet load-range psrr overload noise-sweep mismatch-samples datasheet-plots
 
 all: cells sizing layout model
@@ -144,7 +144,25 @@ crossings: cells
 	done; \
 	for corner in slow_cold_offset_up slow_cold_offset_down slow_hot_offset_up; do \
 		signoff sim benches/crossings.toml tran --corner $$corner; \
+	done; \
+	for corner in $(CROSSINGS); do \
+		signoff sim benches/crossings.toml chop_tran --corner $$corner; \
+		signoff sim benches/crossings.toml chop_offset --corner $$corner --samples 30; \
 	done; } 2>&1 | grep -v '^Not a sign-off' | tee runs/crossings.txt
+
+# Chopped mode at typ: recovery after CHOP is raised and lowered under the signal, nominal and
+# three mismatch samples, and the chopped rows for CLK from 200 kHz to 1 MHz. Each record keeps a
+# failed run's output.
+CLOCK_PERIODS := 5u 2.5u 1.6667u 1.25u 1u
+
+chop-records: cells layout
+	$(call record,chop_mode,signoff sim -j 4 signoff/kaoina.toml chop_mode --corner typ && \
+		signoff sim -j 4 signoff/kaoina.toml chop_mode --corner typ --samples 3 && \
+		signoff sim -j 4 signoff/kaoina.toml chop_mode --corner slow_hot,Recovery to 1 % of full scale after CHOP is raised at 400 us and lowered at 1.2 ms (make chop-records))
+	$(call record,chop_clock,for period in $(CLOCK_PERIODS); do \
+			signoff sim -j 4 signoff/kaoina.toml chop_tran --corner typ --at clock_period=$$period && \
+			signoff sim -j 4 signoff/kaoina.toml chop_offset --corner typ --samples 30 --at clock_period=$$period \
+			|| { failed=1; break; }; done && [ -z "$$failed" ],Chopped rows at typ for CLK periods of $(CLOCK_PERIODS) (make chop-records))
 
 # Datasheet benches at every corner, core extracted unless named schematic. Each record in
 # runs/ keeps a failed run's output, and make still stops on it. A signoff sim run empties its

@@ -290,3 +290,43 @@ def test_spectrum_needs_samples():
     time = np.linspace(0, 0.01, 11)
     with pytest.raises(MeasureError, match="too few"):
         amplitude_spectrum(time, np.zeros_like(time), 0.0, 0.01)
+
+
+# chopped transient
+
+def chopped_waves(ripple=40e-3, share=0.5, gain=100.0):
+    """The tran waves over the chopped window, with phases at 200 kHz and a square ripple of that peak to peak."""
+    columns = waves(gain=gain)
+    time = columns["time"] = jittered_time(stop=1.25e-3, step=20e-9)
+    columns["input"] = tone(time, 1e3, 10e-3, 0.3)
+    columns["common"] = 1.65 + tone(time, 20e3, 0.1)
+    first = (time % 5e-6) < share * 5e-6
+    columns["output"] = 0.02 + gain * tone(time, 1e3, 10e-3, 0.3) + tone(time, 20e3, 300e-6, 1.1) + ripple * (first - 0.5)
+    columns["phase1"] = 3.3 * first
+    columns["phase2"] = 3.3 * ~first
+    return columns
+
+
+def test_chopped_reads_gain_and_ripple():
+    results = post_tran.chopped(chopped_waves())
+    assert results["gain_db"] == pytest.approx(40, abs=0.01)
+    assert results["ripple_mv"] == pytest.approx(40, rel=0.03)
+    assert results["phase1_share"] == pytest.approx(0.5, abs=0.01)
+
+
+@pytest.mark.parametrize("ripple", [10e-3, 80e-3])
+def test_chopped_ripple_scales(ripple):
+    assert post_tran.chopped(chopped_waves(ripple=ripple))["ripple_mv"] == pytest.approx(1e3 * ripple, rel=0.03)
+
+
+@pytest.mark.parametrize("share", [1.0, 0.0])
+def test_chopped_refuses_a_held_phase(share):
+    with pytest.raises(MeasureError, match="not chopping"):
+        post_tran.chopped(chopped_waves(share=share))
+
+
+def test_chopped_needs_the_phases():
+    columns = chopped_waves()
+    del columns["phase2"]
+    with pytest.raises(MeasureError, match="phase2"):
+        post_tran.chopped(columns)
