@@ -1,0 +1,84 @@
+* kaoina chopper clock generator
+
+.subckt clockgen VDD VSS CLK CHOP P1 P1B P2 P2B HALF
+
+* clock input
+* The first inverter sees the 5 ns edge through the pin's 1 kOhm, so it is kept small
+* to limit its crowbar current
+xm_clock_bar_n clock_bar CLK VSS VSS sg13_hv_nmos w=0.3u l=0.45u
+xm_clock_bar_p clock_bar CLK VDD VDD sg13_hv_pmos w=0.6u l=0.45u
+xm_clock_n clock clock_bar VSS VSS sg13_hv_nmos w=0.6u l=0.45u
+xm_clock_p clock clock_bar VDD VDD sg13_hv_pmos w=1.5u l=0.45u
+
+* toggle flip-flop, master
+* Minimum devices, since the switched feedback inverter never fights the input
+xm_master_in_n HALF clock_bar master VSS sg13_hv_nmos w=0.3u l=0.45u
+xm_master_in_p HALF clock master VDD sg13_hv_pmos w=0.3u l=0.45u
+xm_master_bar_n master_bar master VSS VSS sg13_hv_nmos w=0.3u l=0.45u
+xm_master_bar_p master_bar master VDD VDD sg13_hv_pmos w=0.6u l=0.45u
+xm_master_hold_n master_hold master_bar VSS VSS sg13_hv_nmos w=0.3u l=0.45u
+xm_master_hold_p master_hold master_bar VDD VDD sg13_hv_pmos w=0.6u l=0.45u
+xm_master_loop_n master_hold clock master VSS sg13_hv_nmos w=0.3u l=0.45u
+xm_master_loop_p master_hold clock_bar master VDD sg13_hv_pmos w=0.3u l=0.45u
+
+* toggle flip-flop, slave
+* HALF is the slave's storage node, not its buffered output. With CLK low it sits in
+* the slave's own loop, and with CLK high the open slave gate ties it to the master's
+* loop, so a nodeset on HALF alone sets every node with the clock stopped either way.
+xm_slave_in_n master_bar clock HALF VSS sg13_hv_nmos w=0.3u l=0.45u
+xm_slave_in_p master_bar clock_bar HALF VDD sg13_hv_pmos w=0.3u l=0.45u
+xm_slave_bar_n slave_bar HALF VSS VSS sg13_hv_nmos w=0.3u l=0.45u
+xm_slave_bar_p slave_bar HALF VDD VDD sg13_hv_pmos w=0.6u l=0.45u
+xm_slave_hold_n slave_hold slave_bar VSS VSS sg13_hv_nmos w=0.3u l=0.45u
+xm_slave_hold_p slave_hold slave_bar VDD VDD sg13_hv_pmos w=0.6u l=0.45u
+xm_slave_loop_n slave_hold clock_bar HALF VSS sg13_hv_nmos w=0.3u l=0.45u
+xm_slave_loop_p slave_hold clock HALF VDD sg13_hv_pmos w=0.3u l=0.45u
+
+* phase request, gated by CHOP
+xm_request_bar_n1 request_bar HALF gate_stack VSS sg13_hv_nmos w=0.6u l=0.45u
+xm_request_bar_n2 gate_stack CHOP VSS VSS sg13_hv_nmos w=0.6u l=0.45u
+xm_request_bar_p1 request_bar HALF VDD VDD sg13_hv_pmos w=0.6u l=0.45u
+xm_request_bar_p2 request_bar CHOP VDD VDD sg13_hv_pmos w=0.6u l=0.45u
+xm_request_n request request_bar VSS VSS sg13_hv_nmos w=0.3u l=0.45u
+xm_request_p request request_bar VDD VDD sg13_hv_pmos w=0.6u l=0.45u
+
+* phase 1 branch
+* The two branches are identical, so the two dead times match. Each dead time is
+* set by the slow rise of the delay node, a 24 um long PMOS charging a 2 um by 2 um
+* gate; the delay NMOS is shorter because the falling edge only starts the other phase.
+* The sharpening inverter is long to limit crowbar current on that slow edge.
+* The buffers give edges near 2 ns into 150 fF.
+xm_one_set_p1 one_set_bar request_bar VDD VDD sg13_hv_pmos w=0.6u l=0.45u
+xm_one_set_p2 one_set_bar P2B VDD VDD sg13_hv_pmos w=0.6u l=0.45u
+xm_one_set_n1 one_set_bar P2B one_stack VSS sg13_hv_nmos w=0.6u l=0.45u
+xm_one_set_n2 one_stack request_bar VSS VSS sg13_hv_nmos w=0.6u l=0.45u
+xm_one_delay_n one_delay one_set_bar VSS VSS sg13_hv_nmos w=0.3u l=1u
+xm_one_delay_p one_delay one_set_bar VDD VDD sg13_hv_pmos w=0.3u l=24u
+xm_one_delay_c VSS one_delay VSS VSS sg13_hv_nmos w=2u l=2u
+xm_one_sharp_n one_sharp one_delay VSS VSS sg13_hv_nmos w=0.3u l=1u
+xm_one_sharp_p one_sharp one_delay VDD VDD sg13_hv_pmos w=0.3u l=1u
+xm_one_mid_n one_mid one_sharp VSS VSS sg13_hv_nmos w=0.6u l=0.45u
+xm_one_mid_p one_mid one_sharp VDD VDD sg13_hv_pmos w=1.5u l=0.45u
+xm_p1_n P1 one_sharp VSS VSS sg13_hv_nmos w=1u l=0.45u
+xm_p1_p P1 one_sharp VDD VDD sg13_hv_pmos w=2.5u l=0.45u
+xm_p1b_n P1B one_mid VSS VSS sg13_hv_nmos w=1u l=0.45u
+xm_p1b_p P1B one_mid VDD VDD sg13_hv_pmos w=2.5u l=0.45u
+
+* phase 2 branch
+xm_two_set_p1 two_set_bar request VDD VDD sg13_hv_pmos w=0.6u l=0.45u
+xm_two_set_p2 two_set_bar P1B VDD VDD sg13_hv_pmos w=0.6u l=0.45u
+xm_two_set_n1 two_set_bar P1B two_stack VSS sg13_hv_nmos w=0.6u l=0.45u
+xm_two_set_n2 two_stack request VSS VSS sg13_hv_nmos w=0.6u l=0.45u
+xm_two_delay_n two_delay two_set_bar VSS VSS sg13_hv_nmos w=0.3u l=1u
+xm_two_delay_p two_delay two_set_bar VDD VDD sg13_hv_pmos w=0.3u l=24u
+xm_two_delay_c VSS two_delay VSS VSS sg13_hv_nmos w=2u l=2u
+xm_two_sharp_n two_sharp two_delay VSS VSS sg13_hv_nmos w=0.3u l=1u
+xm_two_sharp_p two_sharp two_delay VDD VDD sg13_hv_pmos w=0.3u l=1u
+xm_two_mid_n two_mid two_sharp VSS VSS sg13_hv_nmos w=0.6u l=0.45u
+xm_two_mid_p two_mid two_sharp VDD VDD sg13_hv_pmos w=1.5u l=0.45u
+xm_p2_n P2 two_sharp VSS VSS sg13_hv_nmos w=1u l=0.45u
+xm_p2_p P2 two_sharp VDD VDD sg13_hv_pmos w=2.5u l=0.45u
+xm_p2b_n P2B two_mid VSS VSS sg13_hv_nmos w=1u l=0.45u
+xm_p2b_p P2B two_mid VDD VDD sg13_hv_pmos w=2.5u l=0.45u
+
+.ends
