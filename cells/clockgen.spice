@@ -4,14 +4,14 @@
 
 * clock input
 * The first inverter sees the 5 ns edge through the pin's 1 kOhm, so it is kept small
-* to limit its crowbar current
+* to limit its crowbar current.
 xm_clock_bar_n clock_bar CLK VSS VSS sg13_hv_nmos w=0.3u l=0.45u
 xm_clock_bar_p clock_bar CLK VDD VDD sg13_hv_pmos w=0.6u l=0.45u
 xm_clock_n clock clock_bar VSS VSS sg13_hv_nmos w=0.6u l=0.45u
 xm_clock_p clock clock_bar VDD VDD sg13_hv_pmos w=1.5u l=0.45u
 
 * toggle flip-flop, master
-* Minimum devices, since the switched feedback inverter never fights the input
+* Minimum devices, since the switched feedback inverter never fights the input.
 xm_master_in_n HALF clock_bar master VSS sg13_hv_nmos w=0.3u l=0.45u
 xm_master_in_p HALF clock master VDD sg13_hv_pmos w=0.3u l=0.45u
 xm_master_bar_n master_bar master VSS VSS sg13_hv_nmos w=0.3u l=0.45u

@@ -451,3 +451,169 @@ fast_hot   3      84.42         82.28         39.9920       555
 The row model_gain held at every corner, with a worst of 0.014 dB (fast_hot) over the
 30 samples of each corner. The figures at typ, slow_cold and slow_hot moved by no more
 than 0.02 dB and 2 uV from the run before the fix.
+
+Clock generator
+---------------
+
+The clock generator (``cells/clockgen.spice``) makes the four chopper phases from
+the CLK pin. It contains 56 HV devices: a two-inverter clock buffer, a static
+master-slave toggle flip-flop built from transmission gates, a NAND that gates the
+flip-flop's output with CHOP, and two identical branches that make the
+non-overlapping phases. Each branch is a NAND cross-coupled with the other branch
+through the far phase's complement, a delay inverter, a sharpening inverter, a middle
+inverter and two output buffers.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Use
+   * - VDD, VSS
+     - supply, 3.0 to 3.6 V
+   * - CLK
+     - clock at twice the chop frequency, any duty cycle from 30 to 70 %
+   * - CHOP
+     - high chops, low holds phase 1
+   * - P1, P1B, P2, P2B
+     - switch gates, about 150 fF each with wiring
+   * - HALF
+     - flip-flop state, for a bench's nodeset and for reading; nothing else uses it
+
+The flip-flop toggles on each rising CLK edge, so each phase lasts exactly one CLK
+period whatever the duty cycle. With CHOP high, P2 is high while HALF is high and
+P1 while HALF is low. With CHOP low the NAND holds its output high, which holds
+phase 1 (P1 high, P2 low) while the flip-flop keeps running.
+
+The dead time is set by the slow rise of each branch's delay node, where a PMOS of
+W = 0.3 um and L = 24 um charges the gate of a 2 um by 2 um NMOS. The rising edge of
+a phase waits for that delay, the falling edge does not, so both transitions take
+the same path through identical branches and their dead times agree within 0.01 ns.
+The sharpening inverter has L = 1 um to limit its crowbar current on the slow edge.
+The buffers (NMOS 1 um, PMOS 2.5 um, L = 0.45 um) give edges of 1.5 to 3.6 ns into
+150 fF. The flip-flop uses minimum devices (0.3 um NMOS, 0.3 or 0.6 um PMOS). The
+first clock inverter is small (0.3 um and 0.6 um) because it sees the pin's 5 ns
+edge through 1 kOhm.
+
+The flip-flop's nodes are ``master``, ``master_bar`` and ``master_hold`` in the
+master, and ``HALF``, ``slave_bar`` and ``slave_hold`` in the slave, with
+``clock_bar`` and ``clock`` from the clock buffer. HALF is the slave's storage node.
+With CLK low it sits in the slave's own loop (HALF, slave_bar, slave_hold) and
+drives the master through the open master gate. With CLK high the open slave gate
+joins it to ``master_bar``, so it belongs to the master's loop. In both cases a
+nodeset on HALF sets every node of the flip-flop, and the phase logic follows. For
+example, ``.nodeset v(half)=0`` with CHOP high and CLK stopped holds phase 1, and
+``.nodeset v(half)={vdd}`` holds phase 2.
+
+Figures
+~~~~~~~
+
+The figures below are schematic, from ``signoff sim signoff/kaoina.toml clockgen
+clockgen_hold --corner typ,slow_cold,slow_hot,fast_cold,fast_hot -j 2``. CLK runs at
+400 kHz with 50 % duty, CHOP rises at 8 us, and every figure is taken over four chop
+periods from 12 us on. The dead times are measured at VDD/2, and the imbalance is P1's
+high time minus P2's.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Dead time P1 to P2 (ns)
+     - Dead time P2 to P1 (ns)
+     - Imbalance (ns)
+     - Overlap (mV)
+     - Slowest edge (ns)
+     - Supply current (uA)
+     - Nodeset holds
+   * - typ
+     - 28.61
+     - 28.61
+     - -0.04
+     - 0.10
+     - 2.20
+     - 0.79
+     - yes
+   * - slow_cold
+     - 27.11
+     - 27.10
+     - -0.03
+     - 0.08
+     - 2.17
+     - 0.65
+     - yes
+   * - slow_hot
+     - 45.24
+     - 45.25
+     - -0.03
+     - 0.08
+     - 3.60
+     - 0.71
+     - no
+   * - fast_cold
+     - 19.38
+     - 19.39
+     - -0.01
+     - 0.12
+     - 1.48
+     - 0.93
+     - yes
+   * - fast_hot
+     - 32.63
+     - 32.63
+     - 0.00
+     - 0.13
+     - 2.71
+     - 1.03
+     - yes
+
+Phase 1 stayed held with CHOP low while CLK ran at every corner. At 30 % and 70 %
+duty (``--at duty=0.3,0.7`` at typ and slow_hot) every figure moved by less than
+0.01 ns, and the high times stayed at 2.471 us (typ) and 2.455 us (slow_hot). About
+0.4 uA of the current is the four 150 fF lines themselves (C VDD f at 200 kHz each),
+and the rest is mostly crossover current in the clock buffer and the phase inverters.
+The dead time is longest at slow_hot and shortest at fast_cold, following the mobility
+of the long delay PMOS.
+
+At the crossings of ``benches/crossings.toml`` (``signoff sim benches/crossings.toml
+clockgen clockgen_hold``, schematic) slow_hot_bcs gave 44.98 ns, slow_cold_bcs 26.93
+ns and fast_hot_wcs 32.80 ns of dead time, with imbalances within 0.03 ns and 1.11 uA
+at fast_hot_wcs. The transient stopped with "timestep too small" on node ``clk`` at
+fast_hot_low and fast_cold_wcs, so those two gave no figures. The nodeset held at
+slow_cold_bcs, fast_cold_wcs and fast_hot_wcs and was lost at fast_hot_low and
+slow_hot_bcs.
+
+HALF first taken from the slave's output
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+HALF was first the output of the slave's inverter. With CLK held high the slave is
+transparent and the state lives in the master's loop, which a nodeset on the slave's
+output cannot reach, so the operating point settled with every flip-flop node at
+1.49 V (typ). We made HALF the slave's storage node, as described above. The flip-flop
+alone then settled in the state the nodeset asked for with CLK low and high.
+
+Nodeset lost when the operating point falls back to gmin stepping
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A nodeset works only while ngspice's first Newton solve converges. When it fails,
+gmin stepping starts with a conductance so large that the flip-flop loses its gain,
+settles at its metastable point, and keeps it as the conductance shrinks. The phase
+logic alone does not converge directly at every corner (the flip-flop alone does), and
+whether the whole cell does depends on the sizes. With the present sizes the held copies
+in ``benches/clockgen_hold.sp`` keep their state at four corners, but at slow_hot the copy
+with HALF high and CLK high came out with HALF low, and at the crossings fast_hot_low and
+slow_hot_bcs lost it too. This is not fixed. The held-phase stability runs will need
+either a phase logic that converges directly or a nodeset on the phase nodes as well.
+Row clock_nodeset_hold prints the figure and gates nothing.
+
+The held copies were first in the transient deck. At slow_cold their failed operating
+point voided the whole run, so they now have a deck of their own.
+
+Step control in the transient
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the project's gear integration the clockgen transient stopped with "timestep too
+small" at fast_hot on the first phase change after CHOP rose, on a node that changed
+with each change we tried (a shorter maximum step, a shorter delay PMOS, the NAND's
+stack order). Plain trapezoidal integration ran fast_hot but stopped on node ``clk`` at
+the cold corners, and with damping (``xmu=0.3``) at fast_cold. The deck now sets
+``method=trap xmu=0.45``, which runs all five corners. This is a workaround, and it
+still stops at two of the crossings.
