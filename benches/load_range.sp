@@ -3,6 +3,14 @@
 
 vdd vdd 0 {vdd}
 
+* chop clock at 400 kHz and the mode pin, low for the unchopped mode
+vclk clock_source 0 pulse(0 {vdd} 0 5n 5n 1.245u 2.5u)
+vchop chop_source 0 0
+rclk_b clock_source clk_b 1k
+rchop_b chop_source chop_b 1k
+rclk_c clock_source clk_c 1k
+rchop_c chop_source chop_c 1k
+
 * Copies b and c of the stability bench: A3 as a follower into R4 and the load, and A3 in its
 * own loop broken between DIFN and its INN pin. The load is stepped in the control section.
 
@@ -16,7 +24,7 @@ vref_b refsrc_b 0 {vdd/2}
 rref_b refsrc_b ref_b 100
 ibias_b ibias_b 0 2u
 ribias_b ibias_b 0 100meg
-xcore_b vdd 0 ibias_b inp_b inn_b fbp_b fbn_b outp_b outn_b vbp_b vbc_b core
+xcore_b vdd 0 ibias_b inp_b inn_b fbp_b fbn_b outp_b outn_b vbp_b vbc_b clk_b chop_b core
 xa3_b vdd 0 difp_b a3_amp a3_net vbp_b vbc_b opamp
 xnetwork_b outp_b outn_b fbp_b fbn_b difp_b difn_b a3_net ref_b 0 network
 cload_b a3_net 0 5p
@@ -34,7 +42,7 @@ vref_c refsrc_c 0 {vdd/2}
 rref_c refsrc_c ref_c 100
 ibias_c ibias_c 0 2u
 ribias_c ibias_c 0 100meg
-xcore_c vdd 0 ibias_c inp_c inn_c fbp_c fbn_c outp_c outn_c vbp_c vbc_c core
+xcore_c vdd 0 ibias_c inp_c inn_c fbp_c fbn_c outp_c outn_c vbp_c vbc_c clk_c chop_c core
 xa3_c vdd 0 difp_c a3_loop_amp out_c vbp_c vbc_c opamp
 xnetwork_c outp_c outn_c fbp_c fbn_c difp_c a3_loop_net out_c ref_c 0 network
 cload_c out_c 0 5p

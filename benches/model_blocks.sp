@@ -7,6 +7,16 @@
 
 vdd vdd 0 {vdd}
 
+* chop clock at 400 kHz and the mode pin, low for the unchopped mode
+vclk clock_source 0 pulse(0 {vdd} 0 5n 5n 1.245u 2.5u)
+vchop chop_source 0 0
+rclk clock_source clk 1k
+rchop chop_source chop 1k
+rclk_ol clock_source clk_ol 1k
+rchop_ol chop_source chop_ol 1k
+rclk_cm clock_source clk_cm 1k
+rchop_cm chop_source chop_cm 1k
+
 * whole front end, bench as in benches/mismatch.sp
 vref refsrc 0 {vdd/2}
 rref refsrc ref 100
@@ -21,7 +31,7 @@ vcmp cp bp dc 0 ac 0
 vcmn cn bn dc 0 ac 0
 vdiffp inp cp dc 0 ac 0
 vdiffn inn cn dc 0 ac 0 180
-xdut vdd 0 inp inn ref ibias out kaoina
+xdut vdd 0 inp inn ref ibias out clk chop kaoina
 cload out 0 5p
 
 * open loop
@@ -35,7 +45,7 @@ ribias_ol ibias_ol 0 100meg
 vin_ol in_ol 0 {vdd/2}
 vref_ol refsrc_ol 0 {vdd/2}
 rref_ol refsrc_ol ref_ol 100
-xcore_ol vdd 0 ibias_ol in_ol in_ol fbp_a1 fbn_a2 outp_ol outn_ol vbp_ol vbc_ol core
+xcore_ol vdd 0 ibias_ol in_ol in_ol fbp_a1 fbn_a2 outp_ol outn_ol vbp_ol vbc_ol clk_ol chop_ol core
 xa3_ol vdd 0 difp_ol difn_a3 out_ol vbp_ol vbc_ol opamp
 xnetwork_ol outp_ol outn_ol fbp_ol fbn_ol difp_ol difn_ol out_ol ref_ol 0 network
 xroutes_ol 0 outp_ol outn_ol fbp_ol fbn_ol difp_ol difn_ol out_ol vbp_ol vbc_ol routes
@@ -53,7 +63,7 @@ vdrive_a3 drive_a3 0 dc 0 ac 0
 * own common-mode gain at unity feedback, as in benches/opamp_cmrr.sp
 ibias_cm ibias_cm 0 2u
 ribias_cm ibias_cm 0 100meg
-xcore_cm vdd 0 ibias_cm inp_cm1 inp_cm2 fbk_cm1 fbk_cm2 out_cm1 out_cm2 vbp_cm vbc_cm core
+xcore_cm vdd 0 ibias_cm inp_cm1 inp_cm2 fbk_cm1 fbk_cm2 out_cm1 out_cm2 vbp_cm vbc_cm clk_cm chop_cm core
 xa3_cm vdd 0 inp_cm3 fbk_cm3 out_cm3 vbp_cm vbc_cm opamp
 xcw1_cm vbp_cm 0 cparasitic c=20f
 xcw2_cm vbc_cm 0 cparasitic c=20f

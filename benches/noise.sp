@@ -20,7 +20,13 @@ vcmp cp bp dc 0
 vcmn inn bn dc 0
 vdiff inp cp dc 0 ac 1
 
-xdut vdd 0 inp inn ref ibias out kaoina
+* chop clock at 400 kHz and the mode pin, low for the unchopped mode
+vclk clock_source 0 pulse(0 {vdd} 0 5n 5n 1.245u 2.5u)
+vchop chop_source 0 0
+rclk clock_source clk 1k
+rchop chop_source chop 1k
+
+xdut vdd 0 inp inn ref ibias out clk chop kaoina
 cload out 0 5p
 
 .control

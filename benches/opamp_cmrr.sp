@@ -7,7 +7,13 @@ ibias ibias 0 2u
 ribias ibias 0 100meg
 
 * A1 and A2 in the core with the bias, A3 on the same VBP and VBC
-xcore vdd 0 ibias inp_a1 inp_a2 fbk_a1 fbk_a2 out_a1 out_a2 vbp vbc core
+* chop clock at 400 kHz and the mode pin, low for the unchopped mode
+vclk clock_source 0 pulse(0 {vdd} 0 5n 5n 1.245u 2.5u)
+vchop chop_source 0 0
+rclk clock_source clk 1k
+rchop chop_source chop 1k
+
+xcore vdd 0 ibias inp_a1 inp_a2 fbk_a1 fbk_a2 out_a1 out_a2 vbp vbc clk chop core
 xa3 vdd 0 inp_a3 fbk_a3 out_a3 vbp vbc opamp
 xcw1 vbp 0 cparasitic c=20f
 xcw2 vbc 0 cparasitic c=20f

@@ -4,6 +4,16 @@
 * supply ramp, shared by the three copies
 vdd vdd 0 pwl(0 0 20u {vdd})
 
+* chop clock at 400 kHz and the mode pin, low for the unchopped mode
+vclk clock_source 0 pulse(0 {vdd} 20u 5n 5n 1.245u 2.5u)
+vchop chop_source 0 0
+rclk_pos clock_source clk_pos 1k
+rchop_pos chop_source chop_pos 1k
+rclk_neg clock_source clk_neg 1k
+rchop_neg chop_source chop_neg 1k
+rclk_step clock_source clk_step 1k
+rchop_step chop_source chop_step 1k
+
 * Three copies of the front end, each with its own bridge, REF and bench current. The drive
 * in series with each bridge output steps at 300 us with 1 us edges and is released at 500 us.
 * Copies pos and neg take 20 mV either way, twice full scale, and copy step takes 10 mV.
@@ -21,7 +31,7 @@ rref_pos refs_pos ref_pos 100
 ib_pos ibias_pos 0 pwl(0 0 20u 0 40u 2u)
 rib_pos ibias_pos 0 100meg
 cl_pos out_pos 0 5p
-xdut_pos vdd 0 inp_pos inn_pos ref_pos ibias_pos out_pos kaoina
+xdut_pos vdd 0 inp_pos inn_pos ref_pos ibias_pos out_pos clk_pos chop_pos kaoina
 
 * copy neg
 vbr_neg br_neg 0 pwl(0 0 20u {vdd})
@@ -36,7 +46,7 @@ rref_neg refs_neg ref_neg 100
 ib_neg ibias_neg 0 pwl(0 0 20u 0 40u 2u)
 rib_neg ibias_neg 0 100meg
 cl_neg out_neg 0 5p
-xdut_neg vdd 0 inp_neg inn_neg ref_neg ibias_neg out_neg kaoina
+xdut_neg vdd 0 inp_neg inn_neg ref_neg ibias_neg out_neg clk_neg chop_neg kaoina
 
 * copy step
 vbr_step br_step 0 pwl(0 0 20u {vdd})
@@ -51,7 +61,7 @@ rref_step refs_step ref_step 100
 ib_step ibias_step 0 pwl(0 0 20u 0 40u 2u)
 rib_step ibias_step 0 100meg
 cl_step out_step 0 5p
-xdut_step vdd 0 inp_step inn_step ref_step ibias_step out_step kaoina
+xdut_step vdd 0 inp_step inn_step ref_step ibias_step out_step clk_step chop_step kaoina
 
 .control
 set num_threads=1

@@ -3,6 +3,16 @@
 
 vdd vdd 0 {vdd}
 
+* chop clock at 400 kHz and the mode pin, low for the unchopped mode
+vclk clock_source 0 pulse(0 {vdd} 0 5n 5n 1.245u 2.5u)
+vchop chop_source 0 0
+rclk_a clock_source clk_a 1k
+rchop_a chop_source chop_a 1k
+rclk_b clock_source clk_b 1k
+rchop_b chop_source chop_b 1k
+rclk_c clock_source clk_c 1k
+rchop_c chop_source chop_c 1k
+
 * Three copies of the front end, each with its own bridge and bench sources. Each break is
 * a series voltage source, positive on the amplifier side, and a shunt current source on the
 * network side; both are zero at DC, and the two AC runs use one kind at a time.
@@ -17,7 +27,7 @@ vref_a refsrc_a 0 {vdd/2}
 rref_a refsrc_a ref_a 100
 ibias_a ibias_a 0 2u
 ribias_a ibias_a 0 100meg
-xcore_a vdd 0 ibias_a inp_a inn_a a1_amp a2_amp outp_a outn_a vbp_a vbc_a core
+xcore_a vdd 0 ibias_a inp_a inn_a a1_amp a2_amp outp_a outn_a vbp_a vbc_a clk_a chop_a core
 xa3_a vdd 0 difp_a difn_a out_a vbp_a vbc_a opamp
 xnetwork_a outp_a outn_a a1_net a2_net difp_a difn_a out_a ref_a 0 network
 cload_a out_a 0 5p
@@ -37,7 +47,7 @@ vref_b refsrc_b 0 {vdd/2}
 rref_b refsrc_b ref_b 100
 ibias_b ibias_b 0 2u
 ribias_b ibias_b 0 100meg
-xcore_b vdd 0 ibias_b inp_b inn_b fbp_b fbn_b outp_b outn_b vbp_b vbc_b core
+xcore_b vdd 0 ibias_b inp_b inn_b fbp_b fbn_b outp_b outn_b vbp_b vbc_b clk_b chop_b core
 xa3_b vdd 0 difp_b a3_amp a3_net vbp_b vbc_b opamp
 xnetwork_b outp_b outn_b fbp_b fbn_b difp_b difn_b a3_net ref_b 0 network
 cload_b a3_net 0 5p
@@ -55,7 +65,7 @@ vref_c refsrc_c 0 {vdd/2}
 rref_c refsrc_c ref_c 100
 ibias_c ibias_c 0 2u
 ribias_c ibias_c 0 100meg
-xcore_c vdd 0 ibias_c inp_c inn_c fbp_c fbn_c outp_c outn_c vbp_c vbc_c core
+xcore_c vdd 0 ibias_c inp_c inn_c fbp_c fbn_c outp_c outn_c vbp_c vbc_c clk_c chop_c core
 xa3_c vdd 0 difp_c a3_loop_amp out_c vbp_c vbc_c opamp
 xnetwork_c outp_c outn_c fbp_c fbn_c difp_c a3_loop_net out_c ref_c 0 network
 cload_c out_c 0 5p

@@ -15,7 +15,13 @@ vref refsrc 0 {vdd/2}
 rref refsrc ref 100
 ibias ibias 0 2u
 ribias ibias 0 100meg
-xcore vdd 0 ibias inp inn a1_amp a2_amp outp outn vbp vbc core
+* chop clock at 400 kHz and the mode pin, low for the unchopped mode
+vclk clock_source 0 pulse(0 {vdd} 0 5n 5n 1.245u 2.5u)
+vchop chop_source 0 0
+rclk clock_source clk 1k
+rchop chop_source chop 1k
+
+xcore vdd 0 ibias inp inn a1_amp a2_amp outp outn vbp vbc clk chop core
 xa3 vdd 0 difp difn out vbp vbc opamp
 xnetwork outp outn a1_net a2_net difp difn out ref 0 network
 xroutes 0 outp outn a1_net a2_net difp difn out vbp vbc routes

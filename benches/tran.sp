@@ -29,7 +29,13 @@ rib ibias 0 100meg
 
 cl out 0 5p
 
-xdut vdd 0 inp inn ref ibias out kaoina
+* chop clock at 400 kHz and the mode pin, low for the unchopped mode
+vclk clock_source 0 pulse(0 {vdd} 20u 5n 5n 1.245u 2.5u)
+vchop chop_source 0 0
+rclk clock_source clk 1k
+rchop chop_source chop 1k
+
+xdut vdd 0 inp inn ref ibias out clk chop kaoina
 
 .control
 save v(vdd) v(out) v(ref) v(inp) v(inn) v(xdut.xa3.source) v(xdut.xa3.tail)

@@ -1,9 +1,10 @@
 * kaoina bridge front end, top level
 .include core.spice
+.include opamp.spice
 .include network.spice
 
-.subckt kaoina VDD VSS INP INN REF IBIAS OUT
-xcore VDD VSS IBIAS INP INN FBP FBN OUTP OUTN VBP VBC core
+.subckt kaoina VDD VSS INP INN REF IBIAS OUT CLK CHOP
+xcore VDD VSS IBIAS INP INN FBP FBN OUTP OUTN VBP VBC CLK CHOP core
 xa3 VDD VSS DIFP DIFN OUT VBP VBC opamp
 xnetwork OUTP OUTN FBP FBN DIFP DIFN OUT REF VSS network
 xroutes VSS OUTP OUTN FBP FBN DIFP DIFN OUT VBP VBC routes

@@ -16,6 +16,8 @@ NOISE_GROUPS = {
     "pair": ("xcore.xa1.xm1.", "xcore.xa1.xm2.", "xcore.xa2.xm1.", "xcore.xa2.xm2."),
     "mirror": ("xcore.xa1.xm3.", "xcore.xa1.xm4.", "xcore.xa2.xm3.", "xcore.xa2.xm4."),
     "rg": ("xnetwork.xrg_0.",),
+    "switch": tuple(f"xcore.{amp}.xin.{switch}." for amp in ("xa1", "xa2")
+                    for switch in ("xp1a", "xn1a", "xp1b", "xn1b", "xp2a", "xn2a", "xp2b", "xn2b")),
 }
 
 
@@ -138,21 +140,21 @@ def core_figures(folder):
     return figures
 
 
-def noise_groups(folder, schematic=transfer.CORE):
-    """NOISE_GROUPS, with the core's devices named as their extracted pieces when the run holds the core extracted."""
+def noise_groups(folder, schematic=transfer.CORE, wanted=NOISE_GROUPS):
+    """The wanted groups, with the core's devices named as their extracted pieces when the run holds the core extracted."""
     cells_file = Path(folder) / "cells.spice"
     if not cells_file.exists():
-        return dict(NOISE_GROUPS)
+        return dict(wanted)
     cells = transfer.subcircuits(transfer.read_lines(cells_file))
     if "core" not in cells or not transfer.is_flat(cells, "core"):
-        return dict(NOISE_GROUPS)
+        return dict(wanted)
 
     # An extracted piece belongs to the schematic device on its drain, gate and source nets.
     drawn = transfer.flatten(transfer.subcircuits(transfer.read_lines(schematic)), "core")
     owners = transfer.map_pieces(drawn, transfer.flatten(cells, "core"))
     prefix = f"{transfer.CORE_INSTANCE}."
     groups = {}
-    for group, fragments in NOISE_GROUPS.items():
+    for group, fragments in wanted.items():
         named = []
         for fragment in fragments:
             if not fragment.startswith(prefix):
@@ -167,7 +169,7 @@ def noise_groups(folder, schematic=transfer.CORE):
     return groups
 
 
-def noise_figures(folder, frequency=1e3, schematic=transfer.CORE):
+def noise_figures(folder, frequency=1e3, schematic=transfer.CORE, wanted=NOISE_GROUPS):
     names, values = read_raw(Path(folder) / "noise1.raw")
     at = np.flatnonzero(np.isclose(vector(names, values, "frequency").real, frequency, rtol=1e-3))
     if len(at) != 1:
@@ -186,7 +188,7 @@ def noise_figures(folder, frequency=1e3, schematic=transfer.CORE):
     if len(thermal) != 1 or not abs(vector(names, values, thermal[0])[0]) > 0:
         raise LoopError("Rg shows no body thermal noise in the noise run")
 
-    groups = noise_groups(folder, schematic)
+    groups = noise_groups(folder, schematic, wanted)
     return {f"noise_{group}_nv": 1e9 * share(totals, fragments, gain)[0] for group, fragments in groups.items()}
 
 

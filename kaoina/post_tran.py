@@ -3,11 +3,16 @@ import os
 import sys
 from pathlib import Path
 
-from kaoina.measure import MeasureError, columns, decibels, phasor, read_wrdata
+import numpy as np
+
+from kaoina.measure import MeasureError, columns, decibels, phasor, read_wrdata, resample
 
 WAVES = "tran_waves.txt"
 START = 1e-3
 STOP = 3e-3
+CHOPPED_START = 0.25e-3
+CHOPPED_STOP = 1.25e-3
+CHOP_HZ = 200e3
 SIGNAL_HZ = 1e3
 SIGNAL_V = 10e-3
 TONE_HZ = 20e3
@@ -15,34 +20,34 @@ TONE_V = 100e-3
 NOMINAL_GAIN = 100
 
 
-def figures(waves):
+def figures(waves, start=START, stop=STOP):
     time, output, differential, common = columns(waves, ("time", "output", "input", "common"), WAVES)
 
     # bench sanity
-    signal = phasor(time, differential, SIGNAL_HZ, START, STOP)
-    tone = phasor(time, common, TONE_HZ, START, STOP)
+    signal = phasor(time, differential, SIGNAL_HZ, start, stop)
+    tone = phasor(time, common, TONE_HZ, start, stop)
     for name, measured, nominal in (("signal", abs(signal), SIGNAL_V), ("tone", abs(tone), TONE_V)):
         if not 0.8 * nominal < measured < 1.2 * nominal:
             raise MeasureError(f"the input {name} is {measured * 1e3:.4g} mV, not the bench's {nominal * 1e3:g} mV")
 
     # gain at 1 kHz
-    gain = phasor(time, output, SIGNAL_HZ, START, STOP) / signal
+    gain = phasor(time, output, SIGNAL_HZ, start, stop) / signal
     phase = math.degrees(math.atan2(gain.imag, gain.real))
     if abs(phase) > 90:
         raise MeasureError(f"OUT - REF is inverted against INP - INN (phase {phase:.1f} deg at 1 kHz)")
 
     # tone at the output
-    residue = abs(phasor(time, output, TONE_HZ, START, STOP))
+    residue = abs(phasor(time, output, TONE_HZ, start, stop))
     if residue == 0:
         raise MeasureError("the output holds no 20 kHz term at all")
 
     # The signal moves the operating points of A1 and A2 apart, which modulates their
     # tone rejection and puts products at 19 and 21 kHz next to the tone's own term.
-    sideband = max(abs(phasor(time, output, TONE_HZ + offset, START, STOP)) for offset in (-SIGNAL_HZ, SIGNAL_HZ))
+    sideband = max(abs(phasor(time, output, TONE_HZ + offset, start, stop)) for offset in (-SIGNAL_HZ, SIGNAL_HZ))
 
     # distortion, for the swing check with an input offset
-    fundamental = abs(phasor(time, output, SIGNAL_HZ, START, STOP))
-    harmonics = math.hypot(*(abs(phasor(time, output, k * SIGNAL_HZ, START, STOP)) for k in (2, 3)))
+    fundamental = abs(phasor(time, output, SIGNAL_HZ, start, stop))
+    harmonics = math.hypot(*(abs(phasor(time, output, k * SIGNAL_HZ, start, stop)) for k in (2, 3)))
 
     return {
         "gain_db": decibels(gain),
@@ -54,12 +59,40 @@ def figures(waves):
     }
 
 
-def main():
+def chopped(waves, start=CHOPPED_START, stop=CHOPPED_STOP):
+    """The tran figures over the chopped window, with the share of phase 1 and the ripple at OUT."""
+    results = figures(waves, start, stop)
+    time, output, first, second = columns(waves, ("time", "output", "phase1", "phase2"), WAVES)
+
+    # chopping check
+    # A clock generator stuck in one phase would pass every figure as the unchopped mode.
+    grid, first = resample(time, first, start, stop, 200_000)
+    second = resample(time, second, start, stop, 200_000)[1]
+    share = np.mean(first > second)
+    if not 0.4 < share < 0.6:
+        raise MeasureError(f"phase 1 holds {share:.3f} of the window, so the amplifier is not chopping")
+
+    # ripple, what is left at OUT once the signal and the tone are taken out
+    output = resample(time, output, start, stop, 200_000)[1]
+    for frequency in (SIGNAL_HZ, TONE_HZ):
+        output = output - np.real(phasor(time, columns(waves, ("output",))[0], frequency, start, stop)
+                                  * np.exp(2j * math.pi * frequency * grid))
+    results["ripple_mv"] = 1e3 * (np.max(output) - np.min(output))
+    results["chop_ripple_mv"] = 2e3 * abs(phasor(time, columns(waves, ("output",))[0], CHOP_HZ, start, stop))
+    results["phase1_share"] = share
+    return results
+
+
+def main(arguments=()):
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
         sys.exit("post_tran: SIGNOFF_DIR is not set")
+    mode = list(arguments) or ["plain"]
+    if mode not in (["plain"], ["chopped"]):
+        sys.exit("usage: python3 -m kaoina.post_tran [plain|chopped]")
     try:
-        results = figures(read_wrdata(Path(folder) / WAVES))
+        waves = read_wrdata(Path(folder) / WAVES)
+        results = figures(waves) if mode == ["plain"] else chopped(waves)
     except MeasureError as error:
         sys.exit(f"post_tran: {error}")
     for name, value in results.items():
@@ -67,4 +100,4 @@ def main():
 
 
 if __name__ == "__main__":
-    main()
+    main(sys.argv[1:])

@@ -179,7 +179,8 @@ def test_zero_loop_gain_raises():
 
 def test_noise_figures():
     figures = loop.noise_figures(CASES / "loop_noise")
-    assert figures == pytest.approx({"noise_pair_nv": 40, "noise_mirror_nv": 30, "noise_rg_nv": 18}, rel=1e-6)
+    assert figures == pytest.approx({"noise_pair_nv": 40, "noise_mirror_nv": 30, "noise_rg_nv": 18,
+                                     "noise_switch_nv": 20}, rel=1e-6)
 
 
 def extracted_run(folder, extracted="transfer_extracted.spice"):
@@ -188,13 +189,17 @@ def extracted_run(folder, extracted="transfer_extracted.spice"):
     return folder
 
 
+# The small extracted core of the transfer cases has no choppers, so its runs take every group but the switches.
+UNCHOPPED = {group: fragments for group, fragments in loop.NOISE_GROUPS.items() if group != "switch"}
+
+
 def test_noise_figures_on_extracted_pieces(tmp_path):
-    figures = loop.noise_figures(extracted_run(tmp_path), schematic=CASES / "transfer_schematic.spice")
+    figures = loop.noise_figures(extracted_run(tmp_path), schematic=CASES / "transfer_schematic.spice", wanted=UNCHOPPED)
     assert figures == pytest.approx({"noise_pair_nv": 40, "noise_mirror_nv": 30, "noise_rg_nv": 18}, rel=1e-6)
 
 
 def test_noise_groups_name_every_piece(tmp_path):
-    groups = loop.noise_groups(extracted_run(tmp_path), schematic=CASES / "transfer_schematic.spice")
+    groups = loop.noise_groups(extracted_run(tmp_path), schematic=CASES / "transfer_schematic.spice", wanted=UNCHOPPED)
     assert groups["pair"] == ("xcore.x0.", "xcore.x1.", "xcore.x2.", "xcore.x3.", "xcore.x12.", "xcore.x13.")
     assert groups["mirror"] == ("xcore.x4.", "xcore.x5.", "xcore.x14.", "xcore.x15.")
     assert groups["rg"] == loop.NOISE_GROUPS["rg"]
@@ -203,7 +208,7 @@ def test_noise_groups_name_every_piece(tmp_path):
 def test_noise_on_extracted_pieces_without_their_netlist_raises(tmp_path):
     (tmp_path / "noise1.raw").write_text((CASES / "loop_noise_extracted" / "noise1.raw").read_text())
     with pytest.raises(loop.LoopError, match="expected one"):
-        loop.noise_figures(tmp_path, schematic=CASES / "transfer_schematic.spice")
+        loop.noise_figures(tmp_path, schematic=CASES / "transfer_schematic.spice", wanted=UNCHOPPED)
 
 
 def test_noise_with_unmapped_piece_raises(tmp_path):
@@ -211,7 +216,7 @@ def test_noise_with_unmapped_piece_raises(tmp_path):
     text = (folder / "cells.spice").read_text().replace("X5 OUTP xa1_mir VSS", "X5 OUTN xa1_mir VSS")
     (folder / "cells.spice").write_text(text)
     with pytest.raises(loop.LoopError, match="matches no schematic device"):
-        loop.noise_figures(folder, schematic=CASES / "transfer_schematic.spice")
+        loop.noise_figures(folder, schematic=CASES / "transfer_schematic.spice", wanted=UNCHOPPED)
 
 
 def test_noise_without_resistor_thermal_raises():
@@ -238,7 +243,7 @@ def test_noise_share_ambiguous_device_raises():
 def test_device_totals_leave_out_parts_and_the_sum():
     names, values = loop.read_raw(CASES / "loop_noise" / "noise1.raw")
     totals = loop.device_totals(names, values)
-    assert len(totals) == 10
+    assert len(totals) == 26
     assert "onoise_spectrum" not in totals
     assert not any(name.endswith(("_flicker", "_idid")) for name in totals)
     assert totals["onoise_n.xdut.xcore.xa1.xm3.nsg13_hv_nmos"] == pytest.approx([1.5e-6])

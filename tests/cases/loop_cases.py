@@ -26,7 +26,12 @@ DEVICES = [
     for amplifier in ("xa1", "xa2")
     for device, model, total in [("xm1", "pmos", 2e-6), ("xm2", "pmos", 2e-6),
                                  ("xm3", "nmos", 1.5e-6), ("xm4", "nmos", 1.5e-6)]
-] + [("xa3.xm1", "pmos", 1e-6)]
+] + [("xa3.xm1", "pmos", 1e-6)] + [
+    (f"xcore.{amplifier}.xin.{switch}", model, 0.5e-6)
+    for amplifier in ("xa1", "xa2")
+    for switch, model in [("xp1a", "pmos"), ("xn1a", "nmos"), ("xp1b", "pmos"), ("xn1b", "nmos"),
+                          ("xp2a", "pmos"), ("xn2a", "nmos"), ("xp2b", "pmos"), ("xn2b", "nmos")]
+]
 # The core's devices as their extracted pieces in transfer_extracted.spice, which is drawn
 # from transfer_schematic.spice: A1's pair devices in two pieces, the rest in one.
 PIECES = {

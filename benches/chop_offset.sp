@@ -1,0 +1,88 @@
+* kaoina chopped offset, one mismatch sample, and its drift to 125 C at the cold corners
+.include ../cells/kaoina.spice
+
+* supply ramp
+vdd vdd 0 pwl(0 0 20u {vdd})
+
+* bridge at rest, on its own source
+vbr br 0 pwl(0 0 20u {vdd})
+rb1 br inp 5k
+rb2 inp 0 5k
+rb3 br inn 5k
+rb4 inn 0 5k
+
+* reference and bias current
+vref refs 0 pwl(0 0 20u {vdd/2})
+rref refs ref 100
+ib ibias 0 pwl(0 0 20u 0 40u 2u)
+rib ibias 0 100meg
+
+cl out 0 5p
+
+* chop clock at 400 kHz, duty set by the row, and CHOP high from power-up
+.param duty=0.5
+vclk clock_source 0 pulse(0 {vdd} 20u 5n 5n {duty*2.5u - 5n} 2.5u)
+rclk clock_source clk 1k
+vchop chop_source 0 pwl(0 0 20u {vdd})
+rchop chop_source chop 1k
+
+xdut vdd 0 inp inn ref ibias out clk chop kaoina
+
+.control
+save v(out) v(ref) v(xdut.xcore.p1) v(xdut.xcore.p2)
+let cold = $temp
+
+* offset over ten chop periods once the loops have settled
+* The window starts on a CLK rising edge, so it holds whole periods of both phases.
+* A meas whose window lies past the last point keeps its old value, so each one is
+* preset and the end time checked.
+tran 2n 100u 0 5n
+let stop_time = time[length(time) - 1]
+let output = v(out) - v(ref)
+let mean_out = 1e30
+let high_out = 1e30
+let low_out = 1e30
+let p1_mean = 1e30
+let p2_mean = 1e30
+meas tran mean_out avg output from=50.0025u to=100.0025u > /dev/null
+meas tran high_out max output from=50.0025u to=100.0025u > /dev/null
+meas tran low_out min output from=50.0025u to=100.0025u > /dev/null
+meas tran p1_mean avg v(xdut.xcore.p1) from=50.0025u to=100.0025u > /dev/null
+meas tran p2_mean avg v(xdut.xcore.p2) from=50.0025u to=100.0025u > /dev/null
+let offset_cold = 1e6 * mean_out / 100
+let ripple = 1e3 * (high_out - low_out)
+let p1_share = p1_mean / (p1_mean + p2_mean)
+
+if stop_time < 99.99u | mean_out > 1e29 | high_out > 1e29 | low_out > 1e29 | p1_mean > 1e29
+  echo "chop_offset: transient stopped at $&stop_time s or a measure failed"
+else
+  * A clock that never left phase 1 would pass as a plain unchopped offset.
+  if p1_share < 0.4 | p1_share > 0.6
+    echo "chop_offset: phase 1 holds $&p1_share of the window, so the amplifier is not chopping"
+  else
+    echo "offset_uv = $&offset_cold"
+    echo "ripple_mv = $&ripple"
+    echo "phase1_share = $&p1_share"
+  end
+end
+
+* drift, the same sample rerun at 125 C, as a magnitude
+if cold < 0
+  option temp=125
+  tran 2n 100u 0 5n
+  let stop_time = time[length(time) - 1]
+  let output = v(out) - v(ref)
+  let mean_hot = 1e30
+  meas tran mean_hot avg output from=50.0025u to=100.0025u > /dev/null
+  let offset_hot = 1e6 * mean_hot / 100
+  if stop_time < 99.99u | mean_hot > 1e29
+    echo "chop_offset: transient at 125 C stopped at $&stop_time s or its measure failed"
+  else
+    let drift = abs(offset_hot - offset_cold) / (125 - cold)
+    echo "offset_hot_uv = $&offset_hot"
+    echo "drift_uv_per_c = $&drift"
+  end
+end
+.endc
+
+.end
