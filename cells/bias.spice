@@ -12,10 +12,11 @@ xmbp2 IBIAS VBP VDD VDD sg13_hv_pmos w=13.18u l=7.6u ng=2
 xrf IBIAS VBP VSS rppd w=1u l=77.6u
 
 * VBC branch, 1 uA
-* one unit into a long NMOS mirror that sinks the VBC diode current
+* one unit into a long NMOS mirror that sinks the VBC diode current, two fingers
+* each so that the layout can draw the mirror as a common centroid
 xmbu sink VBP VDD VDD sg13_hv_pmos w=13.18u l=7.6u ng=2
-xmn1 sink sink VSS VSS sg13_hv_nmos w=5u l=20u
-xmn2 VBC sink VSS VSS sg13_hv_nmos w=5u l=20u
+xmn1 sink sink VSS VSS sg13_hv_nmos w=5u l=20u ng=2
+xmn2 VBC sink VSS VSS sg13_hv_nmos w=5u l=20u ng=2
 * VBC 1.1 V below VDD at slow_cold splits the tail headroom left by A3's input at
 * 1.68 V evenly between M5 and M5C
 xmbc VBC VBC VDD VDD sg13_hv_pmos w=4.14u l=7.6u
