@@ -70,7 +70,8 @@ model-plots:
 # Drawn core: the kit's PCells for the passives first, then the rows and wiring
 layout: build/gds/core.gds
 
-build/gds/core.gds: layout/core.py layout/pcells.py cells/core.spice cells/opamp.spice cells/bias.spice
+build/gds/core.gds: layout/core.py layout/pcells.py cells/core.spice cells/chopamp.spice cells/chopper.spice \
+		cells/clockgen.spice cells/bias.spice
 	mkdir -p build/gds
 	klayout -zz -r layout/pcells.py -rd out=build/gds/pcells.gds
 	$(PYTHON) layout/core.py $@

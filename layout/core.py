@@ -1,6 +1,8 @@
-# kaoina core layout: A1, A2 and the bias in common-centroid rows
+# kaoina core layout: A1, A2 and the bias in common-centroid rows, their choppers beside
+# them and the clock generator at the far end
 
 import math
+import os
 import re
 import sys
 from collections import defaultdict
@@ -20,7 +22,8 @@ TRUNK = 1.2
 
 # Placement, from the bottom up
 # A letter is one segment of the device that it names, and a device is cut into as many
-# segments as it has letters in its table. Every row gets a dummy at both ends.
+# segments as it has letters in its table. Every row gets a dummy at both ends, and a
+# dash is one more dummy. A primed letter is drawn with drain and source swapped.
 # The second pair row is the first turned half round with each device's partner in its
 # place, so every pair device meets its partner four times, a dummy once and the other
 # op-amp three times, in A1 and A2 alike. Each mirror device meets its partner twice, a
@@ -29,10 +32,28 @@ MIRRORS = {"E": "xa1.xm3", "F": "xa1.xm4", "G": "xa2.xm3", "H": "xa2.xm4"}
 SECOND = {"M": "xa1.xm6", "N": "xa2.xm6", "S": "xbias.xmn1", "V": "xbias.xmn2"}
 PAIRS = {"A": "xa1.xm1", "B": "xa1.xm2", "C": "xa2.xm1", "D": "xa2.xm2"}
 CASCODES = {"K": "xa1.xm5cas", "L": "xa2.xm5cas", "J": "xbias.xmbc"}
+
+
+def switches(prefix, order):
+    """Letters a to d for A1's switches, e to h for A2's."""
+    return {letter: f"xa{1 + n // 4}.{prefix}{order[n % 4]}" for n, letter in enumerate("abcdefgh")}
+
+
+# Each chopper is a mirror image of itself with its two sides exchanged (A with B and Y
+# with Z at the input, left with right and P1 with P2 at the mirror), so gate1 and gate2,
+# and left and right, see the same strips, phases and neighbours.
+MIRROR_SWITCHES = switches("xmirror.xn", ["1a", "2a", "1b", "2b"])
+INPUT_N = switches("xin.xn", ["1a", "2b", "2a", "1b"])
+INPUT_P = switches("xin.xp", ["1a", "2b", "2a", "1b"])
+CHOPPER = "a b c' d' - e f g' h'"
+
 ROWS = [
+    ("n", MIRROR_SWITCHES, CHOPPER),
     ("n", MIRRORS, "E F H G"),
     ("n", MIRRORS, "F E G H"),
-    ("n", SECOND, "M S V N"),
+    ("n", SECOND, "M - S V V' S' - N"),
+    ("n", INPUT_N, CHOPPER),
+    ("p", INPUT_P, CHOPPER),
     ("p", PAIRS, "A B C D B A D C"),
     ("p", PAIRS, "D C B A C D A B"),
     ("p", CASCODES, "K J L"),
@@ -56,30 +77,46 @@ def number(text):
     return float(match[1]) * {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1}[match[2]]
 
 
-def subcircuits(*paths):
-    found, name = {}, None
-    for path in paths:
-        for line in open(path):
-            words = line.split()
-            if not words or words[0][0] in "*+":
-                continue
-            if words[0].lower() == ".subckt":
-                name = words[1]
-                found[name] = {"ports": words[2:], "elements": []}
-            elif words[0][0] in "xX" and name:
-                nodes = [word for word in words[1:] if "=" not in word]
-                params = dict(word.split("=") for word in words[1:] if "=" in word)
-                found[name]["elements"].append((words[0].lower(), nodes[:-1], nodes[-1], params))
+def subcircuits(path, found=None):
+    """Every subcircuit in a netlist and the netlists that it includes."""
+    found = {} if found is None else found
+    name = None
+    for line in open(path):
+        words = line.split()
+        if not words or words[0][0] in "*+":
+            continue
+        if words[0].lower() == ".include":
+            subcircuits(os.path.join(os.path.dirname(path), words[1].strip("'\"")), found)
+        elif words[0].lower() == ".subckt":
+            name = words[1]
+            found[name] = {"ports": words[2:], "elements": []}
+        elif words[0].lower() == ".ends":
+            name = None
+        elif words[0][0] in "xX" and name:
+            nodes = [word for word in words[1:] if "=" not in word]
+            params = dict(word.split("=") for word in words[1:] if "=" in word)
+            found[name]["elements"].append((words[0].lower(), nodes[:-1], nodes[-1], params))
     return found
 
 
-circuits = subcircuits("cells/opamp.spice", "cells/bias.spice", "cells/core.spice")
-devices, twin = {}, {}
-for instance, nodes, child, _ in circuits["core"]["elements"]:
-    ports = dict(zip(circuits[child]["ports"], nodes))
-    for name, terminals, model, params in circuits[child]["elements"]:
-        devices[f"{instance}.{name}"] = ([ports.get(net, f"{instance}.{net}") for net in terminals], model, params)
-opamps = {instance: nodes for instance, nodes, child, _ in circuits["core"]["elements"] if child == "opamp"}
+def flatten(circuit, path, ports):
+    """Kit devices under one instance, named by their instance path, on the core's nets."""
+    prefix = f"{path}." if path else ""
+    for name, terminals, child, params in circuits[circuit]["elements"]:
+        nets = [ports.get(net, prefix + net) for net in terminals]
+        if child in circuits:
+            inner = dict(zip(circuits[child]["ports"], nets))
+            if {"A", "B", "Y", "Z"} <= set(inner):
+                balanced.extend([(inner["A"], inner["B"]), (inner["Y"], inner["Z"])])
+            flatten(child, prefix + name, inner)
+        else:
+            devices[prefix + name] = (nets, child, params)
+
+
+circuits = subcircuits("cells/core.spice")
+devices, twin, balanced = {}, {}, []
+flatten("core", "", {net: net for net in circuits["core"]["ports"]})
+opamps = {instance: nodes for instance, nodes, child, _ in circuits["core"]["elements"] if child == "chopamp"}
 pairs = [(one, other) for one, other in zip(opamps["xa1"], opamps["xa2"]) if one != other]
 pairs += [(net, "xa2." + net[4:]) for net in {net for nets, *_ in devices.values() for net in nets if net.startswith("xa1.")}]
 for one, other in pairs:
@@ -87,8 +124,7 @@ for one, other in pairs:
 
 
 def title(name):
-    instance, device = name.split(".")
-    return f"{instance[1:].upper()} {device[1:].upper()}"
+    return " ".join(part[1:].upper() for part in name.split("."))
 
 
 def sizes(name):
@@ -178,19 +214,24 @@ def row(kind, y, parts):
     """One row of segments above the tie at y, centred in the block. Returns the next tie's y."""
     supply = SUPPLY[kind]
     x = (width - row_width(parts)) / 2
-    bottom = y + 0.5 + (0.6 if kind == "p" else 0.7)
     tallest, lowest = max(part[1] for part in parts), min(part[1] for part in parts)
     drains = symmetric(list(dict.fromkeys(net for *_, d, g, s, _ in parts for net in (s, d) if net != supply)))
     gates = symmetric(list(dict.fromkeys(g for *_, d, g, s, _ in parts if g != supply)))
-    assert 0.45 + TRACK * len(drains) < lowest, f"{len(drains)} tracks do not fit on a {lowest} um finger"
-    level = {net: bottom + 0.45 + TRACK * n for n, net in enumerate(drains)}
+
+    # Drain and source tracks run over the devices where they fit, else in a channel below
+    over = 0.6 + TRACK * (len(drains) - 1) <= lowest
+    below = 0.0 if over else 0.4 + TRACK * len(drains)
+    bottom = y + 0.5 + (0.6 if kind == "p" else 0.7) + below
+    first = bottom + 0.45 if over else y + 1.0
+    level = {net: first + TRACK * n for n, net in enumerate(drains)}
     channel = bottom + tallest + 0.8
     level |= {("gate", net): channel + TRACK * n for n, net in enumerate(gates)}
     top = channel + TRACK * max(len(gates), 1) - 0.15
     ends = defaultdict(float)
     for fingers, finger, length, drain, gate, source, name in parts:
         strips, right = transistor(x, bottom, fingers, finger, length)
-        cell.add(gdstk.Label(name, ((x + right) / 2, bottom + finger / 2), rotation=math.pi / 2, layer=TEXT[0], texttype=TEXT[1]))
+        if name:
+            cell.add(gdstk.Label(name, ((x + right) / 2, bottom + finger / 2), rotation=math.pi / 2, layer=TEXT[0], texttype=TEXT[1]))
         diffusion[kind].append((x, bottom, right, bottom + finger))
         inset = 0.01 if gate == supply else 0.34
         box(METAL1, x + inset, bottom + finger + 0.35, right - inset, top)
@@ -198,6 +239,8 @@ def row(kind, y, parts):
             net = source if n % 2 == 0 else drain
             if net != supply:
                 via(middle, level[net], 0, 1)
+                if not over:
+                    box(METAL1, middle - 0.14, level[net] - 0.2, middle + 0.14, bottom)
                 ends[net, level[net]] = max(ends[net, level[net]], middle)
                 continue
             box(METAL1, middle - 0.14, y + 0.4, middle + 0.14, bottom)
@@ -210,6 +253,12 @@ def row(kind, y, parts):
         x = right + GAP
     if kind == "p":
         box(PSD, (width - row_width(parts)) / 2 - 0.18, bottom - 0.4, x - GAP + 0.18, bottom + tallest + 0.9)
+
+    # Both sides of a chopper get tracks of one length
+    for pair in balanced:
+        for keys in ([(net, level.get(net)) for net in pair], [(net, level.get(("gate", net))) for net in pair]):
+            if all(key in ends for key in keys):
+                ends.update(dict.fromkeys(keys, max(ends[key] for key in keys)))
     tracks.extend((net, at, end, 1) for (net, at), end in ends.items())
     return max(top + 0.3, bottom + tallest + 0.95)
 
@@ -220,14 +269,30 @@ def row_width(parts):
 
 # Rows of segments, from the tables and the netlists
 
+def letters(line):
+    return [token.rstrip("'") for token in line.split()]
+
+
 def table_row(kind, keys, line):
     parts = []
-    for letter in line.split():
-        nets = devices[keys[letter]][0]
+    for token in line.split():
+        if token == "-":
+            parts.append(None)
+            continue
+        letter = token.rstrip("'")
+        drain, gate, source = devices[keys[letter]][0][:3]
+        if token.endswith("'"):
+            drain, source = source, drain
         fingers, finger, length = sizes(keys[letter])
-        share = sum(other.split().count(letter) for _, table, other in ROWS if table is keys)
+        share = sum(letters(other).count(letter) for _, table, other in ROWS if table is keys)
         assert fingers % share == 0, f"{keys[letter]} has {fingers} fingers for {share} segments"
-        parts.append((fingers // share, finger, length, *nets[:3], title(keys[letter])))
+        parts.append((fingers // share, finger, length, drain, gate, source, title(keys[letter])))
+
+    # A dummy between segments takes the size of its longer neighbour
+    for n, part in enumerate(parts):
+        if part is None:
+            model = max(parts[n - 1], parts[n + 1], key=lambda neighbour: neighbour[2])
+            parts[n] = (1, model[1], model[2], *[SUPPLY[kind]] * 3, "dummy")
     dummy = [(1, parts[end][1], parts[end][2], *[SUPPLY[kind]] * 3, "dummy") for end in (0, -1)]
     return [dummy[0], *parts, dummy[1]]
 
@@ -240,10 +305,42 @@ rows = [(kind, table_row(kind, keys, line)) for kind, keys, line in ROWS]
 for line in UNIT_ROWS:
     parts = [(*unit, *devices[name][0][:3], title(name)) for name in (pools[key].pop() for key in line.split())]
     rows.append(("p", [(*unit, *["VDD"] * 3, "dummy"), *parts, (*unit, *["VDD"] * 3, "dummy")]))
-width = max(row_width(parts) for _, parts in rows)
+
+# Clock generator, one NMOS and one PMOS row in netlist order, labelled as one block
+clock_rows = []
+for kind in "np":
+    names = [name for name, (_, model, _) in devices.items() if name.startswith("xclock.") and model == f"sg13_hv_{kind}mos"]
+    clock_rows.append((kind, [(*sizes(name), *devices[name][0][:3], "") for name in names]))
+assert sum(len(parts) for _, parts in clock_rows) == sum(name.startswith("xclock.") for name in devices), "clock generator has more than MOS"
+width = max(row_width(parts) for _, parts in rows + clock_rows)
+
+
+def stack(rows, y):
+    """NMOS rows on the substrate below PMOS rows in one n-well, each on its own tie. Returns the top."""
+    start, well = y, None
+    y += 1.0
+    for n, (kind, parts) in enumerate(rows):
+        assert kind == "p" or well is None, "NMOS row above the n-well"
+        if kind == "p" and well is None:
+            if n:
+                tie("n", y, -0.5, width + 0.5)
+                y += 2.5
+            well = y - 0.8
+        tie(kind, y, -0.5, width + 0.5)
+        y = row(kind, y, parts)
+    tie(rows[-1][0], y, -0.5, width + 0.5)
+    if well is not None:
+        box(NWELL, -1.2, well, width + 1.2, y + 1.2)
+    box(THICKOX, -2.0, start, width + 2.0, y + 2.0)
+    return y + 2.0
+
+
+# Clock generator at the far end from the pairs, with its own ties and well
+clock_top = stack(clock_rows, 0.0)
+cell.add(gdstk.Label("CLOCK", (width * 0.8, clock_top / 2), layer=TEXT[0], texttype=TEXT[1]))
 
 # Miller capacitors, side by side and mirrored, fed from below
-y = 10.0
+y = clock_top + 10.0
 size = number(devices["xa1.xcc"][2]["w"]) * 1e6
 for n, name in enumerate(("xa1.xcc", "xa2.xcc")):
     (top_plate, bottom_plate), _, params = devices[name]
@@ -275,33 +372,28 @@ for name in ("xa1.xrz", "xbias.xrf", "xa2.xrz"):
     y += 3.4
 
 # Transistors: NMOS rows on the substrate, PMOS rows in one n-well
-y += 1.0
-oxide_bottom = y - 1.0
-for n, (kind, parts) in enumerate(rows):
-    if kind == "p" and rows[n - 1][0] == "n":
-        tie("n", y, -0.5, width + 0.5)
-        y += 2.5
-        well_bottom = y - 0.8
-    tie(kind, y, -0.5, width + 0.5)
-    y = row(kind, y, parts)
-tie("p", y, -0.5, width + 0.5)
-box(NWELL, -1.2, well_bottom, width + 1.2, y + 1.2)
-box(THICKOX, -2.0, oxide_bottom, width + 2.0, y + 2.0)
+y = stack(rows, y)
 
-# Trunks, one Metal3 line per net on the left, twins side by side
-named = {net for net, *_ in tracks} - {"VDD", "VSS"}
-nets = ["VDD", "VSS"] + symmetric(sorted(named, key=lambda net: (net.count("."), net)))
-trunk = {net: -2.0 - TRUNK * n for n, net in enumerate(nets)}
+# Trunks, one Metal3 line per net on the left, twins side by side. A net that stays in the
+# clock generator takes the column of a net that starts above it.
 reach = defaultdict(list)
+for net, at, *_ in tracks + [(net, at) for net, at in ties]:
+    reach[net].append(at)
+named = set(reach) - {"VDD", "VSS"}
+local = sorted(net for net in named if max(reach[net]) < clock_top)
+nets = ["VDD", "VSS"] + symmetric(sorted(named - set(local), key=lambda net: (net.count("."), net)))
+column = {net: n for n, net in enumerate(nets)}
+free = [n for n, net in enumerate(nets) if min(reach[net]) > clock_top]
+columns = len(nets) + max(0, len(local) - len(free))
+column |= dict(zip(local, free + list(range(len(nets), columns))))
+trunk = {net: -2.0 - TRUNK * n for net, n in column.items()}
 for net, at, end, metal in tracks:
     box(METALS[metal], trunk[net] - 0.3, at - 0.15, end + 0.3, at + 0.15)
     via(trunk[net], at, min(metal, 2), max(metal, 2))
-    reach[net].append(at)
 for net, at in ties:
     box(METAL1, trunk[net] - 0.3, at - 0.25, 0.0, at + 0.25)
     box(METAL2, trunk[net] - 0.25, at - 0.25, trunk[net] + 0.25, at + 0.25)
     via(trunk[net], at, 0, 2)
-    reach[net].append(at)
 ports = circuits["core"]["ports"]
 assert set(ports) <= set(reach), f"ports without a trunk: {set(ports) - set(reach)}"
 for net, spots in reach.items():
@@ -346,4 +438,4 @@ for one in kit.values():
     if one.name != "pcells":
         library.add(one)
 library.write_gds(sys.argv[1] if len(sys.argv) > 1 else "build/gds/core.gds")
-print(f"core: {width + 2.0 + TRUNK * len(nets):.0f} um by {y + 2.0:.0f} um")
+print(f"core: {width + 2.0 + TRUNK * columns:.0f} um by {y:.0f} um")

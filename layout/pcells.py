@@ -13,7 +13,7 @@ import pya  # noqa: E402
 PCELLS = {"rppd": "rppd", "cap_cmim": "cmim"}
 
 variants = set()
-for path in ("cells/opamp.spice", "cells/bias.spice"):
+for path in ("cells/chopamp.spice", "cells/bias.spice"):
     for line in open(path):
         words = line.split()
         if len(words) > 3 and words[0][0] in "xX" and words[-3] in PCELLS:
