@@ -107,14 +107,14 @@ def flatten(circuit, path, ports):
         if child in circuits:
             inner = dict(zip(circuits[child]["ports"], nets))
             if {"A", "B", "Y", "Z"} <= set(inner):
-                balanced.extend([(inner["A"], inner["B"]), (inner["Y"], inner["Z"])])
+                choppers.append([inner[port] for port in "AYZB"])
             flatten(child, prefix + name, inner)
         else:
             devices[prefix + name] = (nets, child, params)
 
 
 circuits = subcircuits("cells/core.spice")
-devices, twin, balanced = {}, {}, []
+devices, twin, choppers = {}, {}, []
 flatten("core", "", {net: net for net in circuits["core"]["ports"]})
 opamps = {instance: nodes for instance, nodes, child, _ in circuits["core"]["elements"] if child == "chopamp"}
 pairs = [(one, other) for one, other in zip(opamps["xa1"], opamps["xa2"]) if one != other]
@@ -215,7 +215,15 @@ def row(kind, y, parts):
     supply = SUPPLY[kind]
     x = (width - row_width(parts)) / 2
     tallest, lowest = max(part[1] for part in parts), min(part[1] for part in parts)
-    drains = symmetric(list(dict.fromkeys(net for *_, d, g, s, _ in parts for net in (s, d) if net != supply)))
+    drains = list(dict.fromkeys(net for *_, d, g, s, _ in parts for net in (s, d) if net != supply))
+
+    # A chopper's outputs side by side between its inputs, so each has its partner and one input beside it
+    for nets in choppers:
+        if set(nets) <= set(drains):
+            at = min(map(drains.index, nets))
+            drains = [net for net in drains if net not in nets]
+            drains[at:at] = nets
+    drains = symmetric(drains)
     gates = symmetric(list(dict.fromkeys(g for *_, d, g, s, _ in parts if g != supply)))
 
     # Drain and source tracks run over the devices where they fit, else in a channel below
@@ -255,7 +263,7 @@ def row(kind, y, parts):
         box(PSD, (width - row_width(parts)) / 2 - 0.18, bottom - 0.4, x - GAP + 0.18, bottom + tallest + 0.9)
 
     # Both sides of a chopper get tracks of one length
-    for pair in balanced:
+    for pair in [pair for nets in choppers for pair in (nets[::3], nets[1:3])]:
         for keys in ([(net, level.get(net)) for net in pair], [(net, level.get(("gate", net))) for net in pair]):
             if all(key in ends for key in keys):
                 ends.update(dict.fromkeys(keys, max(ends[key] for key in keys)))
@@ -387,8 +395,14 @@ free = [n for n, net in enumerate(nets) if min(reach[net]) > clock_top]
 columns = len(nets) + max(0, len(local) - len(free))
 column |= dict(zip(local, free + list(range(len(nets), columns))))
 trunk = {net: -2.0 - TRUNK * n for net, n in column.items()}
+
+# The two sides of a chopper get tracks over the same span, from the farther of their trunks
+partner = {}
+for nets in choppers:
+    partner |= dict(zip(nets, reversed(nets)))
 for net, at, end, metal in tracks:
-    box(METALS[metal], trunk[net] - 0.3, at - 0.15, end + 0.3, at + 0.15)
+    start = min(trunk[net], trunk[partner.get(net, net)])
+    box(METALS[metal], start - 0.3, at - 0.15, end + 0.3, at + 0.15)
     via(trunk[net], at, min(metal, 2), max(metal, 2))
 for net, at in ties:
     box(METAL1, trunk[net] - 0.3, at - 0.25, 0.0, at + 0.25)
