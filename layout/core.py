@@ -27,7 +27,8 @@ TRUNK = 1.2
 # The second pair row is the first turned half round with each device's partner in its
 # place, so every pair device meets its partner four times, a dummy once and the other
 # op-amp three times, in A1 and A2 alike. Each mirror device meets its partner twice, a
-# dummy once and the other op-amp once.
+# dummy once and the other op-amp once. The bias mirror's two fingers each sit as S V V S
+# between dummies of its own length, with the right half turned so the strips mirror.
 MIRRORS = {"E": "xa1.xm3", "F": "xa1.xm4", "G": "xa2.xm3", "H": "xa2.xm4"}
 SECOND = {"M": "xa1.xm6", "N": "xa2.xm6", "S": "xbias.xmn1", "V": "xbias.xmn2"}
 PAIRS = {"A": "xa1.xm1", "B": "xa1.xm2", "C": "xa2.xm1", "D": "xa2.xm2"}
@@ -39,9 +40,9 @@ def switches(prefix, order):
     return {letter: f"xa{1 + n // 4}.{prefix}{order[n % 4]}" for n, letter in enumerate("abcdefgh")}
 
 
-# Each chopper is a mirror image of itself with its two sides exchanged (A with B and Y
-# with Z at the input, left with right and P1 with P2 at the mirror), so gate1 and gate2,
-# and left and right, see the same strips, phases and neighbours.
+# Chopper switches, placed so that each chopper is its own mirror image once its two sides
+# are exchanged (A with B and Y with Z at the input, left with right and P1 with P2 at the
+# mirror). gate1 and gate2, and left and right, then see like strips and neighbours.
 MIRROR_SWITCHES = switches("xmirror.xn", ["1a", "2a", "1b", "2b"])
 INPUT_N = switches("xin.xn", ["1a", "2b", "2a", "1b"])
 INPUT_P = switches("xin.xp", ["1a", "2b", "2a", "1b"])
