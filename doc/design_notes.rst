@@ -343,15 +343,57 @@ VBP diode all have their centroid on that unit, and A1's and A2's tail units
 have the same neighbours (the other tail six times, a dummy, a load of each
 op-amp and the VBP diode once each).
 
-Bias mirror drawn side by side
-------------------------------
+Bias mirror drawn as a common centroid
+--------------------------------------
 
-The NMOS mirror of the VBC branch (``xmn1`` and ``xmn2``, 5 um by 20 um) has
-one finger each, so it cannot be drawn as a common centroid. The two devices
-sit next to each other in the middle of the second-stage row, between the two
-M6. Their mismatch moves only VBC, which has about 0.14 V of margin for the
-tail cascode at slow_cold, so we left them so. Splitting them into two fingers
-each would allow a centroid if the margin is ever needed.
+The NMOS mirror of the VBC branch (``xmn1`` and ``xmn2``, 5 um by 20 um) was
+first drawn with one finger each, side by side between the two M6. Its
+mismatch moves only VBC, which has about 0.14 V of margin for the tail cascode
+at slow_cold, but a gradient along the row shifted one device against the
+other.
+
+Each device now has two fingers of 2.5 um (``ng=2`` in the bias netlist, with
+the same total W and L), drawn as ``S V V S`` in the middle of the second-stage
+row. The right half is drawn with drain and source swapped, so the group is
+its own mirror image, and a dummy of the same 20 um length stands at each end.
+Both devices then share one centroid, and a gradient along the row moves them
+alike.
+
+Layout script stopped at the chopped op-amp
+-------------------------------------------
+
+Once A1 and A2 became the chopped op-amp, ``make layout`` stopped with
+``KeyError: 'chopamp'``. The script read a fixed list of netlists (op-amp and
+bias) and flattened one level below the core, so it knew neither the chopped
+op-amp nor its choppers and clock generator.
+
+It now starts at the core's netlist, follows its ``.include`` lines and
+flattens every level, naming each device by its instance path (for example
+``xa1.xin.xn1a`` for a switch of A1's input chopper). The clock generator's
+devices are placed from its netlist in netlist order, so a revised clock
+generator is drawn as it stands.
+
+Choppers and clock generator in the drawn core
+----------------------------------------------
+
+Each input chopper is split into an NMOS row just below the n-well and a PMOS
+row at the bottom of the well, right under the pair rows. The mirror choppers
+have a row of their own below the mirror rows. In each of these rows A1's four
+switches and A2's four stand between dummies, ordered so that each chopper is
+its own mirror image once its two sides are exchanged (``INP`` with ``FBP`` and
+``gate2`` with ``gate1`` at A1's input). In the track channel below the
+switches the two outputs lie side by side between the two inputs, and both
+tracks of each side pair run over the same span, from the farther of their two
+trunks to the same end. gate1 and gate2 then have wires of one length with like
+neighbours, and every phase trunk crosses both input tracks of an op-amp or
+neither.
+
+The clock generator is placed at the bottom, below the Miller capacitors and
+about 165 um below the pair rows, with one NMOS row on its own substrate ties
+and one PMOS row in its own n-well. Its small devices leave no room for tracks
+over the active area, so their drain and source tracks run in a channel between
+the tie and the devices, as in the chopper rows. Nets that stay inside the
+clock generator share trunk columns with nets that start above it.
 
 Fitting the model
 -----------------
