@@ -383,24 +383,25 @@ for name in ("xa1.xrz", "xbias.xrf", "xa2.xrz"):
 # Transistors: NMOS rows on the substrate, PMOS rows in one n-well
 y = stack(rows, y)
 
-# Trunks, one Metal3 line per net on the left, twins side by side. A net that stays in the
-# clock generator takes the column of a net that starts above it.
+# Trunks, one Metal3 line per net on the left, twins side by side
+# The clock generator's own nets get trunks just left of its rows instead. Their
+# delays are set by small node capacitances, which tracks from the left edge would swamp.
+ports = circuits["core"]["ports"]
 reach = defaultdict(list)
 for net, at, *_ in tracks + [(net, at) for net, at in ties]:
     reach[net].append(at)
 named = set(reach) - {"VDD", "VSS"}
-local = sorted(net for net in named if max(reach[net]) < clock_top)
+local = sorted(net for net in named if max(reach[net]) < clock_top and net not in ports)
 nets = ["VDD", "VSS"] + symmetric(sorted(named - set(local), key=lambda net: (net.count("."), net)))
-column = {net: n for n, net in enumerate(nets)}
-free = [n for n, net in enumerate(nets) if min(reach[net]) > clock_top]
-columns = len(nets) + max(0, len(local) - len(free))
-column |= dict(zip(local, free + list(range(len(nets), columns))))
-trunk = {net: -2.0 - TRUNK * n for net, n in column.items()}
+trunk = {net: -2.0 - TRUNK * n for n, net in enumerate(nets)}
+clock_left = (width - max(row_width(parts) for _, parts in clock_rows)) / 2
+trunk |= {net: clock_left - 1.5 - TRUNK * n for n, net in enumerate(local)}
+assert clock_left - 1.5 - TRUNK * len(local) > 1.0, "no room for the clock generator's trunks"
 
 # The two sides of a chopper get tracks over the same span, from the farther of their trunks
 partner = {}
-for nets in choppers:
-    partner |= dict(zip(nets, reversed(nets)))
+for sides in choppers:
+    partner |= dict(zip(sides, reversed(sides)))
 for net, at, end, metal in tracks:
     start = min(trunk[net], trunk[partner.get(net, net)])
     box(METALS[metal], start - 0.3, at - 0.15, end + 0.3, at + 0.15)
@@ -409,7 +410,6 @@ for net, at in ties:
     box(METAL1, trunk[net] - 0.3, at - 0.25, 0.0, at + 0.25)
     box(METAL2, trunk[net] - 0.25, at - 0.25, trunk[net] + 0.25, at + 0.25)
     via(trunk[net], at, 0, 2)
-ports = circuits["core"]["ports"]
 assert set(ports) <= set(reach), f"ports without a trunk: {set(ports) - set(reach)}"
 for net, spots in reach.items():
     box(METAL3, trunk[net] - 0.3, min(spots) - 0.4, trunk[net] + 0.3, max(spots) + 0.4)
@@ -453,4 +453,4 @@ for one in kit.values():
     if one.name != "pcells":
         library.add(one)
 library.write_gds(sys.argv[1] if len(sys.argv) > 1 else "build/gds/core.gds")
-print(f"core: {width + 2.0 + TRUNK * columns:.0f} um by {y:.0f} um")
+print(f"core: {width + 2.0 + TRUNK * len(nets):.0f} um by {y:.0f} um")
