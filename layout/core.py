@@ -208,7 +208,8 @@ def tie(kind, y, left, right):
 
 
 # Each Metal2 (or Metal4) track is (net, y, right end, metal), and reaches its net's trunk.
-tracks, ties, diffusion = [], [], defaultdict(list)
+# A row's tracks also note their leftmost via, for trunks on the right.
+tracks, ties, diffusion, starts = [], [], defaultdict(list), {}
 
 
 def row(kind, y, parts):
@@ -237,6 +238,11 @@ def row(kind, y, parts):
     level |= {("gate", net): channel + TRACK * n for n, net in enumerate(gates)}
     top = channel + TRACK * max(len(gates), 1) - 0.15
     ends = defaultdict(float)
+
+    def reach_to(key, x):
+        ends[key] = max(ends[key], x)
+        starts[key] = min(starts.get(key, x), x)
+
     for fingers, finger, length, drain, gate, source, name in parts:
         strips, right = transistor(x, bottom, fingers, finger, length)
         if name:
@@ -250,7 +256,7 @@ def row(kind, y, parts):
                 via(middle, level[net], 0, 1)
                 if not over:
                     box(METAL1, middle - 0.14, level[net] - 0.2, middle + 0.14, bottom)
-                ends[net, level[net]] = max(ends[net, level[net]], middle)
+                reach_to((net, level[net]), middle)
                 continue
             box(METAL1, middle - 0.14, y + 0.4, middle + 0.14, bottom)
             if gate == supply:
@@ -258,7 +264,7 @@ def row(kind, y, parts):
         if gate != supply:
             middle = (x + right) / 2
             via(middle, level["gate", gate], 0, 1)
-            ends[gate, level["gate", gate]] = max(ends[gate, level["gate", gate]], middle)
+            reach_to((gate, level["gate", gate]), middle)
         x = right + GAP
     if kind == "p":
         box(PSD, (width - row_width(parts)) / 2 - 0.18, bottom - 0.4, x - GAP + 0.18, bottom + tallest + 0.9)
@@ -384,8 +390,9 @@ for name in ("xa1.xrz", "xbias.xrf", "xa2.xrz"):
 y = stack(rows, y)
 
 # Trunks, one Metal3 line per net on the left, twins side by side
-# The clock generator's own nets get trunks just left of its rows instead. Their
-# delays are set by small node capacitances, which tracks from the left edge would swamp.
+# The clock generator's own nets get trunks beside its rows instead, on the side nearer
+# their devices. Their delays are set by small node capacitances, which tracks from the
+# left edge would swamp.
 ports = circuits["core"]["ports"]
 reach = defaultdict(list)
 for net, at, *_ in tracks + [(net, at) for net, at in ties]:
@@ -395,16 +402,22 @@ local = sorted(net for net in named if max(reach[net]) < clock_top and net not i
 nets = ["VDD", "VSS"] + symmetric(sorted(named - set(local), key=lambda net: (net.count("."), net)))
 trunk = {net: -2.0 - TRUNK * n for n, net in enumerate(nets)}
 clock_left = (width - max(row_width(parts) for _, parts in clock_rows)) / 2
-trunk |= {net: clock_left - 1.5 - TRUNK * n for n, net in enumerate(local)}
-assert clock_left - 1.5 - TRUNK * len(local) > 1.0, "no room for the clock generator's trunks"
+vias = defaultdict(list)
+for net, at, end, _ in tracks:
+    vias[net] += [starts.get((net, at), end), end]
+on_right = [net for net in local if sum(vias[net]) / len(vias[net]) > width / 2]
+on_left = [net for net in local if net not in on_right]
+trunk |= {net: clock_left - 1.5 - TRUNK * n for n, net in enumerate(on_left)}
+trunk |= {net: width - clock_left + 1.5 + TRUNK * n for n, net in enumerate(on_right)}
+assert clock_left - 1.5 - TRUNK * max(len(on_left), len(on_right)) > 1.0, "no room for the clock generator's trunks"
 
 # The two sides of a chopper get tracks over the same span, from the farther of their trunks
 partner = {}
 for sides in choppers:
     partner |= dict(zip(sides, reversed(sides)))
 for net, at, end, metal in tracks:
-    start = min(trunk[net], trunk[partner.get(net, net)])
-    box(METALS[metal], start - 0.3, at - 0.15, end + 0.3, at + 0.15)
+    start = min(trunk[net], trunk[partner.get(net, net)], starts.get((net, at), end))
+    box(METALS[metal], start - 0.3, at - 0.15, max(end, trunk[net]) + 0.3, at + 0.15)
     via(trunk[net], at, min(metal, 2), max(metal, 2))
 for net, at in ties:
     box(METAL1, trunk[net] - 0.3, at - 0.25, 0.0, at + 0.25)
