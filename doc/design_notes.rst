@@ -392,8 +392,24 @@ The clock generator is placed at the bottom, below the Miller capacitors and
 about 165 um below the pair rows, with one NMOS row on its own substrate ties
 and one PMOS row in its own n-well. Its small devices leave no room for tracks
 over the active area, so their drain and source tracks run in a channel between
-the tie and the devices, as in the chopper rows. Nets that stay inside the
-clock generator share trunk columns with nets that start above it.
+the tie and the devices, as in the chopper rows.
+
+Clock generator nodes loaded by their tracks
+--------------------------------------------
+
+In the first drawn core the clock generator's own nets took free trunk columns
+at the core's left edge, and their tracks ran up to 180 um to the devices.
+``signoff extract signoff/core.toml core`` gave its nodes up to 230 fF of
+wiring (``xclock_two_delay`` 223 fF, ``xclock_one_delay`` 182 fF), where each
+delay node was meant to carry a 2 um by 2 um MOS capacitor and two gates. The
+phase 2 branch, which lies farther right, also carried about 40 fF more on
+each node than the phase 1 branch, so the two dead times would have differed.
+
+Those nets now have trunks just beside the clock rows, each on the side nearer
+its devices. The same extraction gives 36 fF on ``xclock_two_delay`` and 40 fF
+on ``xclock_one_delay``, at most 71 fF on any clock node, and 4852 fF of wiring
+for the whole core instead of 6170 fF. The clock generator's delays were sized
+on the schematic, so its dead times still need checking on the extracted core.
 
 Fitting the model
 -----------------
