@@ -219,12 +219,12 @@ def row(kind, y, parts):
     tallest, lowest = max(part[1] for part in parts), min(part[1] for part in parts)
     drains = list(dict.fromkeys(net for *_, d, g, s, _ in parts for net in (s, d) if net != supply))
 
-    # A chopper's outputs side by side between its inputs, so each has its partner and one input beside it
-    for nets in choppers:
-        if set(nets) <= set(drains):
-            at = min(map(drains.index, nets))
-            drains = [net for net in drains if net not in nets]
-            drains[at:at] = nets
+    # Each chopper's outputs side by side between its inputs
+    for sides in choppers:
+        if set(sides) <= set(drains):
+            at = min(map(drains.index, sides))
+            drains = [net for net in drains if net not in sides]
+            drains[at:at] = sides
     drains = symmetric(drains)
     gates = symmetric(list(dict.fromkeys(g for *_, d, g, s, _ in parts if g != supply)))
 
@@ -270,7 +270,7 @@ def row(kind, y, parts):
         box(PSD, (width - row_width(parts)) / 2 - 0.18, bottom - 0.4, x - GAP + 0.18, bottom + tallest + 0.9)
 
     # Both sides of a chopper get tracks of one length
-    for pair in [pair for nets in choppers for pair in (nets[::3], nets[1:3])]:
+    for pair in [pair for sides in choppers for pair in (sides[::3], sides[1:3])]:
         for keys in ([(net, level.get(net)) for net in pair], [(net, level.get(("gate", net))) for net in pair]):
             if all(key in ends for key in keys):
                 ends.update(dict.fromkeys(keys, max(ends[key] for key in keys)))
@@ -395,7 +395,7 @@ y = stack(rows, y)
 # left edge would swamp.
 ports = circuits["core"]["ports"]
 reach = defaultdict(list)
-for net, at, *_ in tracks + [(net, at) for net, at in ties]:
+for net, at, *_ in tracks + ties:
     reach[net].append(at)
 named = set(reach) - {"VDD", "VSS"}
 local = sorted(net for net in named if max(reach[net]) < clock_top and net not in ports)
