@@ -40,7 +40,7 @@ The figures below come from the CI run of commit e7404ec on a fresh clone (`.ci/
 
 A3 is schematic in both views, so its margins differ only by the extracted load on OUTP and OUTN. The transfer rows need the two views at once: the schematic row checks that the deviations read from a kit-drawn sample, applied by device name, repeat its 20 kHz rejection, and the extracted rows apply the same deviations to every extracted piece of each device. The extracted core's own kit-drawn samples (row cmrr_20k) are other draws, because the kit draws deviations per instance.
 
-The drawn core now holds the chopped A1 and A2 with their input and mirror choppers, the bias and the clock generator (design notes, "Choppers and clock generator in the drawn core"). `signoff run signoff/core.toml` gives SIGNOFF PASS for it: DRC clean, LVS with 133 devices and 13 ports matched, 4852 fF of extracted wiring, 265 um by 302 um (80,076 um^2), pm_core 59.7 deg at fast_hot, and the planted layout fault (the Miller capacitors' plates swapped, tests/cases/faults/swapped_miller_plates.patch) caught by LVS. The unchopped core had 53 devices, 3170 fF and 247 um by 199 um. With this core extracted and CHOP low, `signoff sim -j 2 signoff/kaoina.toml stability --corner fast_hot` gives 60.3 deg for A1 and 59.7 deg for A2, and `signoff sim -j 2 signoff/kaoina.toml noise --corner slow_hot` gives 75.5 nV/rtHz at 1 kHz, of which 15.4 nV/rtHz comes from the chopper switches. Note that signoff's table marks the rows of signoff/kaoina.toml "met on the schematic" although the core it simulates is the Magic extraction. `.ci/run` checks the header of that netlist after the run, and the item stays open in signoff/pending under a 'tool:' reason.
+The drawn core now holds the chopped A1 and A2 with their input and mirror choppers, the bias and the clock generator (design notes, "Choppers and clock generator in the drawn core"). `signoff run signoff/core.toml` gives SIGNOFF PASS for it: DRC clean, LVS with 133 devices and 13 ports matched, 4852 fF of extracted wiring, 265 um by 302 um (80,076 um^2), pm_core 59.7 deg at fast_hot, and the planted layout fault (the Miller capacitors' plates swapped, tests/cases/faults/swapped_miller_plates.patch) caught by LVS. The unchopped core had 53 devices, 3170 fF and 247 um by 199 um. With this core extracted and CHOP low, `signoff sim -j 2 signoff/kaoina.toml stability --corner fast_hot` gives 60.3 deg for A1 and 59.7 deg for A2, and `signoff sim -j 2 signoff/kaoina.toml noise --corner slow_hot` gives 75.5 nV/rtHz at 1 kHz, of which 15.4 nV/rtHz comes from the chopper switches. With CHOP high, `signoff sim -j 2 signoff/kaoina.toml chop_tran --corner typ` on the extracted core gives 39.83 dB of gain and 88.9 dB of rejection of the 20 kHz tone, with phase 1 held for half of the window, so the drawn clock generator chops. Note that signoff's table marks the rows of signoff/kaoina.toml "met on the schematic" although the core it simulates is the Magic extraction. `.ci/run` checks the header of that netlist after the run, and the item stays open in signoff/pending under a 'tool:' reason.
 
 `.ci/run` prints the time of each configuration. On a fresh clone on 8 cores signoff/core.toml took 10 s and signoff/kaoina.toml 1050 s (473 s for the rows and 577 s for the two circuit faults, since the model's fault reruns the model bench for all 150 samples), and the whole of `.ci/run` 18 min with about 100 CPU-minutes. Both configurations end SIGNOFF PASS.
 
