@@ -275,7 +275,9 @@ def row(kind, y, parts):
             if all(key in ends for key in keys):
                 ends.update(dict.fromkeys(keys, max(ends[key] for key in keys)))
     tracks.extend((net, at, end, 1) for (net, at), end in ends.items())
-    return max(top + 0.3, bottom + tallest + 0.95)
+    # A gate strap wider than 5 um needs 0.6 um to the next tie (M1.f)
+    wide = any(fingers * (length + 0.38) - 0.38 > 5.0 for fingers, _, length, *_ in parts)
+    return max(top + (0.6 if wide else 0.3), bottom + tallest + 0.95)
 
 
 def row_width(parts):
