@@ -1,12 +1,9 @@
 * kaoina chopped offset, one mismatch sample, and its drift to 125 C at the cold corners
 .include ../cells/kaoina.spice
 
-<<<<<<< HEAD
 * KLU, because Sparse meets singular pivots in the chopped front end's operating point
 .options klu
 
-=======
->>>>>>> a89557e87fac796978c7790ee33d57fbc075be50
 * supply ramp
 vdd vdd 0 pwl(0 0 20u {vdd})
 
@@ -25,15 +22,9 @@ rib ibias 0 100meg
 
 cl out 0 5p
 
-<<<<<<< HEAD
 * chop clock, 400 kHz unless a row or make target sets it, and CHOP high from power-up
 .param duty=0.5 clock_period=2.5u
 vclk clock_source 0 pulse(0 {vdd} 20u 5n 5n {duty*clock_period - 5n} {clock_period})
-=======
-* chop clock at 400 kHz, duty set by the row, and CHOP high from power-up
-.param duty=0.5
-vclk clock_source 0 pulse(0 {vdd} 20u 5n 5n {duty*2.5u - 5n} 2.5u)
->>>>>>> a89557e87fac796978c7790ee33d57fbc075be50
 rclk clock_source clk 1k
 vchop chop_source 0 pwl(0 0 20u {vdd})
 rchop chop_source chop 1k
@@ -48,11 +39,7 @@ let cold = $temp
 * The window starts on a CLK rising edge, so it holds whole periods of both phases.
 * A meas whose window lies past the last point keeps its old value, so each one is
 * preset and the end time checked.
-<<<<<<< HEAD
 tran 2n 100u 0 20n
-=======
-tran 2n 100u 0 5n
->>>>>>> a89557e87fac796978c7790ee33d57fbc075be50
 let stop_time = time[length(time) - 1]
 let output = v(out) - v(ref)
 let mean_out = 1e30
@@ -85,11 +72,7 @@ end
 * drift, the same sample rerun at 125 C, as a magnitude
 if cold < 0
   option temp=125
-<<<<<<< HEAD
   tran 2n 100u 0 20n
-=======
-  tran 2n 100u 0 5n
->>>>>>> a89557e87fac796978c7790ee33d57fbc075be50
   let stop_time = time[length(time) - 1]
   let output = v(out) - v(ref)
   let mean_hot = 1e30

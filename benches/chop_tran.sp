@@ -1,12 +1,9 @@
 * kaoina chopped transient: power-up with the clock running, 1 kHz signal and 20 kHz tone
 .include ../cells/kaoina.spice
 
-<<<<<<< HEAD
 * KLU, because Sparse meets singular pivots in the chopped front end's operating point
 .options klu
 
-=======
->>>>>>> a89557e87fac796978c7790ee33d57fbc075be50
 * supply ramp
 vdd vdd 0 pwl(0 0 20u {vdd})
 
@@ -35,14 +32,9 @@ rib ibias 0 100meg
 
 cl out 0 5p
 
-<<<<<<< HEAD
 * chop clock, 400 kHz unless a make target sets it, and CHOP high from power-up
 .param duty=0.5 clock_period=2.5u
 vclk clock_source 0 pulse(0 {vdd} 20u 5n 5n {duty*clock_period - 5n} {clock_period})
-=======
-* chop clock at 400 kHz and CHOP high from power-up
-vclk clock_source 0 pulse(0 {vdd} 20u 5n 5n 1.245u 2.5u)
->>>>>>> a89557e87fac796978c7790ee33d57fbc075be50
 vchop chop_source 0 pwl(0 0 20u {vdd})
 rclk clock_source clk 1k
 rchop chop_source chop 1k

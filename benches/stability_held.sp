@@ -1,12 +1,9 @@
 * kaoina loop gains of A1 and A2 with the clock stopped in phase 2
 .include ../cells/kaoina.spice
 
-<<<<<<< HEAD
 * KLU, because Sparse meets singular pivots in the chopped front end's operating point
 .options klu
 
-=======
->>>>>>> a89557e87fac796978c7790ee33d57fbc075be50
 vdd vdd 0 {vdd}
 
 * CLK stopped low and CHOP high
