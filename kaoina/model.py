@@ -24,12 +24,13 @@ AMPS = ("a1", "a2", "a3")
 ARMS = {"r2p": ("outp", "fbp"), "r2n": ("outn", "fbn"), "rg": ("fbp", "fbn"), "r3p": ("outp", "difp"),
         "r4p": ("difp", "ref"), "r3n": ("outn", "difn"), "r4n": ("difn", "out")}
 PINS = ("outp", "outn", "fbp", "fbn", "difp", "difn", "out", "ref")
-SWEEP = "ac dec 10 1 100meg"
+# 20 kHz is a point of the sweep, so the fit and the rows read it without interpolation
+SWEEP = "ac dec 10 2 200meg"
 NOISE_SWEEP = "dec 3 10 10k"
 
 # block copies of each top-level instance in the block deck
-COPIES = {"xcore.": ("xcore_ol.", "xcore_cm."), "xa3.": ("xa3_ol.", "xa3_cm."),
-          "xnetwork.": ("xnetwork_ol.", "xnetwork_nw.")}
+COPIES = {"xcore.": ("xcore_ol.", "xcore_cm."), "xa3.": ("xa3_ol.", "xa3_cm.", "xa3_dm."),
+          "xnetwork.": ("xnetwork_ol.", "xnetwork_nw.", "xnetwork_dm.")}
 TAIL_DEVICES = tail.PAIR + tail.UNITS + (tail.CASCODE,)
 TAIL_PARAMETERS = ("gm", "gmb", "gds", "cjs", "cjd", "cgdol", "cdd")
 
@@ -65,8 +66,10 @@ def fit_sweep(frequency, response, floor=1.0):
     frequency, response = checked(frequency, response, "open-loop gain")
     if response[0].real <= 0:
         raise ModelError(f"open-loop gain at {frequency[0]:g} Hz is {response[0]:.4g}: inverted or no gain")
-    used = np.abs(response) >= floor
-    if np.count_nonzero(used) < 4 or not used[0]:
+    # Far above the crossing the network's feedthrough lifts the gain again, so only the
+    # points below the first one under the floor are used.
+    used = np.cumprod(np.abs(response) >= floor).astype(bool)
+    if np.count_nonzero(used) < 4:
         raise ModelError(f"fewer than four points of the open-loop gain lie above {floor:g}")
     s = 2j * math.pi * frequency[used]
     h = response[used]
@@ -141,27 +144,50 @@ def unity_frequency(frequency, response):
     return float(10 ** (math.log10(frequency[k - 1]) + share * math.log10(frequency[k] / frequency[k - 1])))
 
 
-def fit_common_mode(frequency, gain, tz=0.0, top=30e3):
-    """(a, b, c) of the own common-mode gain v(out)/vcm = (a + b s + c s^2) / (1 + s tz), real, up to top.
+def fit_common_mode(frequency, gain, tz=0.0, at=2e4):
+    """(a, b, c) of the own common-mode error (a + b s + c s^2) / (1 + s tz), real, exact at the lowest point and at at.
 
-    The model adds the common-mode error behind the open-loop zero, so a follower shows it
-    divided by (1 + s tz). We take that out before fitting the polynomial.
+    The model adds the common-mode error behind the open-loop zero, so we take (1 + s tz) out
+    first. Like the open-loop gain, the error is made exact at 20 kHz, where the front end's
+    rejection rests on how the op-amps' errors differ.
     """
     frequency, gain = checked(frequency, gain, "common-mode gain")
-    used = frequency <= top
-    if np.count_nonzero(used) < 3:
-        raise ModelError(f"fewer than three common-mode points at or below {top:g} Hz")
-    if np.any(gain[used] == 0):
+    if not frequency[0] < at <= frequency[-1]:
+        raise ModelError(f"{at:g} Hz lies outside the common-mode sweep")
+    if np.any(gain == 0):
         raise ModelError("the common-mode gain is exactly zero")
-    s = 2j * math.pi * frequency[used]
-    gain = gain[used] * (1 + s * tz)
-    # relative weights, so the flat low end counts as much as the rise
-    weight = 1 / np.abs(gain)
-    columns = np.stack([np.ones(len(s)), s, s * s], axis=1) * weight[:, None]
-    target = gain * weight
-    matrix = np.vstack([columns.real, columns.imag])
-    (a, b, c), *_ = np.linalg.lstsq(matrix, np.concatenate([target.real, target.imag]), rcond=None)
-    return float(a), float(b), float(c)
+    low, high = 2 * math.pi * frequency[0], 2 * math.pi * at
+    start = complex(gain[0] * (1 + 1j * low * tz))
+    value = gain_at(frequency, gain, at) * (1 + 1j * high * tz)
+    # Re P = a - c w^2 at both points, Im P = b w at the upper one
+    c = (start.real - value.real) / (high ** 2 - low ** 2)
+    a = start.real + c * low ** 2
+    return float(a), float(value.imag / high), float(c)
+
+
+def pin_capacitance(frequency, current, at=2e4):
+    """Capacitance of an input pin to ground from the current it draws per volt of common mode."""
+    value = gain_at(frequency, current, at)
+    capacitance = value.imag / (2 * math.pi * at)
+    if not capacitance > 0:
+        raise ModelError(f"an input pin draws {value:.3g} A/V at {at:g} Hz, no capacitance")
+    return float(capacitance)
+
+
+def follower_error(frequency, gain, open_loop_gain):
+    """Common-mode error of an op-amp from its unity-feedback copy, whose output holds it times H / (1 + H)."""
+    frequency, gain = checked(frequency, gain, "common-mode gain")
+    return gain * (1 + 1 / np.asarray(open_loop_gain, complex))
+
+
+def stage_error(frequency, output, error, common, open_loop_gain):
+    """Common-mode error of an op-amp from its pins in a closed loop: (out / H - e) / vc."""
+    frequency, output = checked(frequency, output, "output")
+    _, error = checked(frequency, error, "input error")
+    _, common = checked(frequency, common, "common mode")
+    if np.any(common == 0):
+        raise ModelError("the common mode at the op-amp's inputs is exactly zero")
+    return (output / np.asarray(open_loop_gain, complex) - error) / common
 
 
 def rising_terms(a, b, c, zero):
@@ -248,7 +274,8 @@ def parameters(blocks):
         result.update({f"a0_{amp}": one["a0"], f"fp1_{amp}": one["fp1"], f"fp2_{amp}": one["fp2"], f"tz_{amp}": one["tz"],
                        f"vos_{amp}": one["offset"], f"acm_{amp}": one["acm"], f"fz_{amp}": one["zero"],
                        f"k1_{amp}": one["k1"], f"k2_{amp}": one["k2"],
-                       f"en_{amp}": one["en"], f"fc_{amp}": one["fc"]})
+                       f"en_{amp}": one["en"], f"fc_{amp}": one["fc"],
+                       f"cplus_{amp}": one["cplus"], f"cminus_{amp}": one["cminus"]})
     result.update(blocks["network"])
     return result
 
@@ -274,6 +301,8 @@ def figures(parameters, blocks):
         out[f"fz_tail_{amp}_hz"] = one["zero"]
         out[f"noise_white_{amp}_nv"] = one["en"] * 1e9
         out[f"flicker_corner_{amp}_hz"] = one["fc"]
+        out[f"cin_plus_{amp}_ff"] = one["cplus"] * 1e15
+        out[f"cin_minus_{amp}_ff"] = one["cminus"] * 1e15
     a1, a2 = blocks["a1"], blocks["a2"]
     out["a0_mismatch_pct"] = 200 * (a1["a0"] - a2["a0"]) / (a1["a0"] + a2["a0"])
     out["gbw_mismatch_pct"] = 200 * (a1["unity"] - a2["unity"]) / (a1["unity"] + a2["unity"])
@@ -324,10 +353,10 @@ def carried_sample(folder, header, netlist):
 
 
 # Nets of kaoina as the block copies name them
-COPY_NETS = {"outp": ("outp_ol", "out_cm1", "fbk_cm1"), "outn": ("outn_ol", "out_cm2", "fbk_cm2"),
-             "fbp": ("fbp_ol", "fbp_a1"), "fbn": ("fbn_ol", "fbn_a2"), "difp": ("difp_ol",),
-             "difn": ("difn_ol", "difn_a3"), "vbp": ("vbp_ol", "vbp_cm"), "vbc": ("vbc_ol", "vbc_cm")}
-BENCH_NETS = {"out": ("out_ol", "out_cm3", "fbk_cm3"), "ref": ("ref_ol",)}
+COPY_NETS = {"outp": ("outp_ol", "out_cm1", "fbk_cm1", "outp_dm"), "outn": ("outn_ol", "out_cm2", "fbk_cm2", "outn_dm"),
+             "fbp": ("fbp_ol", "fbp_a1", "fbp_dm"), "fbn": ("fbn_ol", "fbn_a2", "fbn_dm"), "difp": ("difp_ol", "difp_dm"),
+             "difn": ("difn_ol", "difn_a3", "difn_dm"), "vbp": ("vbp_ol", "vbp_cm"), "vbc": ("vbc_ol", "vbc_cm")}
+BENCH_NETS = {"out": ("out_ol", "out_cm3", "fbk_cm3", "out_dm"), "ref": ("ref_ol", "ref_dm")}
 
 
 def nodesets(voltages, flat_nets):
@@ -348,9 +377,9 @@ def nodesets(voltages, flat_nets):
                         continue
                 names = [f"{prefix}{inner}" for prefix in (f"{inside}{top}.", "xcore_ol.", "xcore_cm.")]
             elif top == "xa3":
-                names = [f"{prefix}{inner}" for prefix in (f"{inside}{top}.", "xa3_ol.", "xa3_cm.")]
+                names = [f"{prefix}{inner}" for prefix in (f"{inside}{top}.", "xa3_ol.", "xa3_cm.", "xa3_dm.")]
             elif top == "xnetwork":
-                names = [node, f"xnetwork_ol.{inner}"]
+                names = [node, f"xnetwork_ol.{inner}", f"xnetwork_dm.{inner}"]
         for name in names:
             found[name] = value
     return [f".nodeset v({name})={value:.9g}" for name, value in found.items()]
@@ -443,11 +472,22 @@ def noise_lines():
     return lines
 
 
-def block_run(folder, header, cells, carried, found, starts):
+def difference_lines(voltages):
+    """Sources for OUTP and OUTN of A3's difference-stage copy at their levels in the schematic run."""
+    lines = []
+    for pin in ("outp", "outn"):
+        node = f"{transfer.DUT}.{pin}"
+        if node not in voltages:
+            raise ModelError(f"the schematic run has no voltage of {pin}")
+        lines.append(f"vdm_{pin} {pin}_dm 0 dc {voltages[node]:.9g} ac 0")
+    return lines
+
+
+def block_run(folder, header, cells, carried, found, starts, levels):
     deck = folder / "blocks.sp"
     deck.write_text(fill(BLOCKS, {
         "*@header": [f'.include "{header}"'], "*@cells": [f'.include "{path}"' for path in cells],
-        "*@nodeset": starts,
+        "*@nodeset": starts, "*@difference": difference_lines(levels),
         "*@alter": block_alters(carried), "*@tail": tail_lines(found), "*@sweep": [SWEEP],
         "*@noise": noise_lines()}))
     outputs = ["op.raw", "tail.raw", "ac_1.raw", "ac_2.raw", "ac_3.raw", "ac_4.raw"] + [f"noise_{amp}.raw" for amp in AMPS]
@@ -481,7 +521,11 @@ def read_blocks(folder, found):
     for amp in AMPS:
         fp2 = second_pole(frequency, sweeps[f"alone_{amp}"])
         a0, fp1, fp2, tz = fit_open_loop(frequency, sweeps[f"open_{amp}"], fp2)
-        common = sweeps[f"common_{amp}"]
+        gain = open_loop(a0, fp1, fp2, frequency, tz)
+        if amp == "a3":
+            common = stage_error(frequency, sweeps["output_a3"], sweeps["error_a3"], sweeps["common_a3"], gain)
+        else:
+            common = follower_error(frequency, sweeps[f"common_{amp}"], gain)
         if amp not in devices:
             raise ModelError(f"no tail devices of {amp} were read")
         resistance, capacitance, _ = tail.tail(devices[amp], f"{amp}'s tail")
@@ -492,6 +536,8 @@ def read_blocks(folder, found):
         zero = tail.zero_frequency(resistance, capacitance)
         k1, k2 = rising_terms(acm, rise, curve, zero)
         blocks[amp] = {
+            "cplus": pin_capacitance(frequency, sweeps[f"pin_plus_{amp}"]),
+            "cminus": pin_capacitance(frequency, sweeps[f"pin_minus_{amp}"]),
             "a0": a0, "fp1": fp1, "fp2": fp2, "tz": tz, "unity": unity_frequency(frequency, sweeps[f"alone_{amp}"]),
             "offset": op[f"offset_{amp}"], "acm": acm, "k1": k1, "k2": k2,
             "cmrr_own_20k_db": -20 * math.log10(abs(gain_at(frequency, common, 2e4))),
@@ -500,15 +546,17 @@ def read_blocks(folder, found):
     return blocks
 
 
-def model_run(folder, parameters, temperature, vdd):
+def model_run(folder, parameters, temperature, vdd, osdi=None):
     """Differential and common-mode gain of the model in the bench of benches/mismatch.sp."""
-    if not OSDI.is_file():
-        raise ModelError(f"{OSDI} is missing; make model builds it")
-    if OSDI.stat().st_mtime < SOURCE.stat().st_mtime:
-        raise ModelError(f"{OSDI} is older than {SOURCE.name}; make model rebuilds it")
+    if osdi is None:
+        osdi = OSDI
+        if osdi.is_file() and osdi.stat().st_mtime < SOURCE.stat().st_mtime:
+            raise ModelError(f"{osdi} is older than {SOURCE.name}; make model rebuilds it")
+    if not Path(osdi).is_file():
+        raise ModelError(f"{osdi} is missing; make model builds it")
     card = " ".join(f"{name}={value:.12g}" for name, value in parameters.items())
     deck = folder / "model.sp"
-    deck.write_text(fill(MODEL_DECK, {"*@osdi": [f"pre_osdi {OSDI}"], "*@model": [f".model kaoina_fit kaoina {card}"],
+    deck.write_text(fill(MODEL_DECK, {"*@osdi": [f"pre_osdi {osdi}"], "*@model": [f".model kaoina_fit kaoina {card}"],
                                       "*@corner": [f".param vdd={vdd:.6g}", f".temp {temperature:.6g}"],
                                       "*@sweep": [SWEEP]}))
     run_ngspice(folder, deck, ["model.raw"])
@@ -534,7 +582,7 @@ def run(folder, header, netlist, temperature, vdd):
     plain, carried, voltages, core = carried_sample(folder, header, netlist)
     found = tail_pieces(core)
     cells = [Path(netlist), transfer.TOP]
-    blocks = block_run(folder, plain, cells, carried, found, nodesets(voltages, core["flat_nets"]))
+    blocks = block_run(folder, plain, cells, carried, found, nodesets(voltages, core["flat_nets"]), voltages)
     fitted = parameters(blocks)
     shown = figures(fitted, blocks)
 
@@ -547,6 +595,7 @@ def run(folder, header, netlist, temperature, vdd):
     for name in ("cmrr_dc", "cmrr_20k"):
         shown[f"{name}_transistor_db"] = transistors[f"{name}_db"]
         shown[f"{name}_model_db"] = modelled[f"{name}_db"]
+    shown["cmrr_20k_error_db"] = abs(modelled["cmrr_20k_db"] - transistors["cmrr_20k_db"])
 
     record = {"parameters": fitted, "figures": shown, "carried": bool(carried),
               "sweep": {"frequency": list(map(float, blocks["frequency"])),

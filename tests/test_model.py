@@ -106,6 +106,68 @@ def test_common_mode_fit_takes_out_the_open_loop_zero(tz):
     assert abs(wrong - c) > 0.8 * abs(2 * b * tz)
 
 
+# sweep of the model bench, which holds 20 kHz as a point
+GRID = 2 * np.logspace(0, 8, 81)
+
+
+def test_common_mode_fit_is_exact_at_the_lowest_point_and_20k():
+    s = 2j * math.pi * GRID
+    a, b, c, tz = 4.4e-6, -1.3e-8, -3.9e-16, -1.14e-8
+    gain = (a + b * s + c * s * s) / (1 + s * tz)
+    assert model.fit_common_mode(GRID, gain, tz) == pytest.approx((a, b, c), rel=1e-9)
+
+    # a term in s^3 moves the quadratic, but 20 kHz stays exact
+    bent = gain + 1e-22 * s ** 3 / (1 + s * tz)
+    found = model.fit_common_mode(GRID, bent, tz)
+    at = 2j * math.pi * 2e4
+    assert found[0] + found[1] * at + found[2] * at * at == pytest.approx(a + b * at + c * at * at + 1e-22 * at ** 3, rel=1e-9)
+
+
+def test_common_mode_fit_refuses_a_sweep_short_of_20k():
+    with pytest.raises(ModelError, match="outside"):
+        model.fit_common_mode(GRID[:30], np.full(30, 1e-6 + 0j))
+
+
+def test_follower_error_takes_out_the_loop():
+    # a follower with open-loop gain H holds the error Q as Q H / (1 + H)
+    gain = two_poles(4.5e4, 30.0, 1e7, frequency=GRID)
+    error = 3e-6 + 1e-10j * GRID
+    found = model.follower_error(GRID, error * gain / (1 + gain), gain)
+    assert found == pytest.approx(error, rel=1e-12)
+    assert abs(found[40] - error[40]) < 1e-3 * abs(error[40])
+    assert abs(model.follower_error(GRID, error, gain)[40] - error[40]) > 0.01 * abs(error[40])
+
+
+def test_stage_error_from_the_pins():
+    # out = H (e + Q vc) in a closed loop, with vc = 0.8 of the source
+    gain = two_poles(4.5e4, 30.0, 1e7, frequency=GRID)
+    error = -1.35e-5 + 1.3e-8j * GRID
+    pin_error = 2e-6 + 1e-9j * GRID
+    common = np.full(len(GRID), 0.8 + 0j)
+    output = gain * (pin_error + error * common)
+    found = model.stage_error(GRID, output, pin_error, common, gain)
+    assert found == pytest.approx(error, rel=1e-9)
+    assert model.stage_error(GRID, output, pin_error, 2 * common, gain) == pytest.approx(error / 2, rel=1e-9)
+    with pytest.raises(ModelError, match="zero"):
+        model.stage_error(GRID, output, pin_error, 0 * common, gain)
+
+
+def test_difference_sources_at_the_schematic_levels():
+    lines = model.difference_lines({"xdut.outp": 1.80207, "xdut.outn": 1.79799, "out": 1.8185})
+    assert lines == ["vdm_outp outp_dm 0 dc 1.80207 ac 0", "vdm_outn outn_dm 0 dc 1.79799 ac 0"]
+    with pytest.raises(ModelError, match="outn"):
+        model.difference_lines({"xdut.outp": 1.8})
+
+
+def test_sweep_fit_ignores_the_rise_above_the_crossing():
+    # feedthrough lifts the broken loop's gain again near 100 MHz
+    s = 2j * math.pi * FREQUENCY
+    response = two_poles(6.4e4, 20.0, 2.5e7) - 1e-16 * s * s
+    a0, fp1, fp2, _ = model.fit_sweep(FREQUENCY, response, floor=3.0)
+    assert abs(response[-1]) > 3
+    assert (a0, fp1, fp2) == pytest.approx((6.4e4, 20.0, 2.5e7), rel=0.05)
+
+
 def test_rising_terms_take_out_the_tail():
     # a tail term alone leaves nothing
     a, zero = 4e-9, 128.0
