@@ -1,4 +1,6 @@
+import json
 import math
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -150,6 +152,14 @@ def test_stage_error_from_the_pins():
     assert model.stage_error(GRID, output, pin_error, 2 * common, gain) == pytest.approx(error / 2, rel=1e-9)
     with pytest.raises(ModelError, match="zero"):
         model.stage_error(GRID, output, pin_error, 0 * common, gain)
+
+
+def test_pin_capacitance_from_the_current_per_volt():
+    s = 2j * math.pi * GRID
+    assert model.pin_capacitance(GRID, 1.1e-12 * s + 1e-18 * s * s) == pytest.approx(1.1e-12, rel=1e-9)
+    assert model.pin_capacitance(GRID, 2.2e-12 * s) == pytest.approx(2.2e-12, rel=1e-9)
+    with pytest.raises(ModelError, match="no capacitance"):
+        model.pin_capacitance(GRID, -1.1e-12 * s)
 
 
 def test_difference_sources_at_the_schematic_levels():
@@ -356,6 +366,43 @@ def test_model_gain_and_rejection(tmp_path):
     common = divider * (1 + ratio) - ratio - 100 / (500e3 + 100)
     assert found["gain_db"] == pytest.approx(20 * math.log10(differential), abs=0.001)
     assert found["cmrr_dc_db"] == pytest.approx(20 * math.log10(differential / abs(common)), abs=0.1)
+
+
+def compiled(folder, patch=None):
+    """A copy of model/kaoina.va, with a planted bug if asked, built by OpenVAF."""
+    (folder / "model").mkdir()
+    shutil.copy(ROOT / "model" / "kaoina.va", folder / "model" / "kaoina.va")
+    if patch is not None:
+        subprocess.run(["patch", "-s", "-p1", "-i", str(CASES / patch)], cwd=folder, check=True, capture_output=True)
+    subprocess.run(["openvaf", "model/kaoina.va", "-o", "kaoina.osdi"], cwd=folder, check=True, capture_output=True)
+    return folder / "kaoina.osdi"
+
+
+def rejection_error(folder, osdi):
+    """The figure of row model_cmrr_20k for the stored typ sample."""
+    sample = json.loads((CASES / "model_sample.json").read_text())
+    result = model.model_run(folder, sample["parameters"], sample["temperature"], sample["vdd"], osdi)
+    found = model.front_end(result["frequency"].real, result["gain_diff"], result["gain_cm"])
+    return abs(found["cmrr_20k_db"] - sample["cmrr_20k_transistor_db"])
+
+
+def test_stored_sample_meets_the_rejection_row(tmp_path):
+    # the model bench read 82.27 dB on this sample against 82.19 dB on the transistors
+    assert rejection_error(tmp_path, compiled(tmp_path)) < 0.3
+
+
+def test_planted_pin_capacitance_bug_fails_the_rejection_row(tmp_path):
+    assert rejection_error(tmp_path, compiled(tmp_path, "model_no_inverting_capacitance.patch")) > 1
+
+
+def test_stale_patch_fails(tmp_path):
+    with pytest.raises(subprocess.CalledProcessError):
+        compiled(tmp_path, "model_stale.patch")
+
+
+def test_model_run_without_its_library_fails(tmp_path):
+    with pytest.raises(ModelError, match="missing"):
+        model.model_run(tmp_path, {"a0_a1": 1e5}, 27.0, 3.3, tmp_path / "none.osdi")
 
 
 def test_model_transient_with_a_right_half_plane_zero(tmp_path):
