@@ -692,9 +692,9 @@ CORNERS = {"typ": (27, 3.3), "slow_cold": (-40, 3.0), "slow_hot": (125, 3.0), "f
 
 
 SUMMARY = ["corner  sample  transfer 20k  model 20k  transistors 20k  model less transistors  "
-           "gain at 1 kHz  tone residue  worst harmonic",
+           "gain at 1 kHz  tone residue",
            "                          dB         dB               dB                     dB  "
-           "           dB            uV             dBc"]
+           "           dB            uV"]
 
 
 def records(transfer_runs, model_runs, mismatch_runs, sweep_runs, out, corners=tuple(CORNERS)):
@@ -751,22 +751,20 @@ def records(transfer_runs, model_runs, mismatch_runs, sweep_runs, out, corners=t
 
             # spectrum
             time, output = model_transient(folder, record["parameters"], settings)
-            found = spectrum(time, output, 1e3, 2e4, 0.02, 0.1)
-            worst_harmonic = max(20 * math.log10(max(found[f"h{k}"], 1e-30) / found["fundamental"]) for k in range(2, 6))
+            found = spectrum(time, output, 1e3, 2e4, 0.02, 0.1, harmonics=1)
             spectrum_lines = [f"Output spectrum of the model, {corner}, sample {sample}, 10 mV at 1 kHz with 100 mV "
                               "of common mode at 20 kHz, 100 ms, window 20 to 100 ms", "",
                               f"fundamental_v = {found['fundamental']:.6g}",
                               f"gain_db = {20 * math.log10(found['fundamental'] / 0.01):.4f}",
                               f"tone_residue_uv = {found['tone'] * 1e6:.4g}",
                               f"cmrr_20k_tran_db = {20 * math.log10(found['fundamental'] / 0.01 * 0.1 / found['tone']):.2f}"]
-            spectrum_lines += [f"h{k}_dbc = {20 * math.log10(max(found[f'h{k}'], 1e-30) / found['fundamental']):.1f}"
-                               for k in range(2, 6)]
-            spectrum_lines += ["", "The model's only nonlinearity is its output limit (vswing), which is not fitted, so the",
-                               "harmonics show that limit and not the linearity of the transistors."]
+            spectrum_lines += ["", "Harmonics are left out. The model's only nonlinearity is its output limit (vswing),",
+                               "which is not fitted, and its op-amps drive the network from ideal sources, so they",
+                               "would show that limit and not the linearity of the transistors."]
             (out / f"{corner}_spectrum.txt").write_text("\n".join(spectrum_lines) + "\n")
             summary.append(f"{corner:9}{sample:6}{worst:14.2f}{at_20k:11.2f}{carried_20k:17.2f}"
                            f"{at_20k - carried_20k:23.2f}{20 * math.log10(found['fundamental'] / 0.01):15.4f}"
-                           f"{found['tone'] * 1e6:14.3g}{worst_harmonic:16.1f}")
+                           f"{found['tone'] * 1e6:14.3g}")
         except MeasureError as error:
             failed = True
             (out / f"{corner}_rejection.txt").write_text("\n".join(lines + [f"FAILED: {error}"]) + "\n")

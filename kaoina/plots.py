@@ -1,6 +1,7 @@
 """Datasheet plots from the benches' run folders."""
 
 import csv
+import math
 import sys
 from pathlib import Path
 
@@ -11,7 +12,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 from kaoina import datasheet, loop, tail  # noqa: E402
-from kaoina.measure import MeasureError, amplitude_spectrum, read_wrdata  # noqa: E402
+from kaoina.measure import MeasureError, phasor, read_wrdata  # noqa: E402
 
 CORNERS = ("typ", "slow_cold", "slow_hot", "fast_cold", "fast_hot")
 COLOURS = dict(zip(CORNERS, ("k", "tab:blue", "tab:red", "tab:green", "tab:orange")))
@@ -268,13 +269,26 @@ def model_rejection(records, output):
     finish(figure, axes, output)
 
 
-def output_spectrum(waves_file, output, start=0.02, stop=0.1):
+def spectrum_levels(waves_file, shown, start, stop):
+    """{label: dBV peak} of the output at each frequency of shown, over whole periods from start to stop."""
     waves = read_wrdata(waves_file)
-    frequency, amplitude = amplitude_spectrum(waves["time"], waves["output"], start, stop)
-    shown = (frequency > 0) & (frequency <= 100e3)
+    if "output" not in waves:
+        raise MeasureError(f"{waves_file} has no column output")
+    return {label: 20 * math.log10(max(abs(phasor(waves["time"], waves["output"], frequency, start, stop)), 1e-12))
+            for label, frequency in shown.items()}
+
+
+def output_spectrum(waves_file, output, start=0.02, stop=0.1):
+    """The model's 1 kHz signal and 20 kHz tone residue; its harmonics are left out, since its output limit is not fitted."""
+    shown = {"1 kHz signal": 1e3, "20 kHz tone residue": 20e3}
+    levels = spectrum_levels(waves_file, shown, start, stop)
     figure, axes = plt.subplots(figsize=SIZE)
-    axes.semilogx(frequency[shown], 20 * np.log10(np.maximum(amplitude[shown], 1e-12)), linewidth=0.7)
-    axes.set_ylim(-200, 10)
+    axes.stem(list(shown.values()), list(levels.values()), bottom=-200)
+    for (label, frequency), level in zip(shown.items(), levels.values()):
+        axes.annotate(f"{label}, {level:.1f} dBV", (frequency, level), textcoords="offset points", xytext=(6, 4), fontsize=8)
+    axes.set_xscale("log")
+    axes.set_xlim(300, 100e3)
+    axes.set_ylim(-120, 10)
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("OUT - REF (dBV, peak)")
     axes.set_title("Model output, 10 mV at 1 kHz and a 100 mV tone at 20 kHz, typ", fontsize=10)

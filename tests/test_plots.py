@@ -10,7 +10,7 @@ from kaoina.measure import MeasureError
 
 CASES = Path(__file__).parent / "cases"
 GENERATED = ["plots_sweep/slow_hot_sample_0/cmrr_sweep.txt", "plots_sweep/slow_hot_sample_1/cmrr_sweep.txt",
-             "plots_garbled/slow_hot_sample_0/cmrr_sweep.txt"]
+             "plots_garbled/slow_hot_sample_0/cmrr_sweep.txt", "plots_model_waves.txt", "plots_model_waves_unnamed.txt"]
 
 
 # worst sample
@@ -72,3 +72,26 @@ def test_model_record_reads_its_table():
 def test_bad_model_records_fail(name, message):
     with pytest.raises(MeasureError, match=message):
         plots.read_rejection_record(CASES / "plots_model_record" / name)
+
+
+# model spectrum
+
+SHOWN = {"signal": 1e3, "tone": 20e3}
+
+
+def test_spectrum_levels_of_signal_and_tone():
+    levels = plots.spectrum_levels(CASES / "plots_model_waves.txt", SHOWN, 0.0, 2e-3)
+    assert levels["signal"] == pytest.approx(0.0, abs=0.01)
+    assert levels["tone"] == pytest.approx(-60.0, abs=0.1)
+
+
+def test_spectrum_levels_need_the_output_column():
+    with pytest.raises(MeasureError, match="output"):
+        plots.spectrum_levels(CASES / "plots_model_waves_unnamed.txt", SHOWN, 0.0, 2e-3)
+    with pytest.raises(MeasureError):
+        plots.spectrum_levels(CASES / "plots_model_waves_missing.txt", SHOWN, 0.0, 2e-3)
+
+
+def test_spectrum_plot_is_written(tmp_path):
+    plots.output_spectrum(CASES / "plots_model_waves.txt", tmp_path / "spectrum.png", 0.0, 2e-3)
+    assert (tmp_path / "spectrum.png").stat().st_size > 1000

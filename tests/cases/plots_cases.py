@@ -1,5 +1,6 @@
-"""Writes the plots_* rejection sweeps that tests/test_plots.py reads; edit this script, not them."""
+"""Writes the plots_* rejection sweeps and model waves that tests/test_plots.py reads; edit this script, not them."""
 
+import math
 import sys
 from pathlib import Path
 
@@ -24,7 +25,19 @@ def cases():
     files = {f"plots_sweep/{name}/cmrr_sweep.txt": sweep(rejection) for name, rejection in SAMPLES.items()}
     garbled = sweep(SAMPLES["slow_hot_sample_0"]).replace("e+01\n", "e+0x\n", 1)
     files["plots_garbled/slow_hot_sample_0/cmrr_sweep.txt"] = garbled
+    files["plots_model_waves.txt"] = waves(1.0, 1e-3, "output")
+    files["plots_model_waves_unnamed.txt"] = waves(1.0, 1e-3, "v(out)")
     return files
+
+
+def waves(signal, tone, column):
+    """2 ms of the model's output: signal volts at 1 kHz and tone volts at 20 kHz."""
+    lines = [f" time {column}"]
+    for k in range(1001):
+        time = k * 2e-6
+        value = signal * math.sin(2 * math.pi * 1e3 * time) + tone * math.cos(2 * math.pi * 2e4 * time)
+        lines.append(f" {time:.9e} {value:.12e}")
+    return "\n".join(lines) + "\n"
 
 
 def write(folder):
