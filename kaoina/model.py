@@ -91,9 +91,9 @@ def fit_sweep(frequency, response, floor=1.0):
 def second_pole(frequency, response):
     """fp2 from the sweep fit where |H| >= 3, or 10 times the unity frequency where that shows none.
 
-    Near the unity crossing the broken loop's sweep carries feedthrough from the network, and
-    at slow_cold it leaves less phase lag than one pole gives. We then place fp2 a decade
-    above the crossing, out of the band that the model is compared in.
+    Near the unity crossing the sweep carries feedthrough from the network, and it can leave
+    less phase lag than one pole gives. We then place fp2 a decade above the crossing, out of
+    the band that the model is compared in.
     """
     try:
         return fit_sweep(frequency, response, floor=3.0)[2]
@@ -519,7 +519,7 @@ def read_blocks(folder, found):
     blocks = {"network": network, "frequency": frequency,
               "gain_diff": sweeps["gain_diff"], "gain_cm": sweeps["gain_cm"]}
     for amp in AMPS:
-        fp2 = second_pole(frequency, sweeps[f"alone_{amp}"])
+        fp2 = second_pole(frequency, sweeps[f"open_{amp}"])
         a0, fp1, fp2, tz = fit_open_loop(frequency, sweeps[f"open_{amp}"], fp2)
         gain = open_loop(a0, fp1, fp2, frequency, tz)
         if amp == "a3":
