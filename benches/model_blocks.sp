@@ -24,16 +24,17 @@ vdiffn inn cn dc 0 ac 0 180
 xdut vdd 0 inp inn ref ibias out kaoina
 cload out 0 5p
 
-* open loop
+* closed-loop copy
 * Each op-amp's loop stays closed, and a series source between the network and its inverting
 * input drives the loop, so the op-amp keeps the in-circuit operating point and its gain is read
 * at its own pins. A break of 1 GH and 1 F made the ac matrix so ill-conditioned that A1's gain
-* at 10 kHz came out 1 % off once SPARSE had chosen its pivots at 1 Hz. A1 and A2 are run alone
-* for the shape of their gain, and together, so that their outputs move in common mode and each
-* sees R3 and R4 as in the circuit's common mode, for their gain at DC and at 20 kHz.
+* at 10 kHz came out 1 % off once SPARSE had chosen its pivots at 1 Hz. A1 and A2 are driven
+* together, so that their outputs move in common mode and each sees R3 and R4 as in the
+* circuit's common mode. Driven at in_ol instead, the copy gives each op-amp's common-mode
+* error at its pins with every coupling of the drawn core and the load of the network in place.
 ibias_ol ibias_ol 0 2u
 ribias_ol ibias_ol 0 100meg
-vin_ol in_ol 0 {vdd/2}
+vin_ol in_ol 0 dc {vdd/2} ac 0
 vref_ol refsrc_ol 0 {vdd/2}
 rref_ol refsrc_ol ref_ol 100
 xcore_ol vdd 0 ibias_ol in_ol in_ol fbp_a1 fbn_a2 outp_ol outn_ol vbp_ol vbc_ol core
@@ -61,19 +62,6 @@ vcm_a2 inp_cm2 0 dc {vdd/2} ac 0
 vfb_a2 fbk_cm2 out_cm2 dc 0 ac 0
 vcm_a3 inp_cm3 0 dc {vdd/2} ac 0
 vfb_a3 fbk_cm3 out_cm3 dc 0 ac 0
-
-* A3's common-mode error in its own difference stage
-* OUTP and OUTN are sources at their in-circuit levels. In common mode a current of
-* vcm/(R3N + R4N) flows from OUTN into A3's output, and A3 needs an input error to sink it
-* through its output impedance, which a follower never shows. The model's outputs are ideal,
-* so this error is fitted as part of A3's common-mode gain.
-xa3_dm vdd 0 difp_dm difn_dm out_dm vbp_cm vbc_cm opamp
-xnetwork_dm outp_dm outn_dm fbp_dm fbn_dm difp_dm difn_dm out_dm ref_dm 0 network
-xroutes_dm 0 outp_dm outn_dm fbp_dm fbn_dm difp_dm difn_dm out_dm vbp_cm vbc_cm routes
-cload_dm out_dm 0 5p
-vref_dm refsrc_dm 0 {vdd/2}
-rref_dm refsrc_dm ref_dm 100
-*@difference
 
 * network with every node held near mid-supply
 * The arms form a tree, so the eight pin currents give the seven resistances. A few tens of
@@ -104,13 +92,11 @@ let offset_a3 = v(out_cm3) - v(inp_cm3)
 *@tail
 write op.raw out_dc offset_a1 offset_a2 offset_a3 v(outp_nw) v(outn_nw) v(fbp_nw) v(fbn_nw) v(difp_nw) v(difn_nw) v(out_nw) v(ref_nw) i(vnw_outp) i(vnw_outn) i(vnw_fbp) i(vnw_fbn) i(vnw_difp) i(vnw_difn) i(vnw_out) i(vnw_ref) tail_op
 
-* differential gain, A1 open loop alone, A1 and A2 common mode together with their pins, Cf
-* The core's wiring couples A1 and A2 (the first stages' outputs, the mirrors and the tails
-* share tens of fF), so both take the common mode at once, as they do in the circuit.
-save out ref in_ol outp_ol fbp_a1 out_cm1 inp_cm1 out_cm2 inp_cm2 fbp_nw fbn_nw vnw_fbp#branch vnw_fbn#branch vcm_a1#branch vfb_a1#branch vcm_a2#branch vfb_a2#branch
+* differential gain, input pins of A1 and A2 together, Cf
+* The core's wiring couples A1 and A2, so both pins take the common mode at once.
+save out ref fbp_nw fbn_nw vnw_fbp#branch vnw_fbn#branch vcm_a1#branch vfb_a1#branch vcm_a2#branch vfb_a2#branch
 alter @vdiffp[acmag] = 0.5
 alter @vdiffn[acmag] = 0.5
-alter @vdrive_a1[acmag] = 1
 alter @vcm_a1[acmag] = 1
 alter @vfb_a1[acmag] = 1
 alter @vcm_a2[acmag] = 1
@@ -119,9 +105,6 @@ alter @vnw_outp[acmag] = 1
 alter @vnw_outn[acmag] = 1
 *@sweep
 let gain_diff = v(out) - v(ref)
-let alone_a1 = v(outp_ol) / (v(in_ol) - v(fbp_a1))
-let common_a1 = v(out_cm1) / v(inp_cm1)
-let common_a2 = v(out_cm2) / v(inp_cm2)
 let cf_p = imag(i(vnw_fbp)) / (2 * pi * frequency)
 let cf_n = imag(i(vnw_fbn)) / (2 * pi * frequency)
 let pin_plus_a1 = -i(vcm_a1)
@@ -129,46 +112,48 @@ let pin_minus_a1 = -i(vfb_a1)
 let pin_plus_a2 = -i(vcm_a2)
 let pin_minus_a2 = -i(vfb_a2)
 settype notype pin_plus_a1 pin_minus_a1 pin_plus_a2 pin_minus_a2
-write ac_1.raw gain_diff alone_a1 common_a1 common_a2 cf_p cf_n pin_plus_a1 pin_minus_a1 pin_plus_a2 pin_minus_a2
+write ac_1.raw gain_diff cf_p cf_n pin_plus_a1 pin_minus_a1 pin_plus_a2 pin_minus_a2
 
-* common-mode gain, A2 open loop alone, A3 common mode in its difference stage, A3's pins
-save out ref in_ol outn_ol fbn_a2 out_dm difp_dm difn_dm ref_dm vcm_a3#branch vfb_a3#branch
+* common-mode gain, each op-amp's common-mode error in the closed-loop copy, input pins of A3
+save out ref in_ol fbp_a1 fbn_a2 difp_ol difn_a3 outp_ol outn_ol out_ol ref_ol vcm_a3#branch vfb_a3#branch
 alter @vdiffp[acmag] = 0
 alter @vdiffn[acmag] = 0
 alter @vcmp[acmag] = 1
 alter @vcmn[acmag] = 1
-alter @vdrive_a1[acmag] = 0
-alter @vdrive_a2[acmag] = 1
+alter @vin_ol[acmag] = 1
 alter @vcm_a1[acmag] = 0
 alter @vfb_a1[acmag] = 0
 alter @vcm_a2[acmag] = 0
 alter @vfb_a2[acmag] = 0
 alter @vcm_a3[acmag] = 1
 alter @vfb_a3[acmag] = 1
-alter @vdm_outp[acmag] = 1
-alter @vdm_outn[acmag] = 1
 alter @vnw_outp[acmag] = 0
 alter @vnw_outn[acmag] = 0
 *@sweep
 let gain_cm = v(out) - v(ref)
-let alone_a2 = v(outn_ol) / (v(in_ol) - v(fbn_a2))
-let error_a3 = v(difp_dm) - v(difn_dm)
-let common_a3 = (v(difp_dm) + v(difn_dm)) / 2 - v(ref_dm)
-let output_a3 = v(out_dm) - v(ref_dm)
+let error_a1 = v(in_ol) - v(fbp_a1)
+let common_a1 = (v(in_ol) + v(fbp_a1)) / 2 - v(ref_ol)
+let output_a1 = v(outp_ol) - v(ref_ol)
+let error_a2 = v(in_ol) - v(fbn_a2)
+let common_a2 = (v(in_ol) + v(fbn_a2)) / 2 - v(ref_ol)
+let output_a2 = v(outn_ol) - v(ref_ol)
+let error_a3 = v(difp_ol) - v(difn_a3)
+let common_a3 = (v(difp_ol) + v(difn_a3)) / 2 - v(ref_ol)
+let output_a3 = v(out_ol) - v(ref_ol)
 let pin_plus_a3 = -i(vcm_a3)
 let pin_minus_a3 = -i(vfb_a3)
 settype notype pin_plus_a3 pin_minus_a3
-write ac_2.raw gain_cm alone_a2 error_a3 common_a3 output_a3 pin_plus_a3 pin_minus_a3
+write ac_2.raw gain_cm error_a1 common_a1 output_a1 error_a2 common_a2 output_a2 error_a3 common_a3 output_a3 pin_plus_a3 pin_minus_a3
 
 * A1 and A2 open loop together
 save in_ol outp_ol fbp_a1 outn_ol fbn_a2
 alter @vcmp[acmag] = 0
 alter @vcmn[acmag] = 0
+alter @vin_ol[acmag] = 0
 alter @vdrive_a1[acmag] = 1
+alter @vdrive_a2[acmag] = 1
 alter @vcm_a3[acmag] = 0
 alter @vfb_a3[acmag] = 0
-alter @vdm_outp[acmag] = 0
-alter @vdm_outn[acmag] = 0
 *@sweep
 let open_a1 = v(outp_ol) / (v(in_ol) - v(fbp_a1))
 let open_a2 = v(outn_ol) / (v(in_ol) - v(fbn_a2))
@@ -181,8 +166,7 @@ alter @vdrive_a2[acmag] = 0
 alter @vdrive_a3[acmag] = 1
 *@sweep
 let open_a3 = v(out_ol) / (v(difp_ol) - v(difn_a3))
-let alone_a3 = open_a3
-write ac_4.raw open_a3 alone_a3
+write ac_4.raw open_a3
 
 * input noise of each op-amp at unity feedback
 delete all

@@ -29,8 +29,8 @@ SWEEP = "ac dec 10 2 200meg"
 NOISE_SWEEP = "dec 3 10 10k"
 
 # block copies of each top-level instance in the block deck
-COPIES = {"xcore.": ("xcore_ol.", "xcore_cm."), "xa3.": ("xa3_ol.", "xa3_cm.", "xa3_dm."),
-          "xnetwork.": ("xnetwork_ol.", "xnetwork_nw.", "xnetwork_dm.")}
+COPIES = {"xcore.": ("xcore_ol.", "xcore_cm."), "xa3.": ("xa3_ol.", "xa3_cm."),
+          "xnetwork.": ("xnetwork_ol.", "xnetwork_nw.")}
 TAIL_DEVICES = tail.PAIR + tail.UNITS + (tail.CASCODE,)
 TAIL_PARAMETERS = ("gm", "gmb", "gds", "cjs", "cjd", "cgdol", "cdd")
 
@@ -172,12 +172,6 @@ def pin_capacitance(frequency, current, at=2e4):
     if not capacitance > 0:
         raise ModelError(f"an input pin draws {value:.3g} A/V at {at:g} Hz, no capacitance")
     return float(capacitance)
-
-
-def follower_error(frequency, gain, open_loop_gain):
-    """Common-mode error of an op-amp from its unity-feedback copy, whose output holds it times H / (1 + H)."""
-    frequency, gain = checked(frequency, gain, "common-mode gain")
-    return gain * (1 + 1 / np.asarray(open_loop_gain, complex))
 
 
 def stage_error(frequency, output, error, common, open_loop_gain):
@@ -353,10 +347,10 @@ def carried_sample(folder, header, netlist):
 
 
 # Nets of kaoina as the block copies name them
-COPY_NETS = {"outp": ("outp_ol", "out_cm1", "fbk_cm1", "outp_dm"), "outn": ("outn_ol", "out_cm2", "fbk_cm2", "outn_dm"),
-             "fbp": ("fbp_ol", "fbp_a1", "fbp_dm"), "fbn": ("fbn_ol", "fbn_a2", "fbn_dm"), "difp": ("difp_ol", "difp_dm"),
-             "difn": ("difn_ol", "difn_a3", "difn_dm"), "vbp": ("vbp_ol", "vbp_cm"), "vbc": ("vbc_ol", "vbc_cm")}
-BENCH_NETS = {"out": ("out_ol", "out_cm3", "fbk_cm3", "out_dm"), "ref": ("ref_ol", "ref_dm")}
+COPY_NETS = {"outp": ("outp_ol", "out_cm1", "fbk_cm1"), "outn": ("outn_ol", "out_cm2", "fbk_cm2"),
+             "fbp": ("fbp_ol", "fbp_a1"), "fbn": ("fbn_ol", "fbn_a2"), "difp": ("difp_ol",),
+             "difn": ("difn_ol", "difn_a3"), "vbp": ("vbp_ol", "vbp_cm"), "vbc": ("vbc_ol", "vbc_cm")}
+BENCH_NETS = {"out": ("out_ol", "out_cm3", "fbk_cm3"), "ref": ("ref_ol",)}
 
 
 def nodesets(voltages, flat_nets):
@@ -377,9 +371,9 @@ def nodesets(voltages, flat_nets):
                         continue
                 names = [f"{prefix}{inner}" for prefix in (f"{inside}{top}.", "xcore_ol.", "xcore_cm.")]
             elif top == "xa3":
-                names = [f"{prefix}{inner}" for prefix in (f"{inside}{top}.", "xa3_ol.", "xa3_cm.", "xa3_dm.")]
+                names = [f"{prefix}{inner}" for prefix in (f"{inside}{top}.", "xa3_ol.", "xa3_cm.")]
             elif top == "xnetwork":
-                names = [node, f"xnetwork_ol.{inner}", f"xnetwork_dm.{inner}"]
+                names = [node, f"xnetwork_ol.{inner}"]
         for name in names:
             found[name] = value
     return [f".nodeset v({name})={value:.9g}" for name, value in found.items()]
@@ -472,22 +466,11 @@ def noise_lines():
     return lines
 
 
-def difference_lines(voltages):
-    """Sources for OUTP and OUTN of A3's difference-stage copy at their levels in the schematic run."""
-    lines = []
-    for pin in ("outp", "outn"):
-        node = f"{transfer.DUT}.{pin}"
-        if node not in voltages:
-            raise ModelError(f"the schematic run has no voltage of {pin}")
-        lines.append(f"vdm_{pin} {pin}_dm 0 dc {voltages[node]:.9g} ac 0")
-    return lines
-
-
-def block_run(folder, header, cells, carried, found, starts, levels):
+def block_run(folder, header, cells, carried, found, starts):
     deck = folder / "blocks.sp"
     deck.write_text(fill(BLOCKS, {
         "*@header": [f'.include "{header}"'], "*@cells": [f'.include "{path}"' for path in cells],
-        "*@nodeset": starts, "*@difference": difference_lines(levels),
+        "*@nodeset": starts,
         "*@alter": block_alters(carried), "*@tail": tail_lines(found), "*@sweep": [SWEEP],
         "*@noise": noise_lines()}))
     outputs = ["op.raw", "tail.raw", "ac_1.raw", "ac_2.raw", "ac_3.raw", "ac_4.raw"] + [f"noise_{amp}.raw" for amp in AMPS]
@@ -521,11 +504,8 @@ def read_blocks(folder, found):
     for amp in AMPS:
         fp2 = second_pole(frequency, sweeps[f"open_{amp}"])
         a0, fp1, fp2, tz = fit_open_loop(frequency, sweeps[f"open_{amp}"], fp2)
-        gain = open_loop(a0, fp1, fp2, frequency, tz)
-        if amp == "a3":
-            common = stage_error(frequency, sweeps["output_a3"], sweeps["error_a3"], sweeps["common_a3"], gain)
-        else:
-            common = follower_error(frequency, sweeps[f"common_{amp}"], gain)
+        common = stage_error(frequency, sweeps[f"output_{amp}"], sweeps[f"error_{amp}"], sweeps[f"common_{amp}"],
+                             open_loop(a0, fp1, fp2, frequency, tz))
         if amp not in devices:
             raise ModelError(f"no tail devices of {amp} were read")
         resistance, capacitance, _ = tail.tail(devices[amp], f"{amp}'s tail")
@@ -538,7 +518,7 @@ def read_blocks(folder, found):
         blocks[amp] = {
             "cplus": pin_capacitance(frequency, sweeps[f"pin_plus_{amp}"]),
             "cminus": pin_capacitance(frequency, sweeps[f"pin_minus_{amp}"]),
-            "a0": a0, "fp1": fp1, "fp2": fp2, "tz": tz, "unity": unity_frequency(frequency, sweeps[f"alone_{amp}"]),
+            "a0": a0, "fp1": fp1, "fp2": fp2, "tz": tz, "unity": unity_frequency(frequency, sweeps[f"open_{amp}"]),
             "offset": op[f"offset_{amp}"], "acm": acm, "k1": k1, "k2": k2,
             "cmrr_own_20k_db": -20 * math.log10(abs(gain_at(frequency, common, 2e4))),
             "rss": resistance, "css": capacitance, "zero": zero,
@@ -582,7 +562,7 @@ def run(folder, header, netlist, temperature, vdd):
     plain, carried, voltages, core = carried_sample(folder, header, netlist)
     found = tail_pieces(core)
     cells = [Path(netlist), transfer.TOP]
-    blocks = block_run(folder, plain, cells, carried, found, nodesets(voltages, core["flat_nets"]), voltages)
+    blocks = block_run(folder, plain, cells, carried, found, nodesets(voltages, core["flat_nets"]))
     fitted = parameters(blocks)
     shown = figures(fitted, blocks)
 

@@ -130,16 +130,6 @@ def test_common_mode_fit_refuses_a_sweep_short_of_20k():
         model.fit_common_mode(GRID[:30], np.full(30, 1e-6 + 0j))
 
 
-def test_follower_error_takes_out_the_loop():
-    # a follower with open-loop gain H holds the error Q as Q H / (1 + H)
-    gain = two_poles(4.5e4, 30.0, 1e7, frequency=GRID)
-    error = 3e-6 + 1e-10j * GRID
-    found = model.follower_error(GRID, error * gain / (1 + gain), gain)
-    assert found == pytest.approx(error, rel=1e-12)
-    assert abs(found[40] - error[40]) < 1e-3 * abs(error[40])
-    assert abs(model.follower_error(GRID, error, gain)[40] - error[40]) > 0.01 * abs(error[40])
-
-
 def test_stage_error_from_the_pins():
     # out = H (e + Q vc) in a closed loop, with vc = 0.8 of the source
     gain = two_poles(4.5e4, 30.0, 1e7, frequency=GRID)
@@ -160,13 +150,6 @@ def test_pin_capacitance_from_the_current_per_volt():
     assert model.pin_capacitance(GRID, 2.2e-12 * s) == pytest.approx(2.2e-12, rel=1e-9)
     with pytest.raises(ModelError, match="no capacitance"):
         model.pin_capacitance(GRID, -1.1e-12 * s)
-
-
-def test_difference_sources_at_the_schematic_levels():
-    lines = model.difference_lines({"xdut.outp": 1.80207, "xdut.outn": 1.79799, "out": 1.8185})
-    assert lines == ["vdm_outp outp_dm 0 dc 1.80207 ac 0", "vdm_outn outn_dm 0 dc 1.79799 ac 0"]
-    with pytest.raises(ModelError, match="outn"):
-        model.difference_lines({"xdut.outp": 1.8})
 
 
 def test_sweep_fit_ignores_the_rise_above_the_crossing():
