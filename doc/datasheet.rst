@@ -141,7 +141,7 @@ corner. A row over mismatch takes the worst of 30 fixed-seed samples at each
 corner first. The limit is the specification's, and the binding row that sets it
 is named where there is one. The view says whether the figure comes from the
 extracted core (with A3 and the network schematic, since they are not drawn) or
-from the schematic throughout. Only the model's agreement row comes from the model. The runs are
+from the schematic throughout. Only the model's agreement rows come from the model. The runs are
 listed under `Runs`_.
 
 .. list-table::
@@ -372,6 +372,22 @@ listed under `Runs`_.
      - at most 0.3
      - model
      - CI model
+   * - Model against transistors, differential gain at 1 kHz, worst of 30 samples, present fit
+     - 0.009
+     - 0.013
+     - 0.021
+     - dB
+     - at most 0.3
+     - model
+     - model sim
+   * - Model against transistors, CMRR at 20 kHz, worst of 30 samples, present fit
+     - 0.34
+     - 0.44
+     - 0.51
+     - dB
+     - at most 1
+     - model
+     - model sim
    * - Supply current, including the gain network and IBIAS
      -
      - 49.6
@@ -509,8 +525,10 @@ Model figures
 ~~~~~~~~~~~~~
 
 The Verilog-A model (doc/model.rst) is fitted to each sample in the model bench and
-agrees with the transistors on the differential gain at 1 kHz within 0.014 dB at
-every corner over 30 samples (row model_gain, at most 0.3 dB, CI run). ``make
+agrees with the transistors on the differential gain at 1 kHz within 0.021 dB and on
+the rejection at 20 kHz within 0.51 dB at every corner over 30 samples (rows model_gain
+and model_cmrr_20k, ``signoff sim -j 2 signoff/kaoina.toml model --samples 30``, model
+against extracted core). ``make
 model-records`` takes each corner's worst sample, the one with the least 20 kHz
 rejection once the schematic samples are carried to the extracted core, and runs its
 model from 1 Hz to 1 MHz and through a 100 ms transient (runs/model_records/).
@@ -560,10 +578,11 @@ model from 1 Hz to 1 MHz and through a 100 ms transient (runs/model_records/).
      - 39.992 dB
      - 555 uV
 
-At the worst samples the model reads 0.9 to 2.1 dB above the transistors at 20 kHz.
-Over all samples its 20 kHz rejection is a looser match, and in 1 to 11 of the 30
-samples of a corner it differs by more than 5 dB (doc/model.rst), so the model's
-curves are a record of the worst sample and not a prediction for any other. The
+The plot and the table come from the fit before the changes in the design notes
+(section "Model rejection above 30 kHz and in single samples") and have not been remade.
+There the model read 0.9 to 2.1 dB above the transistors at 20 kHz at the worst samples,
+and in 1 to 11 of the 30 samples of a corner it differed by more than 5 dB. With the
+present fit no sample differs by more than 0.51 dB at 20 kHz or 1.0 dB at 100 kHz. The
 tail zero that the model carries is 1/(2 pi R_SS C_SS) from each op-amp's operating
 point, 127.6 Hz on the nominal schematic at typ, as ``make opamp-cmrr`` measures it.
 
@@ -574,9 +593,10 @@ point, 127.6 Hz on the nominal schematic at typ, as ``make opamp-cmrr`` measures
 
 The 20 kHz tone leaves 491 to 729 uV at OUT over the corners, 83 to 86 dB of
 rejection in the transient.
-The harmonics in the spectrum (62 to 68 dB below the fundamental) come from the
-model's output limit, which is not fitted, and say nothing about the circuit's
-linearity. The transistors' own distortion is in the characteristics above.
+The harmonics in this plot (62 to 68 dB below the fundamental) come from the model's
+output limit, which is not fitted, and say nothing about the circuit's linearity. The
+records now leave them out, and ``make model-plots`` shows only the signal and the tone
+residue. The transistors' own distortion is in the characteristics above.
 
 Noise
 -----
@@ -643,6 +663,11 @@ network as schematics. The ``make`` targets ran in this tree with
      - model
      - The model bench of the same CI run, fitted to each sample of the
        extracted core (row model_gain).
+   * - model sim
+     - model
+     - ``signoff sim -j 2 signoff/kaoina.toml model --samples 30`` on the present
+       fit, against the extracted core with each sample carried (rows model_gain
+       and model_cmrr_20k). Not yet a CI run.
    * - model-records
      - model
      - ``make model-records`` and ``make model-plots``: the model of each

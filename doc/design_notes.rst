@@ -451,3 +451,89 @@ fast_hot   3      84.42         82.28         39.9920       555
 The row model_gain held at every corner, with a worst of 0.014 dB (fast_hot) over the
 30 samples of each corner. The figures at typ, slow_cold and slow_hot moved by no more
 than 0.02 dB and 2 uV from the run before the fix.
+
+Model rejection above 30 kHz and in single samples
+--------------------------------------------------
+
+With the fit above, the model's rejection left the transistors' above 30 kHz (at
+fast_hot sample 3 near 100 kHz it read 82.3 dB where the transistors gave 67.5 dB), and
+in 1 to 11 of the 30 samples of a corner it missed their 20 kHz rejection by more than
+5 dB. We took fast_hot sample 2, whose model read 82.3 dB at 20 kHz against 105.6 dB on
+the transistors, and rebuilt the front end in Python from the block sweeps, once with
+the fitted op-amps and once with the measured ones. The faults below turned up one after
+the other, and the block deck and the model now carry a fix for each.
+
+*Ill-conditioned open loop.* The broken loop (1 GH to the network and 1 F to a source)
+gave A1 an open-loop gain at 10 kHz of -1.46 - 136.16j in the bench's sweep and
+0.015 - 137.26j in the same deck swept from 1 kHz. SPARSE keeps the pivot order that it
+chose at the first frequency, and with elements of 1e9 H and 1 F the order chosen at 1 Hz
+loses about 1 % of A1's gain between 1 kHz and 100 kHz. Since fp1 and tz are solved at
+20 kHz, the fitted A1 and A2 then differed by 0.69 % at every frequency where the
+transistors differ by 0.04 %. A2 and A3 happened to keep their digits. The loops now stay
+closed and a series source between the network and each inverting input drives them, so
+the deck holds no extreme element, and the gain is read at the op-amp's pins as
+v(out)/(v+ - v-). A3's gain at DC moved from 75 dB to 93 dB with this, the same as A1 and
+A2, which share its cell and load.
+
+*Feedthrough above the crossing.* The first run with the series sources failed in all 5
+samples at fast_hot ("open-loop fit has a coefficient that is not positive"). Above
+20 MHz the network's feedthrough lifts the closed-loop reading of the gain past 3 again
+(3.95 at 200 MHz), and those points entered the fit of the second pole. The fit now uses
+only the points below the first one under the floor.
+
+*A1 and A2 coupled in the drawn core.* The extraction couples the two op-amps' first
+stages (41 fF), mirrors (85 fF) and tails (a few fF each to the other's inputs), and the
+unity-feedback copy drove one op-amp's common mode at a time. Driving both together, and
+with the series sources, sample 2 read 96.9 dB against 105.6 dB.
+
+*A3's error depends on its stage.* With the front end's node voltages and the fitted
+gains, A3's common-mode error in the circuit came out as +1.35e-5 at 100 Hz, rising as
+j 1.35e-5 per kHz, where its unity-feedback copy gave -7.85e-6 and almost no rise. In the
+difference stage the common mode drives vc/(R3N + R4N), 2.2 uA per volt, from OUTN into
+OUT, and A3 needs an input error to sink it through its output impedance. Above the
+dominant pole that error is i s Cc/(gm1 gm6), which gives the measured rise for Cc near
+8 pF. A copy of A3 with R3 and R4 alone reproduced the circuit's figure, and with A3's
+error taken from such a copy sample 2 read 110.5 dB against 105.6 dB and the other four
+samples of fast_hot came within 0.8 dB.
+
+*Input capacitance.* In the 30 samples at typ, 11 still missed by more than 1 dB (worst
+5.4 dB, sample 25 at 98.2 dB). Every op-amp input draws about 1.07 to 1.12 pF in common
+mode (the pair's gate to its well in weak inversion, with the pin's wiring). The network
+drives FBP and FBN through R2, so OUTP runs about 3 % ahead of FBP at 16 kHz, and a few
+fF between A1 and A2 turn that into a differential signal. With the op-amps' error and
+gain taken from the circuit the rebuilt front end still missed by 5 dB, so the missing
+part lay in the network's nodes. Removing the bridge's 2.5 kOhm source moved the
+transistors' figure by 1.6 dB at 16 kHz, while ideal resistors in place of the rppd
+strings moved it by less than 0.1 dB. The model's pins now have a capacitance to ground
+each, fitted from the current that they draw in the unity-feedback copies. The first 5
+samples at typ then came within 0.8 dB (sample 2 from 3.6 dB to 0.8 dB), and 149 of the
+150 samples within 1 dB.
+
+*Second pole from the runs alone.* At fast_hot sample 3 the model still read 74.7 dB at
+100 kHz against 67.5 dB. fp2 came from each op-amp driven alone, where A1 showed a pole
+at 1.0 MHz and A2, whose output then drives R3N into A3's virtual ground, showed none and
+was given 10.7 MHz, so the two differed above 20 kHz although their gains there agreed.
+Taken from the run that drives both, fp2 is 0.89 and 0.91 MHz, and the model reads
+68.3 dB at 100 kHz. Refitted from the saved sweeps of all 150 samples, the worst
+difference at 100 kHz fell from 3.8 to 8.3 dB to 1.3 to 1.5 dB a corner.
+
+*The last sample at a notch.* fast_hot sample 2 still missed by 1.20 dB (104.4 dB
+against 105.6 dB, where the front end's common-mode gain nearly cancels). Read from the
+circuit, the real part of A1's error less A2's at 20 kHz was 2.94e-6, and the followers
+gave 3.43e-6. The followers hold their outputs still while the circuit moves them with
+the common mode, and the 15 % were not traced further. The closed-loop copy already
+holds the circuit's loads and couplings, so each op-amp's error is now read at its pins
+there with the copy's input driven in common mode. The followers now serve only the
+pins, the offset and the noise, and the difference-stage copy has gone. Since the gain is
+fitted exact at 2 Hz and 20 kHz, the error read at those two points does not depend on
+the gain's fit. Sample 2 then read 105.1 dB, within 0.51 dB.
+
+*Output limit not fitted.* A DC sweep of the front end at fast_hot sample 2 to several
+times full scale shows why the harmonics of the model mean nothing. A3's output stays
+within 0.5 % of the straight line up to 1.5 V about REF and then clips hard at +1.755 V
+and -1.798 V, and A3's incremental gain at +1 V is 21 % below the one at rest, but 2.5 %
+above it at -1 V. A1's gain at that sample, loaded by R2 and Rg in differential mode, is
+2.4 times below its gain with the common-mode load at rest and 3.7 times below at 1.17 V.
+A fitted limit would therefore need outputs whose gain depends on the load, which the
+model does not have. The harmonics are left out of the model's records and plot, and the
+transistors' distortion stays with the transient bench.

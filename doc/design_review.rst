@@ -220,17 +220,19 @@ and A3 and the network are schematic, unless a row says otherwise.
      - Row model_gain at every corner over 30 samples, and the model
        bench's rejection figures beside the transistors'.
    * - 19
-     - The model's front-end rejection at 20 kHz differs from the
+     - The model's front-end rejection at 20 kHz differed from the
        transistors' by more than 5 dB in 1 (typ) to 11 (fast_hot) of the 30
-       samples, mostly reading low, where the transistors give 84 to 107
-       dB. At each corner's worst carried sample it reads 0.9 to 2.1 dB
-       high.
+       samples, and above 30 kHz it left them (82.3 dB against 67.5 dB at
+       100 kHz, fast_hot sample 3).
      - Degrades the model
-     - Not found. The worst samples, which the model must carry, agree
-       within 2.1 dB, and doc/model.rst states the spread.
-     - The model bench prints cmrr_20k_model_db and
-       cmrr_20k_transistor_db for every sample. ``make model-records``
-       (runs/model_records/).
+     - Five causes, each fixed in the fit or the model (design notes, "Model
+       rejection above 30 kHz and in single samples"): an ill-conditioned
+       loop break, the coupling of A1 and A2 in the drawn core, A3's error
+       under the network's common-mode current, the input pins'
+       capacitance, and the second pole taken from runs of one op-amp alone.
+     - Row model_cmrr_20k, the model's 20 kHz rejection within 1 dB of the
+       transistors' for 30 carried samples at every corner, and
+       tests/test_model.py with a planted missing pin capacitance.
    * - 20
      - The model's 100 ms transient stopped at 24 ns with "Timestep too
        small" at fast_cold and gave no output at fast_hot. Its open-loop

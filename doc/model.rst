@@ -21,12 +21,20 @@ For each op-amp, with v+ and v- its inputs and s the Laplace variable:
    v1 = a0 ((1 + s tz) e + ec) / (1 + s/w1)
    v2 = v1 / (1 + s/w2)
    v(out) = v(REF) + vswing tanh(v2 / vswing), through ro
+   i(v+) = cplus s v+,  i(v-) = cminus s v-
 
 with wz = 2 pi fz, w1 = 2 pi fp1 and w2 = 2 pi fp2. The input noise vn has the density
-en^2 (1 + fc/f). The term acm (1 + s/wz) is the common-mode gain of the tail, which rises
+en^2 (1 + fc/f). Each input pin has its common-mode capacitance to ground, about 1.1 pF,
+which is mostly the input pair's gate to its well in weak inversion. The feedback network
+drives FBP and FBN through R2, so a difference of a few fF between A1 and A2 shows in the
+front end's rejection at 20 kHz. The term acm (1 + s/wz) is the common-mode gain of the tail, which rises
 above its zero fz = 1/(2 pi R_SS C_SS). The terms k1 and k2 hold the part of the
 op-amp's own common-mode gain that the tail does not explain (see the design notes,
-section on the model's common-mode gain).
+section on the model's common-mode gain). The outputs are ideal sources, so an op-amp's
+gain does not change with its load. Each op-amp is therefore fitted in a closed-loop copy
+of the front end, under the load that matters for the rejection: A1 and A2 with their
+outputs moving together, and A3 with the common-mode current that flows from OUTN through
+R3N and R4N into its output.
 
 The open-loop zero acts on the differential error e only, and the common-mode error ec
 is added behind it. Because vc holds the inverting input, which is a node of the loop,
@@ -59,6 +67,7 @@ fz             Hz     tail zero, 1/(2 pi R_SS C_SS)
 k1, k2         s, s^2 rising common-mode terms beyond the tail
 en             V/rtHz white input noise
 fc             Hz     flicker corner of the input noise
+cplus, cminus  F      capacitance of the non-inverting and inverting input to ground
 ro             Ohm    output resistance (10 Ohm, not fitted)
 vswing         V      output swing about REF (1.55 V, not fitted)
 r2p ... r4n    Ohm    network arms
@@ -77,24 +86,35 @@ operating point that the block runs start from as nodesets. Without a seed nothi
 carried.
 
 One ngspice run (benches/model_blocks.sp) then holds four circuits on one supply: the
-whole front end in the bench of benches/mismatch.sp, a copy with the loops broken at the
-op-amps' inverting inputs (1 GH to the network and 1 F to a source), a copy with each
-op-amp at unity feedback as in benches/opamp_cmrr.sp, and the network with its pins held.
-From that run:
+whole front end in the bench of benches/mismatch.sp, a closed-loop copy of it with a
+series source between the network and each op-amp's inverting input, a copy of the core
+and of A3 at unity feedback as in benches/opamp_cmrr.sp, and the network with its pins
+held. The ac sweep runs from 2 Hz to 200 MHz at 10 points a decade, so 20 kHz is one of
+its points. From that run:
 
-- a0, fp1, fp2 and tz come from the open-loop gains. fp2 comes from a least-squares fit
-  of the op-amp run alone, H (c0 + c1 s + c2 s^2) = 1 + tz s, over the points with a gain
-  of 3 or more. Where those show no second pole, fp2 is ten times the unity frequency.
-  For A1 and A2, a0 is then the gain at 1 Hz with both driven together, and fp1 and tz
-  are solved so that the model is exact at 20 kHz. A3 takes all four from its own run. With W = a0 / (H (1 + j f/fp2)) at f = 20 kHz,
-  tz = (Re W - 1) / (Im W 2 pi f) and fp1 = f / (Im W + 2 pi f tz Re W).
+- a0, fp1, fp2 and tz come from the open-loop gains v(out)/(v+ - v-), read at the pins
+  of the closed-loop copy while the series sources drive the loops, A1's and A2's
+  together so that their outputs move in common mode. fp2 comes from a least-squares fit
+  H (c0 + c1 s + c2 s^2) = 1 + tz s over the points below the first one with a gain
+  under 3 (far above the crossing the network's feedthrough lifts the reading again).
+  Where those show no second pole, fp2 is ten times the unity frequency. a0 is then the
+  gain at 2 Hz, and fp1 and tz are solved so that the model is exact at 20 kHz. With
+  W = a0 / (H (1 + j f/fp2)) at f = 20 kHz, tz = (Re W - 1) / (Im W 2 pi f) and
+  fp1 = f / (Im W + 2 pi f tz Re W).
 - vos is v(out) - v(in) at unity feedback in the operating point.
-- acm, k1 and k2 come from a + b s + c s^2 fitted up to 30 kHz to the unity-feedback
-  common-mode gain times (1 + s tz), with acm = a, k1 = b - a/wz and k2 = c. The factor
-  takes out the open-loop zero, which divides ec at the follower's output because ec
-  enters behind it.
+- The common-mode error of each op-amp is (v(out)/H - e)/vc at its pins in the
+  closed-loop copy with its input driven in common mode, where e is v+ - v- and vc the
+  pins' mean against REF. The copy holds every coupling of the drawn core between A1 and
+  A2 and the currents that the network draws from the outputs.
+- acm, k1 and k2 come from a + b s + c s^2 made exact at 2 Hz and at 20 kHz for that
+  error times (1 + s tz), with acm = a, k1 = b - a/wz and k2 = c. The factor takes out the
+  open-loop zero, which the error enters behind. Since H is exact at the same two points,
+  the error there does not depend on the fit of the gain.
 - fz comes from R_SS and C_SS read from the operating point with the formula of
   kaoina/tail.py, summed over the extracted pieces of each tail device.
+- cplus and cminus come from the imaginary part at 20 kHz of the current that each pin of
+  the unity-feedback copies draws per volt of common mode, A1's and A2's four pins driven
+  together.
 - en and fc come from en^2 + en^2 fc/f fitted to the .noise input density from 10 Hz to
   10 kHz.
 - The seven resistances come from the held network's pin currents in the operating
@@ -104,54 +124,73 @@ The bench prints the parameters with their units in the names (``a0_a1_db``,
 ``fz_tail_a1_hz``, ``rss_a1_mohm``, ``noise_white_a1_nv``, ``g1``, ``g2`` and so on),
 the transistors' and the model's gain at 1 kHz, and both views' rejection at DC and at
 20 kHz. The row model_gain takes ``gain_error_db``, the difference of the two gains at
-1 kHz. The parameters and the transistors' rejection sweep are saved as parameters.json
+1 kHz, and the row model_cmrr_20k takes ``cmrr_20k_error_db``, the difference of the two
+rejections at 20 kHz, both over 30 carried samples at every corner. The row
+model_gain_nominal takes ``gain_error_db`` from one run a corner without mismatch, where
+the same bench fits the model to the nominal transistors and carries nothing. The parameters and the transistors' rejection sweep are saved as parameters.json
 in each run's folder.
 
 Results
 -------
 
-The figures below are from ``signoff sim -j 2 signoff/kaoina.toml model --corner CORNER
---samples 30`` on the extracted core, with A3 and the network as schematics. Each sample's
-model is fitted to that sample and compared with the transistors of that sample.
+The figures below are from ``signoff sim -j 2 signoff/kaoina.toml model --samples 30``,
+model against the extracted core, with A3 and the network as schematics. Each sample's
+model is fitted to that sample and compared with the transistors of that sample. The
+differences, in dB, are the model's figure less the transistors', and the medians are of their
+magnitude.
 
-========== ============ ================= ================= ============= ============= ============
-Corner     gain_error   20 kHz rejection  DC rejection,     lowest 20 kHz model at that tail zero
-           worst (dB)   model less        model less        on            sample (dB)   fz (Hz)
-                        transistors,      transistors,      transistors
-                        median (range)    median (range)    (dB)
-========== ============ ================= ================= ============= ============= ============
-typ        0.0086       1.4 (-7.4, 4.2)   0.3 (-8.7, 3.6)   82.2          83.6          124 to 137
-slow_cold  0.0061       0.9 (-18.6, 2.1)  0.2 (-16.9, 2.3)  82.6          83.5          147 to 161
-slow_hot   0.0111       1.6 (-29.8, 6.0)  0.3 (-3.1, 8.5)   80.1          81.6          165 to 181
-fast_cold  0.0079       1.5 (-12.2, 3.3)  0.3 (-2.6, 8.0)   84.5          85.9          116 to 127
-fast_hot   0.0140       3.5 (-27.7, 10.7) 0.5 (-12.1, 16.4) 82.3          84.4          122 to 135
-========== ============ ================= ================= ============= ============= ============
+========= ========== ================== ================== ================= ==========
+Corner    gain_error 20 kHz rejection   DC rejection       100 kHz rejection tail zero
+          worst (dB) median (range)     median (range)     median (range)    fz (Hz)
+========= ========== ================== ================== ================= ==========
+typ       0.013      0.07 (-0.44, 0.30) 0.01 (-0.01, 0.02) 0.20 (-0.3, 0.8)  122 to 139
+slow_cold 0.009      0.09 (-0.42, 0.37) 0.01 (-0.10, 0.02) 0.23 (-0.2, 0.8)  145 to 163
+slow_hot  0.016      0.15 (-0.13, 0.42) 0.02 (0.01, 0.05)  0.23 (-0.3, 0.9)  163 to 182
+fast_cold 0.012      0.09 (-0.34, 0.26) 0.01 (0.00, 0.02)  0.19 (-0.4, 0.8)  112 to 129
+fast_hot  0.021      0.12 (-0.51, 0.39) 0.02 (-0.01, 0.03) 0.25 (-0.4, 1.0)  118 to 137
+========= ========== ================== ================== ================= ==========
 
-The row model_gain (at most 0.3 dB) held for all 150 samples. The gain error is nearly
-the same in every sample of a corner (the model reads high), so it is a difference
-between the model's structure and the circuit rather than a result of each sample's fit.
-We have not traced it. The medians are of the magnitude of the
-difference. The lowest 20 kHz rejection on the transistors was sample 3 at every corner,
-and there the model read 0.9 to 2.1 dB high.
+All three rows held: model_gain (at most 0.3 dB) with a worst of 0.021 dB at fast_hot,
+model_cmrr_20k (at most 1 dB) with a worst of 0.51 dB at fast_hot sample 2, where the
+transistors give 105.6 dB, and model_gain_nominal with 0.009 to 0.020 dB. The gain error
+is nearly the same in every sample of a corner (the model reads high), so it lies in the
+model's structure rather than in each sample's fit. We have not traced it. It grew from
+0.014 dB when A3's gain at DC, which the old loop break read as 75 dB, became 93 dB.
 
-The 20 kHz rejection of the model is not a close match in every sample. It differed by
-more than 5 dB in 1 (typ) to 11 (fast_hot) of the 30 samples, at transistor rejections
-from 84 to 107 dB, mostly with the model reading low. What the model misses in those
-samples we have not found, so its rejection curves are records of a fitted model and not
-a substitute for the transistor benches.
+The lowest 20 kHz rejection on the transistors was sample 3 at every corner (80.1 dB at
+slow_hot to 84.5 dB at fast_cold), and there the model read 0.09 to 0.17 dB high at
+20 kHz and 0.3 to 0.8 dB high at 100 kHz. Without mismatch (the nominal runs of row
+model_gain_nominal) the model's 20 kHz rejection was within 0.19 dB of the transistors'
+94.8 to 98.4 dB at every corner.
 
-On the nominal schematic at typ the model gave 125.6 dB at 20 kHz where the transistors
-gave 102.1 dB (a run of ``python3 -m kaoina.model`` on the schematic cells with the
-nominal header). Without mismatch the common mode reaches the transistors' output through
-paths that the model does not hold, so its rejection is meant for the mismatch samples
-that the rows judge and not for the ideal circuit.
+Before the fixes in the design notes (section "Model rejection above 30 kHz and in single
+samples"), the same command on the previous fit gave:
 
-On the nominal schematic at typ the model carries a tail zero of 127.6 Hz from
+========== =========== ============ ============ ===========================
+Corner     20 kHz      20 kHz off   20 kHz off   100 kHz, sample 3,
+           worst (dB)  by over 1 dB by over 5 dB model and transistors (dB)
+========== =========== ============ ============ ===========================
+typ        7.4         22           1            68.1 and 67.6
+slow_cold  18.6        12           4            70.3 and 67.8
+slow_hot   29.8        20           6            60.2 and 64.9
+fast_cold  12.2        21           3            74.6 and 70.1
+fast_hot   27.7        26           11           82.3 and 67.5
+========== =========== ============ ============ ===========================
+
+and now no sample is off by more than 0.51 dB at 20 kHz or 1.0 dB at 100 kHz.
+
+On the nominal extracted core at typ the model carries a tail zero of 130.8 Hz
+(R_SS = 9224 MOhm, C_SS = 131.9 fF), and on the nominal schematic 127.6 Hz from
 R_SS = 9224 MOhm and C_SS = 135.3 fF, the figures of ``make opamp-cmrr``
-(runs/opamp_cmrr.txt). On the nominal extracted core the same formula gives 130.8 Hz
-(R_SS = 9224 MOhm, C_SS = 131.9 fF), because the extracted pieces carry other junction
-areas than the kit computes for the schematic devices. The extracted wiring capacitance on the tail node is not
-part of the formula.
+(runs/opamp_cmrr.txt). The extracted pieces carry other junction areas than the kit
+computes for the schematic devices, and the extracted wiring capacitance on the tail node
+is not part of the formula.
+
+The model's output limit is not fitted, and its harmonics are left out of the records.
+A DC sweep of the transistor front end (design notes, same section) shows A3 clipping
+within 45 mV of the rails at 3.6 V and A1's gain changing threefold with its load, which
+a model with ideal outputs cannot follow. vswing only keeps the model's output within the
+supply in an overload, and the transistors' distortion is the transient bench's.
 
 Make targets
 ------------
@@ -170,15 +209,17 @@ of the transfer bench and runs the model with that sample's parameters. It write
 each corner, CORNER_rejection.txt (the model's rejection from 1 Hz to 1 MHz beside the
 carried transistors' sweep from the model bench, and the mismatch and cmrr_sweep benches'
 points of that sample number) and CORNER_spectrum.txt (a 100 ms transient with 10 mV at
-1 kHz and 100 mV of common mode at 20 kHz, its fundamental, tone residue and harmonics).
+1 kHz and 100 mV of common mode at 20 kHz, its fundamental and tone residue).
 summary.txt has one line per corner. The tone residue is a model figure of the sample's
-rejection. The harmonics are not a linearity figure, because the model's only
-nonlinearity is the unfitted output limit vswing. A failed corner is written down with
-its error and the target exits non-zero. Note that the mismatch and cmrr_sweep benches run the
+rejection. The harmonics are left out, because the model's only nonlinearity is the
+unfitted output limit vswing. A failed corner is written down with its error and the
+target exits non-zero. Note that the mismatch and cmrr_sweep benches run the
 extracted core with the kit's own draws, which are other deviations than the carried
 sample, so those points are for orientation only.
 
-In the last run of ``make model-records`` (model, extracted core, sample 3 at every
-corner) the model's rejection at 20 kHz read 0.9 to 2.1 dB above the carried transistors'
-at every corner. The transient ran at all five corners and gave a gain of 39.99 to
-40.00 dB and a tone residue of 491 to 729 uV (runs/model_records/summary.txt).
+The records in runs/model_records/ and the plots doc/plots/model_rejection.png and
+doc/plots/spectrum.png are still those of the fit before the fixes above and have not
+been remade. In that run of ``make model-records`` (model, extracted core, sample 3 at
+every corner) the model's rejection at 20 kHz read 0.9 to 2.1 dB above the carried
+transistors' at every corner, and the transient gave a gain of 39.99 to 40.00 dB and a
+tone residue of 491 to 729 uV (runs/model_records/summary.txt).

@@ -38,11 +38,19 @@ The figures below come from the CI run of commit e7404ec on a fresh clone (`.ci/
 | pm_core, each op-amp of the core alone (signoff/core.toml) | stability_core | at least 55 deg | 61.7 deg | | fast_hot |
 | model_gain, model against transistors, 30 samples (model) | model | within 0.3 dB | 0.014 dB | | fast_hot |
 
+The model's fit has since changed (doc/model.rst), and its rows were rerun with `signoff sim -j 2 signoff/kaoina.toml model --samples 30` (model against the extracted core, not a CI run):
+
+| Row | Limit | Model against extracted core | Where |
+|---|---|---|---|
+| model_gain, gain at 1 kHz, 30 samples | within 0.3 dB | 0.021 dB | fast_hot sample 17 |
+| model_cmrr_20k, rejection at 20 kHz, 30 samples | within 1 dB | 0.51 dB | fast_hot sample 2 |
+| model_gain_nominal, gain at 1 kHz without mismatch | within 0.3 dB | 0.020 dB | fast_hot |
+
 A3 is schematic in both views, so its margins differ only by the extracted load on OUTP and OUTN. The transfer rows need the two views at once: the schematic row checks that the deviations read from a kit-drawn sample, applied by device name, repeat its 20 kHz rejection, and the extracted rows apply the same deviations to every extracted piece of each device. The extracted core's own kit-drawn samples (row cmrr_20k) are other draws, because the kit draws deviations per instance.
 
 `signoff run signoff/core.toml` gives SIGNOFF PASS for the drawn core: DRC clean, LVS with 53 devices and 11 ports matched, 3170 fF of extracted wiring, 247 um by 199 um (49,209 um^2), and the planted layout fault (the Miller capacitors' plates swapped, tests/cases/faults/swapped_miller_plates.patch) caught by LVS. Note that signoff's table marks the rows of signoff/kaoina.toml "met on the schematic" although the core it simulates is the Magic extraction. `.ci/run` checks the header of that netlist after the run, and the item stays open in signoff/pending under a 'tool:' reason.
 
-`.ci/run` prints the time of each configuration. On a fresh clone on 8 cores signoff/core.toml took 10 s and signoff/kaoina.toml 1050 s (473 s for the rows and 577 s for the two circuit faults, since the model's fault reruns the model bench for all 150 samples), and the whole of `.ci/run` 18 min with about 100 CPU-minutes. Both configurations end SIGNOFF PASS.
+`.ci/run` prints the time of each configuration. On a fresh clone on 8 cores signoff/core.toml took 10 s and signoff/kaoina.toml 1050 s (473 s for the rows and 577 s for the two circuit faults, since the model's fault then reran the model bench for all 150 samples), and the whole of `.ci/run` 18 min with about 100 CPU-minutes. Both configurations end SIGNOFF PASS. The model's fault now reruns row model_gain_nominal, five runs without mismatch, which took 34 s with `signoff sim -j 2` on a patched copy, where the 150 samples took 907 s on the same machine. A run of the model bench takes about 12 CPU-seconds, as before.
 
 ![Drawn core](doc/plots/core_layout.png)
 
@@ -54,9 +62,9 @@ A3 is schematic in both views, so its margins differ only by the extracted load 
 
 The loop gains and the transient come from the CI run's folders (core extracted) and `make plots` draws them after a sign-off run. The rejection plot comes from `make compare-tail`, which runs the rejection sweep at slow_hot over 30 samples on the schematic, once as it is and once on a copy patched to a plain tail. `make layout-plot` draws the core from the built GDS. `make crossings` runs the benches once at the crossings of the specification's ranges (fast and hot at 3.0 V, slow transistors with bcs passives hot and cold, fast transistors with wcs passives hot and cold) and with 3 mV of input offset at slow_cold either way and at slow_hot upward, with the core extracted. Its record is runs/crossings.txt, and every row held there, with 61.1 deg for A2 at slow_hot with bcs passives as the least margin.
 
-The Verilog-A model (model/kaoina.va, doc/model.rst) is fitted in the model bench from block runs of the extracted core, A3 and the network, for each corner and each mismatch sample carried to the extracted core by device name, and is then compared with the transistors' whole front end in the same run. `make model-records` runs the model of each corner's worst carried sample over the records too long for CI (rejection from 1 Hz to 1 MHz, and a 100 ms transient with full-scale signal and the common-mode tone) and keeps them in runs/model_records/.
+The Verilog-A model (model/kaoina.va, doc/model.rst) is fitted in the model bench from block runs of the extracted core, A3 and the network, for each corner and each mismatch sample carried to the extracted core by device name, and is then compared with the transistors' whole front end in the same run, on the gain at 1 kHz and the rejection at 20 kHz. `make model-records` runs the model of each corner's worst carried sample over the records too long for CI (rejection from 1 Hz to 1 MHz, and a 100 ms transient with full-scale signal and the common-mode tone) and keeps them in runs/model_records/.
 
-signoff/kaoina.toml plants two circuit faults, each a patch in tests/cases/faults/ that signoff applies to a copy. In swapped_a3_bias A3's VBP and VBC are swapped at the top level, and the supply row must catch it. In ref_on_outn the network's REF pin sits on OUTN, which the model fitted from the blocks cannot see, and row model_gain must catch it. In the CI run the supply row read 76.9 uA with the first, and model_gain 1.18 dB with the second, so both were caught.
+signoff/kaoina.toml plants two circuit faults, each a patch in tests/cases/faults/ that signoff applies to a copy. In swapped_a3_bias A3's VBP and VBC are swapped at the top level, and the supply row must catch it. In ref_on_outn the network's REF pin sits on OUTN, which the model fitted from the blocks cannot see, and row model_gain_nominal must catch it. In the CI run the supply row read 76.9 uA with the first, and model_gain 1.18 dB with the second, so both were caught. Aimed at model_gain_nominal, the second read 1.17 to 1.18 dB at every corner (`signoff sim` on a patched copy).
 
 The datasheet (doc/datasheet.rst) gives these figures per corner, with the output load range, supply rejection, overload recovery and noise density from `make datasheet`, and the model's rejection and output spectrum from `make model-records model-plots`.
 
