@@ -370,7 +370,7 @@ def rejection_error(folder, osdi):
 
 
 def test_stored_sample_meets_the_rejection_row(tmp_path):
-    # the model bench read 82.27 dB on this sample against 82.19 dB on the transistors
+    # the model bench read 82.30 dB on this sample against 82.19 dB on the transistors
     assert rejection_error(tmp_path, compiled(tmp_path)) < 0.3
 
 
