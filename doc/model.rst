@@ -24,17 +24,18 @@ For each op-amp, with v+ and v- its inputs and s the Laplace variable:
    i(v+) = cplus s v+,  i(v-) = cminus s v-
 
 with wz = 2 pi fz, w1 = 2 pi fp1 and w2 = 2 pi fp2. The input noise vn has the density
-en^2 (1 + fc/f). Each input pin has its common-mode capacitance to ground, about 1.1 pF,
-which is mostly the input pair's gate to its well in weak inversion. The feedback network
-drives FBP and FBN through R2, so a difference of a few fF between A1 and A2 shows in the
-front end's rejection at 20 kHz. The term acm (1 + s/wz) is the common-mode gain of the tail, which rises
-above its zero fz = 1/(2 pi R_SS C_SS). The terms k1 and k2 hold the part of the
+en^2 (1 + fc/f). The term acm (1 + s/wz) is the common-mode gain of the tail, which
+rises above its zero fz = 1/(2 pi R_SS C_SS). The terms k1 and k2 hold the part of the
 op-amp's own common-mode gain that the tail does not explain (see the design notes,
-section on the model's common-mode gain). The outputs are ideal sources, so an op-amp's
-gain does not change with its load. Each op-amp is therefore fitted in a closed-loop copy
-of the front end, under the load that matters for the rejection: A1 and A2 with their
-outputs moving together, and A3 with the common-mode current that flows from OUTN through
-R3N and R4N into its output.
+section on the model's common-mode gain). Each input pin has its common-mode capacitance
+to ground, about 1.1 pF, which is mostly the input pair's gate to its well in weak
+inversion. The feedback network drives FBP and FBN through R2, so a difference of a few
+fF between A1 and A2 shows in the front end's rejection at 20 kHz.
+
+The outputs are ideal sources, so an op-amp's gain does not change with its load. Each
+op-amp is therefore fitted in a closed-loop copy of the front end, under the load that
+matters for the rejection: A1 and A2 with their outputs moving together, and A3 with the
+common-mode current that flows from OUTN through R3N and R4N into its output.
 
 The open-loop zero acts on the differential error e only, and the common-mode error ec
 is added behind it. Because vc holds the inverting input, which is a node of the loop,
@@ -121,14 +122,20 @@ its points. From that run:
   point, and cfp and cfn from the imaginary part of the FBP and FBN currents at 100 kHz.
 
 The bench prints the parameters with their units in the names (``a0_a1_db``,
-``fz_tail_a1_hz``, ``rss_a1_mohm``, ``noise_white_a1_nv``, ``g1``, ``g2`` and so on),
-the transistors' and the model's gain at 1 kHz, and both views' rejection at DC and at
-20 kHz. The row model_gain takes ``gain_error_db``, the difference of the two gains at
-1 kHz, and the row model_cmrr_20k takes ``cmrr_20k_error_db``, the difference of the two
-rejections at 20 kHz, both over 30 carried samples at every corner. The row
-model_gain_nominal takes ``gain_error_db`` from one run a corner without mismatch, where
-the same bench fits the model to the nominal transistors and carries nothing. The parameters and the transistors' rejection sweep are saved as parameters.json
-in each run's folder.
+``fz_tail_a1_hz``, ``rss_a1_mohm``, ``noise_white_a1_nv``, ``cin_plus_a1_ff``, ``g1``,
+``g2`` and so on), the transistors' and the model's gain at 1 kHz, and both views'
+rejection at DC and at 20 kHz. The row model_gain takes ``gain_error_db``, the
+difference of the two gains at 1 kHz, and the row model_cmrr_20k takes
+``cmrr_20k_error_db``, the difference of the two rejections at 20 kHz, both over 30
+carried samples at every corner. The row model_gain_nominal takes ``gain_error_db`` from
+one run a corner without mismatch, where the same bench fits the model to the nominal
+transistors and carries nothing. The parameters and the transistors' rejection sweep are
+saved as parameters.json in each run's folder.
+
+signoff runs a bench once for every sample that a row with samples asks for (folders
+CORNER_sample_N) and once a corner for a row without (folders CORNER), so the one
+[[bench]] serves all three rows. The planted fault ref_on_outn aims at
+model_gain_nominal, so it reruns the bench five times instead of 150.
 
 Results
 -------
