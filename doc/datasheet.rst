@@ -550,39 +550,37 @@ model from 1 Hz to 1 MHz and through a 100 ms transient (runs/model_records/).
    * - typ
      - 3
      - 82.2 dB
-     - 83.6 dB
-     - 39.997 dB
-     - 622 uV
+     - 82.3 dB
+     - 40.001 dB
+     - 724 uV
    * - slow_cold
      - 3
      - 82.6 dB
-     - 83.5 dB
-     - 39.999 dB
-     - 633 uV
+     - 82.6 dB
+     - 40.002 dB
+     - 701 uV
    * - slow_hot
      - 3
      - 80.1 dB
-     - 81.6 dB
-     - 39.993 dB
-     - 729 uV
+     - 80.3 dB
+     - 39.999 dB
+     - 856 uV
    * - fast_cold
      - 3
      - 84.5 dB
-     - 85.9 dB
-     - 39.998 dB
-     - 491 uV
+     - 84.6 dB
+     - 40.002 dB
+     - 571 uV
    * - fast_hot
      - 3
      - 82.3 dB
-     - 84.4 dB
-     - 39.992 dB
-     - 555 uV
+     - 82.4 dB
+     - 39.999 dB
+     - 704 uV
 
-The plot and the table come from the fit before the changes in the design notes
-(section "Model rejection above 30 kHz and in single samples") and have not been remade.
-There the model read 0.9 to 2.1 dB above the transistors at 20 kHz at the worst samples,
-and in 1 to 11 of the 30 samples of a corner it differed by more than 5 dB. With the
-present fit no sample differs by more than 0.51 dB at 20 kHz or 1.0 dB at 100 kHz. The
+At the worst samples the model reads 0.09 to 0.17 dB above the transistors at 20 kHz
+and 0.3 to 0.8 dB above at 100 kHz. Over all 30 samples of every corner it differs by
+no more than 0.51 dB at 20 kHz and 1.0 dB at 100 kHz (doc/model.rst). The
 tail zero that the model carries is 1/(2 pi R_SS C_SS) from each op-amp's operating
 point, 127.6 Hz on the nominal schematic at typ, as ``make opamp-cmrr`` measures it.
 
@@ -591,12 +589,11 @@ point, 127.6 Hz on the nominal schematic at typ, as ``make opamp-cmrr`` measures
    Output spectrum of the model at typ, worst sample, 10 mV at 1 kHz with 100 mV of
    common mode at 20 kHz, window 20 to 100 ms (``make model-plots``).
 
-The 20 kHz tone leaves 491 to 729 uV at OUT over the corners, 83 to 86 dB of
+The 20 kHz tone leaves 571 to 856 uV at OUT over the corners, 81 to 85 dB of
 rejection in the transient.
-The harmonics in this plot (62 to 68 dB below the fundamental) come from the model's
-output limit, which is not fitted, and say nothing about the circuit's linearity. The
-records now leave them out, and ``make model-plots`` shows only the signal and the tone
-residue. The transistors' own distortion is in the characteristics above.
+The plot leaves out the model's harmonics, which would come from its output limit. That
+limit is not fitted and says nothing about the circuit's linearity (doc/model.rst). The
+transistors' own distortion is in the characteristics above.
 
 Noise
 -----

@@ -224,9 +224,8 @@ target exits non-zero. Note that the mismatch and cmrr_sweep benches run the
 extracted core with the kit's own draws, which are other deviations than the carried
 sample, so those points are for orientation only.
 
-The records in runs/model_records/ and the plots doc/plots/model_rejection.png and
-doc/plots/spectrum.png are still those of the fit before the fixes above and have not
-been remade. In that run of ``make model-records`` (model, extracted core, sample 3 at
-every corner) the model's rejection at 20 kHz read 0.9 to 2.1 dB above the carried
-transistors' at every corner, and the transient gave a gain of 39.99 to 40.00 dB and a
-tone residue of 491 to 729 uV (runs/model_records/summary.txt).
+In the last run of ``make model-records`` (model, extracted core, sample 3 at every
+corner) the model's rejection at 20 kHz read 0.09 to 0.17 dB above the carried
+transistors' at every corner, and 0.3 to 0.8 dB above at 100 kHz. The transient ran at
+all five corners and gave a gain of 39.999 to 40.002 dB and a tone residue of 571 to
+856 uV (runs/model_records/summary.txt, doc/plots/model_rejection.png).
