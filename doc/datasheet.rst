@@ -141,7 +141,7 @@ corner. A row over mismatch takes the worst of 30 fixed-seed samples at each
 corner first. The limit is the specification's, and the binding row that sets it
 is named where there is one. The view says whether the figure comes from the
 extracted core (with A3 and the network schematic, since they are not drawn) or
-from the schematic throughout. Only the model's agreement row comes from the model. The runs are
+from the schematic throughout. Only the model's agreement rows come from the model. The runs are
 listed under `Runs`_.
 
 .. list-table::
@@ -372,6 +372,22 @@ listed under `Runs`_.
      - at most 0.3
      - model
      - CI model
+   * - Model against transistors, differential gain at 1 kHz, worst of 30 samples, present fit
+     - 0.009
+     - 0.013
+     - 0.021
+     - dB
+     - at most 0.3
+     - model
+     - model sim
+   * - Model against transistors, CMRR at 20 kHz, worst of 30 samples, present fit
+     - 0.34
+     - 0.44
+     - 0.51
+     - dB
+     - at most 1
+     - model
+     - model sim
    * - Supply current, including the gain network and IBIAS
      -
      - 49.6
@@ -509,8 +525,10 @@ Model figures
 ~~~~~~~~~~~~~
 
 The Verilog-A model (doc/model.rst) is fitted to each sample in the model bench and
-agrees with the transistors on the differential gain at 1 kHz within 0.014 dB at
-every corner over 30 samples (row model_gain, at most 0.3 dB, CI run). ``make
+agrees with the transistors on the differential gain at 1 kHz within 0.021 dB and on
+the rejection at 20 kHz within 0.51 dB at every corner over 30 samples (rows model_gain
+and model_cmrr_20k, ``signoff sim -j 2 signoff/kaoina.toml model --samples 30``, model
+against extracted core). ``make
 model-records`` takes each corner's worst sample, the one with the least 20 kHz
 rejection once the schematic samples are carried to the extracted core, and runs its
 model from 1 Hz to 1 MHz and through a 100 ms transient (runs/model_records/).
@@ -532,38 +550,37 @@ model from 1 Hz to 1 MHz and through a 100 ms transient (runs/model_records/).
    * - typ
      - 3
      - 82.2 dB
-     - 83.6 dB
-     - 39.997 dB
-     - 622 uV
+     - 82.3 dB
+     - 40.001 dB
+     - 724 uV
    * - slow_cold
      - 3
      - 82.6 dB
-     - 83.5 dB
-     - 39.999 dB
-     - 633 uV
+     - 82.6 dB
+     - 40.002 dB
+     - 701 uV
    * - slow_hot
      - 3
      - 80.1 dB
-     - 81.6 dB
-     - 39.993 dB
-     - 729 uV
+     - 80.3 dB
+     - 39.999 dB
+     - 856 uV
    * - fast_cold
      - 3
      - 84.5 dB
-     - 85.9 dB
-     - 39.998 dB
-     - 491 uV
+     - 84.6 dB
+     - 40.002 dB
+     - 571 uV
    * - fast_hot
      - 3
      - 82.3 dB
-     - 84.4 dB
-     - 39.992 dB
-     - 555 uV
+     - 82.4 dB
+     - 39.999 dB
+     - 704 uV
 
-At the worst samples the model reads 0.9 to 2.1 dB above the transistors at 20 kHz.
-Over all samples its 20 kHz rejection is a looser match, and in 1 to 11 of the 30
-samples of a corner it differs by more than 5 dB (doc/model.rst), so the model's
-curves are a record of the worst sample and not a prediction for any other. The
+At the worst samples the model reads 0.09 to 0.17 dB above the transistors at 20 kHz
+and 0.3 to 0.8 dB above at 100 kHz. Over all 30 samples of every corner it differs by
+no more than 0.51 dB at 20 kHz and 1.0 dB at 100 kHz (doc/model.rst). The
 tail zero that the model carries is 1/(2 pi R_SS C_SS) from each op-amp's operating
 point, 127.6 Hz on the nominal schematic at typ, as ``make opamp-cmrr`` measures it.
 
@@ -572,11 +589,11 @@ point, 127.6 Hz on the nominal schematic at typ, as ``make opamp-cmrr`` measures
    Output spectrum of the model at typ, worst sample, 10 mV at 1 kHz with 100 mV of
    common mode at 20 kHz, window 20 to 100 ms (``make model-plots``).
 
-The 20 kHz tone leaves 491 to 729 uV at OUT over the corners, 83 to 86 dB of
+The 20 kHz tone leaves 571 to 856 uV at OUT over the corners, 81 to 85 dB of
 rejection in the transient.
-The harmonics in the spectrum (62 to 68 dB below the fundamental) come from the
-model's output limit, which is not fitted, and say nothing about the circuit's
-linearity. The transistors' own distortion is in the characteristics above.
+The plot leaves out the model's harmonics, which would come from its output limit. That
+limit is not fitted and says nothing about the circuit's linearity (doc/model.rst). The
+transistors' own distortion is in the characteristics above.
 
 Noise
 -----
@@ -643,6 +660,11 @@ network as schematics. The ``make`` targets ran in this tree with
      - model
      - The model bench of the same CI run, fitted to each sample of the
        extracted core (row model_gain).
+   * - model sim
+     - model
+     - ``signoff sim -j 2 signoff/kaoina.toml model --samples 30`` on the present
+       fit, against the extracted core with each sample carried (rows model_gain
+       and model_cmrr_20k). Not yet a CI run.
    * - model-records
      - model
      - ``make model-records`` and ``make model-plots``: the model of each

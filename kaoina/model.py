@@ -24,7 +24,8 @@ AMPS = ("a1", "a2", "a3")
 ARMS = {"r2p": ("outp", "fbp"), "r2n": ("outn", "fbn"), "rg": ("fbp", "fbn"), "r3p": ("outp", "difp"),
         "r4p": ("difp", "ref"), "r3n": ("outn", "difn"), "r4n": ("difn", "out")}
 PINS = ("outp", "outn", "fbp", "fbn", "difp", "difn", "out", "ref")
-SWEEP = "ac dec 10 1 100meg"
+# 20 kHz is a point of the sweep, so the fit and the rows read it without interpolation
+SWEEP = "ac dec 10 2 200meg"
 NOISE_SWEEP = "dec 3 10 10k"
 
 # block copies of each top-level instance in the block deck
@@ -65,8 +66,10 @@ def fit_sweep(frequency, response, floor=1.0):
     frequency, response = checked(frequency, response, "open-loop gain")
     if response[0].real <= 0:
         raise ModelError(f"open-loop gain at {frequency[0]:g} Hz is {response[0]:.4g}: inverted or no gain")
-    used = np.abs(response) >= floor
-    if np.count_nonzero(used) < 4 or not used[0]:
+    # Far above the crossing the network's feedthrough lifts the gain again, so only the
+    # points below the first one under the floor are used.
+    used = np.cumprod(np.abs(response) >= floor).astype(bool)
+    if np.count_nonzero(used) < 4:
         raise ModelError(f"fewer than four points of the open-loop gain lie above {floor:g}")
     s = 2j * math.pi * frequency[used]
     h = response[used]
@@ -88,9 +91,9 @@ def fit_sweep(frequency, response, floor=1.0):
 def second_pole(frequency, response):
     """fp2 from the sweep fit where |H| >= 3, or 10 times the unity frequency where that shows none.
 
-    Near the unity crossing the broken loop's sweep carries feedthrough from the network, and
-    at slow_cold it leaves less phase lag than one pole gives. We then place fp2 a decade
-    above the crossing, out of the band that the model is compared in.
+    Near the unity crossing the sweep carries feedthrough from the network, and it can leave
+    less phase lag than one pole gives. We then place fp2 a decade above the crossing, out of
+    the band that the model is compared in.
     """
     try:
         return fit_sweep(frequency, response, floor=3.0)[2]
@@ -141,27 +144,44 @@ def unity_frequency(frequency, response):
     return float(10 ** (math.log10(frequency[k - 1]) + share * math.log10(frequency[k] / frequency[k - 1])))
 
 
-def fit_common_mode(frequency, gain, tz=0.0, top=30e3):
-    """(a, b, c) of the own common-mode gain v(out)/vcm = (a + b s + c s^2) / (1 + s tz), real, up to top.
+def fit_common_mode(frequency, gain, tz=0.0, at=2e4):
+    """(a, b, c) of the own common-mode error (a + b s + c s^2) / (1 + s tz), real, exact at the lowest point and at at.
 
-    The model adds the common-mode error behind the open-loop zero, so a follower shows it
-    divided by (1 + s tz). We take that out before fitting the polynomial.
+    The model adds the common-mode error behind the open-loop zero, so we take (1 + s tz) out
+    first. Like the open-loop gain, the error is made exact at 20 kHz, where the front end's
+    rejection rests on how the op-amps' errors differ.
     """
     frequency, gain = checked(frequency, gain, "common-mode gain")
-    used = frequency <= top
-    if np.count_nonzero(used) < 3:
-        raise ModelError(f"fewer than three common-mode points at or below {top:g} Hz")
-    if np.any(gain[used] == 0):
+    if not frequency[0] < at <= frequency[-1]:
+        raise ModelError(f"{at:g} Hz lies outside the common-mode sweep")
+    if np.any(gain == 0):
         raise ModelError("the common-mode gain is exactly zero")
-    s = 2j * math.pi * frequency[used]
-    gain = gain[used] * (1 + s * tz)
-    # relative weights, so the flat low end counts as much as the rise
-    weight = 1 / np.abs(gain)
-    columns = np.stack([np.ones(len(s)), s, s * s], axis=1) * weight[:, None]
-    target = gain * weight
-    matrix = np.vstack([columns.real, columns.imag])
-    (a, b, c), *_ = np.linalg.lstsq(matrix, np.concatenate([target.real, target.imag]), rcond=None)
-    return float(a), float(b), float(c)
+    low, high = 2 * math.pi * frequency[0], 2 * math.pi * at
+    start = complex(gain[0] * (1 + 1j * low * tz))
+    value = gain_at(frequency, gain, at) * (1 + 1j * high * tz)
+    # Re P = a - c w^2 at both points, Im P = b w at the upper one
+    c = (start.real - value.real) / (high ** 2 - low ** 2)
+    a = start.real + c * low ** 2
+    return float(a), float(value.imag / high), float(c)
+
+
+def pin_capacitance(frequency, current, at=2e4):
+    """Capacitance of an input pin to ground from the current it draws per volt of common mode."""
+    value = gain_at(frequency, current, at)
+    capacitance = value.imag / (2 * math.pi * at)
+    if not capacitance > 0:
+        raise ModelError(f"an input pin draws {value:.3g} A/V at {at:g} Hz, no capacitance")
+    return float(capacitance)
+
+
+def stage_error(frequency, output, error, common, open_loop_gain):
+    """Common-mode error of an op-amp from its pins in a closed loop: (out / H - e) / vc."""
+    frequency, output = checked(frequency, output, "output")
+    _, error = checked(frequency, error, "input error")
+    _, common = checked(frequency, common, "common mode")
+    if np.any(common == 0):
+        raise ModelError("the common mode at the op-amp's inputs is exactly zero")
+    return (output / np.asarray(open_loop_gain, complex) - error) / common
 
 
 def rising_terms(a, b, c, zero):
@@ -248,7 +268,8 @@ def parameters(blocks):
         result.update({f"a0_{amp}": one["a0"], f"fp1_{amp}": one["fp1"], f"fp2_{amp}": one["fp2"], f"tz_{amp}": one["tz"],
                        f"vos_{amp}": one["offset"], f"acm_{amp}": one["acm"], f"fz_{amp}": one["zero"],
                        f"k1_{amp}": one["k1"], f"k2_{amp}": one["k2"],
-                       f"en_{amp}": one["en"], f"fc_{amp}": one["fc"]})
+                       f"en_{amp}": one["en"], f"fc_{amp}": one["fc"],
+                       f"cplus_{amp}": one["cplus"], f"cminus_{amp}": one["cminus"]})
     result.update(blocks["network"])
     return result
 
@@ -274,6 +295,8 @@ def figures(parameters, blocks):
         out[f"fz_tail_{amp}_hz"] = one["zero"]
         out[f"noise_white_{amp}_nv"] = one["en"] * 1e9
         out[f"flicker_corner_{amp}_hz"] = one["fc"]
+        out[f"cin_plus_{amp}_ff"] = one["cplus"] * 1e15
+        out[f"cin_minus_{amp}_ff"] = one["cminus"] * 1e15
     a1, a2 = blocks["a1"], blocks["a2"]
     out["a0_mismatch_pct"] = 200 * (a1["a0"] - a2["a0"]) / (a1["a0"] + a2["a0"])
     out["gbw_mismatch_pct"] = 200 * (a1["unity"] - a2["unity"]) / (a1["unity"] + a2["unity"])
@@ -479,9 +502,10 @@ def read_blocks(folder, found):
     blocks = {"network": network, "frequency": frequency,
               "gain_diff": sweeps["gain_diff"], "gain_cm": sweeps["gain_cm"]}
     for amp in AMPS:
-        fp2 = second_pole(frequency, sweeps[f"alone_{amp}"])
+        fp2 = second_pole(frequency, sweeps[f"open_{amp}"])
         a0, fp1, fp2, tz = fit_open_loop(frequency, sweeps[f"open_{amp}"], fp2)
-        common = sweeps[f"common_{amp}"]
+        common = stage_error(frequency, sweeps[f"output_{amp}"], sweeps[f"error_{amp}"], sweeps[f"common_{amp}"],
+                             open_loop(a0, fp1, fp2, frequency, tz))
         if amp not in devices:
             raise ModelError(f"no tail devices of {amp} were read")
         resistance, capacitance, _ = tail.tail(devices[amp], f"{amp}'s tail")
@@ -492,7 +516,9 @@ def read_blocks(folder, found):
         zero = tail.zero_frequency(resistance, capacitance)
         k1, k2 = rising_terms(acm, rise, curve, zero)
         blocks[amp] = {
-            "a0": a0, "fp1": fp1, "fp2": fp2, "tz": tz, "unity": unity_frequency(frequency, sweeps[f"alone_{amp}"]),
+            "cplus": pin_capacitance(frequency, sweeps[f"pin_plus_{amp}"]),
+            "cminus": pin_capacitance(frequency, sweeps[f"pin_minus_{amp}"]),
+            "a0": a0, "fp1": fp1, "fp2": fp2, "tz": tz, "unity": unity_frequency(frequency, sweeps[f"open_{amp}"]),
             "offset": op[f"offset_{amp}"], "acm": acm, "k1": k1, "k2": k2,
             "cmrr_own_20k_db": -20 * math.log10(abs(gain_at(frequency, common, 2e4))),
             "rss": resistance, "css": capacitance, "zero": zero,
@@ -500,15 +526,17 @@ def read_blocks(folder, found):
     return blocks
 
 
-def model_run(folder, parameters, temperature, vdd):
+def model_run(folder, parameters, temperature, vdd, osdi=None):
     """Differential and common-mode gain of the model in the bench of benches/mismatch.sp."""
-    if not OSDI.is_file():
-        raise ModelError(f"{OSDI} is missing; make model builds it")
-    if OSDI.stat().st_mtime < SOURCE.stat().st_mtime:
-        raise ModelError(f"{OSDI} is older than {SOURCE.name}; make model rebuilds it")
+    if osdi is None:
+        osdi = OSDI
+        if osdi.is_file() and osdi.stat().st_mtime < SOURCE.stat().st_mtime:
+            raise ModelError(f"{osdi} is older than {SOURCE.name}; make model rebuilds it")
+    if not Path(osdi).is_file():
+        raise ModelError(f"{osdi} is missing; make model builds it")
     card = " ".join(f"{name}={value:.12g}" for name, value in parameters.items())
     deck = folder / "model.sp"
-    deck.write_text(fill(MODEL_DECK, {"*@osdi": [f"pre_osdi {OSDI}"], "*@model": [f".model kaoina_fit kaoina {card}"],
+    deck.write_text(fill(MODEL_DECK, {"*@osdi": [f"pre_osdi {osdi}"], "*@model": [f".model kaoina_fit kaoina {card}"],
                                       "*@corner": [f".param vdd={vdd:.6g}", f".temp {temperature:.6g}"],
                                       "*@sweep": [SWEEP]}))
     run_ngspice(folder, deck, ["model.raw"])
@@ -547,6 +575,7 @@ def run(folder, header, netlist, temperature, vdd):
     for name in ("cmrr_dc", "cmrr_20k"):
         shown[f"{name}_transistor_db"] = transistors[f"{name}_db"]
         shown[f"{name}_model_db"] = modelled[f"{name}_db"]
+    shown["cmrr_20k_error_db"] = abs(modelled["cmrr_20k_db"] - transistors["cmrr_20k_db"])
 
     record = {"parameters": fitted, "figures": shown, "carried": bool(carried),
               "sweep": {"frequency": list(map(float, blocks["frequency"])),
@@ -643,9 +672,9 @@ CORNERS = {"typ": (27, 3.3), "slow_cold": (-40, 3.0), "slow_hot": (125, 3.0), "f
 
 
 SUMMARY = ["corner  sample  transfer 20k  model 20k  transistors 20k  model less transistors  "
-           "gain at 1 kHz  tone residue  worst harmonic",
+           "gain at 1 kHz  tone residue",
            "                          dB         dB               dB                     dB  "
-           "           dB            uV             dBc"]
+           "           dB            uV"]
 
 
 def records(transfer_runs, model_runs, mismatch_runs, sweep_runs, out, corners=tuple(CORNERS)):
@@ -702,22 +731,20 @@ def records(transfer_runs, model_runs, mismatch_runs, sweep_runs, out, corners=t
 
             # spectrum
             time, output = model_transient(folder, record["parameters"], settings)
-            found = spectrum(time, output, 1e3, 2e4, 0.02, 0.1)
-            worst_harmonic = max(20 * math.log10(max(found[f"h{k}"], 1e-30) / found["fundamental"]) for k in range(2, 6))
+            found = spectrum(time, output, 1e3, 2e4, 0.02, 0.1, harmonics=1)
             spectrum_lines = [f"Output spectrum of the model, {corner}, sample {sample}, 10 mV at 1 kHz with 100 mV "
                               "of common mode at 20 kHz, 100 ms, window 20 to 100 ms", "",
                               f"fundamental_v = {found['fundamental']:.6g}",
                               f"gain_db = {20 * math.log10(found['fundamental'] / 0.01):.4f}",
                               f"tone_residue_uv = {found['tone'] * 1e6:.4g}",
                               f"cmrr_20k_tran_db = {20 * math.log10(found['fundamental'] / 0.01 * 0.1 / found['tone']):.2f}"]
-            spectrum_lines += [f"h{k}_dbc = {20 * math.log10(max(found[f'h{k}'], 1e-30) / found['fundamental']):.1f}"
-                               for k in range(2, 6)]
-            spectrum_lines += ["", "The model's only nonlinearity is its output limit (vswing), which is not fitted, so the",
-                               "harmonics show that limit and not the linearity of the transistors."]
+            spectrum_lines += ["", "Harmonics are left out. The model's only nonlinearity is its output limit (vswing),",
+                               "which is not fitted, and its op-amps drive the network from ideal sources, so they",
+                               "would show that limit and not the linearity of the transistors."]
             (out / f"{corner}_spectrum.txt").write_text("\n".join(spectrum_lines) + "\n")
             summary.append(f"{corner:9}{sample:6}{worst:14.2f}{at_20k:11.2f}{carried_20k:17.2f}"
                            f"{at_20k - carried_20k:23.2f}{20 * math.log10(found['fundamental'] / 0.01):15.4f}"
-                           f"{found['tone'] * 1e6:14.3g}{worst_harmonic:16.1f}")
+                           f"{found['tone'] * 1e6:14.3g}")
         except MeasureError as error:
             failed = True
             (out / f"{corner}_rejection.txt").write_text("\n".join(lines + [f"FAILED: {error}"]) + "\n")

@@ -1,4 +1,6 @@
+import json
 import math
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -104,6 +106,59 @@ def test_common_mode_fit_takes_out_the_open_loop_zero(tz):
     # the zero taken the wrong way round moves k2 by about 2 b tz
     _, _, wrong = model.fit_common_mode(FREQUENCY, gain, -tz)
     assert abs(wrong - c) > 0.8 * abs(2 * b * tz)
+
+
+# sweep of the model bench, which holds 20 kHz as a point
+GRID = 2 * np.logspace(0, 8, 81)
+
+
+def test_common_mode_fit_is_exact_at_the_lowest_point_and_20k():
+    s = 2j * math.pi * GRID
+    a, b, c, tz = 4.4e-6, -1.3e-8, -3.9e-16, -1.14e-8
+    gain = (a + b * s + c * s * s) / (1 + s * tz)
+    assert model.fit_common_mode(GRID, gain, tz) == pytest.approx((a, b, c), rel=1e-9)
+
+    # a term in s^3 moves the quadratic, but 20 kHz stays exact
+    bent = gain + 1e-22 * s ** 3 / (1 + s * tz)
+    found = model.fit_common_mode(GRID, bent, tz)
+    at = 2j * math.pi * 2e4
+    assert found[0] + found[1] * at + found[2] * at * at == pytest.approx(a + b * at + c * at * at + 1e-22 * at ** 3, rel=1e-9)
+
+
+def test_common_mode_fit_refuses_a_sweep_short_of_20k():
+    with pytest.raises(ModelError, match="outside"):
+        model.fit_common_mode(GRID[:30], np.full(30, 1e-6 + 0j))
+
+
+def test_stage_error_from_the_pins():
+    # out = H (e + Q vc) in a closed loop, with vc = 0.8 of the source
+    gain = two_poles(4.5e4, 30.0, 1e7, frequency=GRID)
+    error = -1.35e-5 + 1.3e-8j * GRID
+    pin_error = 2e-6 + 1e-9j * GRID
+    common = np.full(len(GRID), 0.8 + 0j)
+    output = gain * (pin_error + error * common)
+    found = model.stage_error(GRID, output, pin_error, common, gain)
+    assert found == pytest.approx(error, rel=1e-9)
+    assert model.stage_error(GRID, output, pin_error, 2 * common, gain) == pytest.approx(error / 2, rel=1e-9)
+    with pytest.raises(ModelError, match="zero"):
+        model.stage_error(GRID, output, pin_error, 0 * common, gain)
+
+
+def test_pin_capacitance_from_the_current_per_volt():
+    s = 2j * math.pi * GRID
+    assert model.pin_capacitance(GRID, 1.1e-12 * s + 1e-18 * s * s) == pytest.approx(1.1e-12, rel=1e-9)
+    assert model.pin_capacitance(GRID, 2.2e-12 * s) == pytest.approx(2.2e-12, rel=1e-9)
+    with pytest.raises(ModelError, match="no capacitance"):
+        model.pin_capacitance(GRID, -1.1e-12 * s)
+
+
+def test_sweep_fit_ignores_the_rise_above_the_crossing():
+    # feedthrough lifts the broken loop's gain again near 100 MHz
+    s = 2j * math.pi * FREQUENCY
+    response = two_poles(6.4e4, 20.0, 2.5e7) - 1e-16 * s * s
+    a0, fp1, fp2, _ = model.fit_sweep(FREQUENCY, response, floor=3.0)
+    assert abs(response[-1]) > 3
+    assert (a0, fp1, fp2) == pytest.approx((6.4e4, 20.0, 2.5e7), rel=0.05)
 
 
 def test_rising_terms_take_out_the_tail():
@@ -294,6 +349,43 @@ def test_model_gain_and_rejection(tmp_path):
     common = divider * (1 + ratio) - ratio - 100 / (500e3 + 100)
     assert found["gain_db"] == pytest.approx(20 * math.log10(differential), abs=0.001)
     assert found["cmrr_dc_db"] == pytest.approx(20 * math.log10(differential / abs(common)), abs=0.1)
+
+
+def compiled(folder, patch=None):
+    """A copy of model/kaoina.va, with a planted bug if asked, built by OpenVAF."""
+    (folder / "model").mkdir()
+    shutil.copy(ROOT / "model" / "kaoina.va", folder / "model" / "kaoina.va")
+    if patch is not None:
+        subprocess.run(["patch", "-s", "-p1", "-i", str(CASES / patch)], cwd=folder, check=True, capture_output=True)
+    subprocess.run(["openvaf", "model/kaoina.va", "-o", "kaoina.osdi"], cwd=folder, check=True, capture_output=True)
+    return folder / "kaoina.osdi"
+
+
+def rejection_error(folder, osdi):
+    """The figure of row model_cmrr_20k for the stored typ sample."""
+    sample = json.loads((CASES / "model_sample.json").read_text())
+    result = model.model_run(folder, sample["parameters"], sample["temperature"], sample["vdd"], osdi)
+    found = model.front_end(result["frequency"].real, result["gain_diff"], result["gain_cm"])
+    return abs(found["cmrr_20k_db"] - sample["cmrr_20k_transistor_db"])
+
+
+def test_stored_sample_meets_the_rejection_row(tmp_path):
+    # the model bench read 82.30 dB on this sample against 82.19 dB on the transistors
+    assert rejection_error(tmp_path, compiled(tmp_path)) < 0.3
+
+
+def test_planted_pin_capacitance_bug_fails_the_rejection_row(tmp_path):
+    assert rejection_error(tmp_path, compiled(tmp_path, "model_no_inverting_capacitance.patch")) > 1
+
+
+def test_stale_patch_fails(tmp_path):
+    with pytest.raises(subprocess.CalledProcessError):
+        compiled(tmp_path, "model_stale.patch")
+
+
+def test_model_run_without_its_library_fails(tmp_path):
+    with pytest.raises(ModelError, match="missing"):
+        model.model_run(tmp_path, {"a0_a1": 1e5}, 27.0, 3.3, tmp_path / "none.osdi")
 
 
 def test_model_transient_with_a_right_half_plane_zero(tmp_path):
