@@ -1,8 +1,9 @@
 * kaoina supply current after power-up
 .include ../cells/kaoina.spice
 
-* KLU, because Sparse meets singular pivots in the chopped front end's operating point
-.options klu
+* KLU, because Sparse meets singular pivots in the chopped front end's operating point, and
+* trapezoidal steps with some damping, because gear stopped on the clock generator's edges
+.options klu method=trap xmu=0.45
 
 * supply ramp
 vdd vdd 0 pwl(0 0 20u {vdd})

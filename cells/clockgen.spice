@@ -3,10 +3,13 @@
 .subckt clockgen VDD VSS CLK CHOP P1 P1B P2 P2B HALF
 
 * clock input
-* The first inverter sees the 5 ns edge through the pin's 1 kOhm, so it is kept small
-* to limit its crowbar current
-xm_clock_bar_n clock_bar CLK VSS VSS sg13_hv_nmos w=0.3u l=0.45u
-xm_clock_bar_p clock_bar CLK VDD VDD sg13_hv_pmos w=0.6u l=0.45u
+* A NAND with CHOP, so that with CHOP low the divider stands still and the unchopped mode
+* draws no clock current. It sees the 5 ns edge through the pin's 1 kOhm and is kept small
+* to limit its crowbar current.
+xm_clock_bar_n1 clock_bar CLK clock_stack VSS sg13_hv_nmos w=0.3u l=0.45u
+xm_clock_bar_n2 clock_stack CHOP VSS VSS sg13_hv_nmos w=0.3u l=0.45u
+xm_clock_bar_p1 clock_bar CLK VDD VDD sg13_hv_pmos w=0.6u l=0.45u
+xm_clock_bar_p2 clock_bar CHOP VDD VDD sg13_hv_pmos w=0.6u l=0.45u
 xm_clock_n clock clock_bar VSS VSS sg13_hv_nmos w=0.6u l=0.45u
 xm_clock_p clock clock_bar VDD VDD sg13_hv_pmos w=1.5u l=0.45u
 
