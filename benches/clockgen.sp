@@ -53,9 +53,9 @@ let held_phase = 1
 if p1_low_min lt top | p1b_low_max gt bottom | p2_low_max gt bottom | p2b_low_min lt top
   let held_phase = 0
 end
-* the divider must run meanwhile, or the check proves nothing
-if half_low_max - half_low_min lt 0.8 * supply
-  echo "clockgen: HALF did not toggle while CHOP was low"
+* the divider stands still meanwhile, since CHOP also gates the clock input
+if half_low_max gt bottom
+  echo "clockgen: HALF moved while CHOP was low"
   let held_phase = 0
 end
 echo "held_phase = $&held_phase"
@@ -64,6 +64,16 @@ echo "held_phase = $&held_phase"
 let lower = (v(p1) lt v(p2)) * v(p1) + (v(p1) ge v(p2)) * v(p2)
 let overlap_v = vecmax(lower)
 echo "overlap_v = $&overlap_v"
+
+* share of phase 2 with CHOP high, over twelve CLK periods
+let p2_high = v(p2) gt level
+let phase2_share = -1
+meas tran phase2_share avg p2_high from=12.5u to=42.5u > /dev/null
+if phase2_share ge 0
+  echo "phase2_share = $&phase2_share"
+else
+  echo "clockgen: phase 2 share not measured"
+end
 
 * edge times at VDD/2, from t0 on
 * Each array holds five crossings, so that a pairing shifted by one still has four.
