@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all cells tables sizing test typ signoff setup plots compare-tail opamp-cmrr crossings layout layout-plot rules model model-records model-plots chop-records clean
+.PHONY: all cells tables sizing test typ signoff setup plots compare-tail opamp-cmrr crossings layout layout-plot rules model model-records model-plots chopped chop-records clean
 .PHONY: datasheet load-range psrr overload noise-sweep mismatch-samples datasheet-plots
 
 all: cells sizing layout model
@@ -150,6 +150,14 @@ crossings: cells
 		signoff sim benches/crossings.toml chop_tran --corner $$corner; \
 		signoff sim benches/crossings.toml chop_offset --corner $$corner --samples 30; \
 	done; } 2>&1 | grep -v '^Not a sign-off' | tee runs/crossings.txt
+
+# Chopped rows at every corner on the extracted core, with 30 samples each, recorded with any misses
+chopped: cells layout
+	mkdir -p runs
+	{ for corner in typ slow_cold slow_hot fast_cold fast_hot; do \
+		signoff sim benches/chopped.toml chop_tran --corner $$corner; \
+		signoff sim benches/chopped.toml chop_offset --corner $$corner --samples 30; \
+	done; } 2>&1 | grep -v '^Not a sign-off' | tee runs/chopped.txt
 
 # Chopped mode at typ: recovery after CHOP is raised and lowered under the signal, nominal and
 # three mismatch samples, and the chopped rows for CLK from 200 kHz to 1 MHz. Each record keeps a
