@@ -71,6 +71,10 @@ else
 end
 
 * drift, the same sample rerun at 125 C, as a magnitude
+* Vectors belong to the plot of their run, so the first offset and temperature are kept
+* in variables across the second transient.
+set first_offset = "$&offset_cold"
+set first_temp = "$&cold"
 if cold < 0
   option temp=125
   tran 2n 100u 0 20n
@@ -82,7 +86,7 @@ if cold < 0
   if stop_time < 99.99u | mean_hot > 1e29
     echo "chop_offset: transient at 125 C stopped at $&stop_time s or its measure failed"
   else
-    let drift = abs(offset_hot - offset_cold) / (125 - cold)
+    let drift = abs(offset_hot - $first_offset) / (125 - $first_temp)
     echo "offset_hot_uv = $&offset_hot"
     echo "drift_uv_per_c = $&drift"
   end
