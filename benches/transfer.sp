@@ -5,8 +5,9 @@
 *@cells
 *@nodeset
 
-* KLU, because Sparse meets singular pivots in the chopped front end's operating point
-.options klu
+* KLU for the operating point, where Sparse meets singular pivots in the chopped front end;
+* the ac runs keep Sparse, since KLU ran out of memory there
+*@solver
 
 * supply and bench bias
 vdd vdd 0 {vdd}

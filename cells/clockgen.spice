@@ -29,7 +29,7 @@ xm_master_loop_p master_hold clock_bar master VDD sg13_hv_pmos w=0.3u l=0.45u
 * toggle flip-flop, slave
 * HALF is the slave's storage node, not its buffered output. With CLK low it sits in
 * the slave's own loop, and with CLK high the open slave gate ties it to the master's
-* loop, so a nodeset on HALF alone sets every node with the clock stopped either way.
+* loop, so a nodeset on HALF sets the divider's state in the clock generator's own bench.
 xm_slave_in_n master_bar clock HALF VSS sg13_hv_nmos w=0.3u l=0.45u
 xm_slave_in_p master_bar clock_bar HALF VDD sg13_hv_pmos w=0.3u l=0.45u
 * With CHOP low the slave's inverter becomes a NAND that holds HALF low while CLK is low,

@@ -10,14 +10,17 @@ mismatch.
 
 The input op-amps A1 and A2 give a differential gain of 25 and pass the common
 mode at unity. The difference stage A3 with four matched rppd arms gives another
-4 and places the output around REF, so OUT = REF + 100 (INP - INN). A1, A2 and the
-bias mirror are drawn as one common-centroid core of 247 um by 199 um. A3 and the
-gain network are not drawn yet.
+4 and places the output around REF, so OUT = REF + 100 (INP - INN). With CHOP high
+A1 and A2 are chopped at half the CLK frequency, so that their offset and flicker
+noise leave the band. A1 and A2 with their choppers, the bias mirror and the clock
+generator are drawn as one common-centroid core of 264 um by 306 um. A3 and the gain
+network are not drawn yet.
 
 .. figure:: plots/core_layout.png
    :width: 60 %
 
-   The drawn core (A1, A2 and the bias), from ``make layout-plot``.
+   The drawn core (A1 and A2 with their choppers, the bias and the clock
+   generator), from ``make layout-plot``.
 
 Pins
 ----
@@ -43,6 +46,12 @@ Pins
    * - OUT
      - output
      - REF + 100 (INP - INN)
+   * - CLK
+     - input
+     - chop clock, 0 to VDD, twice the chop frequency (400 kHz nominal)
+   * - CHOP
+     - input
+     - high chops A1 and A2, low leaves them unchopped in phase 1
 
 Operating conditions
 --------------------
@@ -635,10 +644,115 @@ The offset is untrimmed. Its mean is 0.02 mV at every corner, and its sigma
 limit. The worst sample at 20 kHz keeps 78.1 dB on the schematic and 77.7 dB
 with the core extracted, 1.7 dB above the 76 dB stretch figure.
 
+Chopped mode
+------------
+
+With CHOP high the clock generator divides CLK by two and drives the input and
+mirror choppers of A1 and A2 with non-overlapping phases, so each phase lasts one
+CLK period whatever CLK's duty cycle. The signal passes both choppers, while the
+offset and flicker noise of the input pairs and mirrors pass only the mirror
+chopper and come out at the chop frequency, 200 kHz for a 400 kHz CLK. A3 is not
+chopped, and its offset reaches the input divided by 20. The chopped rows are the
+project's own and are not yet part of CI (signoff/pending), so every figure below
+names the run that made it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Figure
+     - Value
+     - View
+     - Run
+   * - Offset, typ, 13 samples
+     - -94.7 uV mean, 18.7 uV sigma
+     - extracted
+     - chop sim
+   * - Offset, 4 samples at each corner
+     - -48 to -149 uV
+     - extracted
+     - chop sim
+   * - Offset, typ, 14 samples
+     - -1.6 uV mean, 13.4 uV sigma
+     - schematic
+     - chop sim
+   * - Offset with CLK at 30 % duty
+     - within 0.1 uV of the 50 % figure, sample by sample
+     - extracted
+     - chop sim
+   * - Drift, -40 C to 125 C
+     - 0.027 uV/C (one sample, fast_cold); not yet run over 30 samples
+     - schematic
+     - chop sim
+   * - Gain at 1 kHz, typ
+     - 39.82 dB
+     - extracted
+     - chop tran
+   * - 20 kHz tone rejection, typ
+     - 84.5 dB
+     - extracted
+     - chop tran
+   * - Ripple at OUT, typ, nominal
+     - 14.2 mV peak to peak
+     - extracted
+     - chop tran
+   * - Ripple at OUT, typ, 3 samples
+     - 11 to 49 mV peak to peak
+     - extracted
+     - chop sim
+   * - Supply current, typ, clock running
+     - see the README's CI results (row chop_supply)
+     - extracted
+     - CI
+   * - Dead time between phases
+     - 19.2 to 44.9 ns
+     - schematic
+     - clock sim
+   * - Phase high-time difference
+     - -0.8 to -1.4 ns
+     - schematic
+     - clock sim
+   * - Clock generator current at 400 kHz
+     - 0.66 to 1.0 uA
+     - schematic
+     - clock sim
+
+The chopped offset meets the 100 uV aim on the schematic but not on the drawn
+core, where the phase lines couple into one mirror drain of each op-amp
+(design notes, "Chopped offset of the drawn core"). Note that the offset in the
+unchopped mode is 1.2 to 1.3 mV at 3 sigma, so chopping still takes it down by a
+factor of about eight on the drawn core.
+
+The ripple is the chopped offset of A1 and A2 as a square wave at the chop
+frequency, integrated by their loops and amplified by A3. The next stage must
+remove it. A second-order low-pass at 20 kHz takes about 40 dB off at 200 kHz,
+which brings 49 mV peak to peak to under 0.5 mV, and an ADC that averages over
+whole chop periods removes it entirely.
+
+The chopped noise is an estimate, because ngspice has no periodic noise analysis
+and its devices are silent in a transient. It takes the unchopped front end's
+input-referred density from ``make noise-sweep`` at the odd harmonics of the chop
+frequency, weighted by 8/(pi n)^2 as square-wave chopping folds them into the
+band (kaoina.datasheet.chopped_noise). It gives 36 to 76 nV/rtHz over the corners
+(schematic clock generator, core extracted, ``signoff sim signoff/kaoina.toml
+noise_sweep``), flat in the band, against 400 to 610 nV/rtHz at 10 Hz unchopped.
+It reads high, because above the first stage's bandwidth the front end's
+input-referred density rises with the noise of A3 and the network.
+
+CLK was run at 400 kHz, and at 30 % duty. The rows from 200 kHz to 1 MHz and the
+recovery after CHOP is raised and lowered (``make chop-records``) have not been
+run yet. With the clock stopped the amplifier works unchopped in the phase where
+it stopped. Phase 1 (CHOP low) is the unchopped mode and holds every row of the
+unchopped tables. The margin with phase 2 held could not be simulated (design
+notes, "Phase 2 held in the operating point").
+
 Runs
 ----
 
-Every figure comes from one of these runs. The extracted runs simulate the core
+Every figure comes from one of these runs. The records that ``make datasheet``,
+``make crossings`` and ``make model-records`` keep in runs/ were made on the
+unchopped core, before the choppers and the clock generator joined it, and have
+not been rerun since. The extracted runs simulate the core
 as Magic extracts it from the drawn GDS (capacitance only), with A3 and the
 network as schematics. The ``make`` targets ran in this tree with
 ``signoff sim``, and each keeps its record in runs/.
@@ -650,6 +764,20 @@ network as schematics. The ``make`` targets ran in this tree with
    * - Run
      - View
      - Command, and where its figures are
+   * - chop sim
+     - extracted, schematic
+     - ``signoff sim signoff/kaoina.toml chop_offset --corner CORNER --samples N``
+       (with ``--schematic`` for the schematic view), 4 samples at each corner
+       and 13 at typ on the extracted core, 14 at typ on the schematic. Not a CI run.
+   * - chop tran
+     - extracted
+     - ``signoff sim signoff/kaoina.toml chop_tran --corner typ``, nominal, on the
+       core drawn before the clock input's NAND on CHOP, which in the chopped
+       mode acts as the inverter it replaced. Not a CI run.
+   * - clock sim
+     - schematic
+     - ``signoff sim signoff/kaoina.toml clockgen`` at every corner, the clock
+       generator alone with 150 fF on each phase line. The same rows run in CI.
    * - CI
      - extracted
      - ``signoff run signoff/kaoina.toml`` in the CI run on a fresh clone

@@ -761,3 +761,94 @@ above it at -1 V. A1's gain at that sample, loaded by R2 and Rg in differential 
 A fitted limit would therefore need outputs whose gain depends on the load, which the
 model does not have. The harmonics are left out of the model's records and plot, and the
 transistors' distortion stays with the transient bench.
+
+Chopped front end without an operating point
+--------------------------------------------
+
+With the clock generator in the core, ngspice found no operating point for the
+whole front end, first at typ and then in 3 of 150 mismatch samples at the cold
+corners. Direct Newton, both gmin steppings and source stepping failed, and the
+transient start stopped with "Timestep too small". The node voltages went to NaN,
+and with ideal resistors in place of the network's rppd units the same circuit
+converged, so the rppd model was the place where the iterates broke down. The
+trigger was the clock logic. With the phases driven from resistors the circuit
+converged every time, and it did with the real clock generator as long as its
+outputs did not reach the switches.
+
+Two changes fixed it. CHOP now gates the clock input, the divider's two latches
+and the phase buffers directly (P1 and P2B from NAND gates on CHOP, P1B and P2 as
+their inverses), so with CHOP low the phases are set from the pin and no logic
+loop is closed. And every deck that solves an operating point of the chopped
+core uses KLU (``.options klu``), because Sparse met singular pivots during gmin
+stepping even then. With both, 150 of 150 mismatch samples converged by direct
+Newton or gmin stepping, with no transient start (``signoff sim signoff/kaoina.toml
+mismatch --samples 30 --schematic``). KLU breaks ngspice's .noise, so the noise
+decks keep Sparse, and they converge at every corner.
+
+The chopped transients stopped on the clock generator's edges with gear
+integration ("Timestep too small" at INP and at the clock request node). They now
+use trapezoidal steps with xmu = 0.45, as the clock generator's own bench does.
+Some schematic runs at the cold corners still stop at INP, whose only capacitance
+on the schematic is the switches' junctions. The extracted core's wiring on INP
+has not shown it.
+
+Phase 2 held in the operating point
+-----------------------------------
+
+The stability bench with the clock stopped in phase 2 (CLK low, CHOP high) gets
+no operating point at any corner. With CHOP high the phases are no longer set
+from the pin, the divider's latch is closed, and the iterates break down as
+above. We tried a nodeset on HALF, nodesets on every node of the clock generator
+under both its schematic and its extracted names, .ic in place of the nodesets,
+CLK held high, and the options itl1, gminsteps, srcsteps, gminfactor, rshunt and
+optran, with Sparse and with KLU. Where the transient start finished, it landed
+in phase 1, whatever was set. The deck checks the phases in its operating point
+and writes no loop runs otherwise, so rows pm_held_input_p and pm_held_input_n
+are not measured and stand in signoff/pending. A command bench could take the
+end of a short transient in phase 2 as nodesets for every node and then solve
+the loop, as the model bench does with its sample's operating point. That has
+not been built.
+
+Chopped offset of the drawn core
+--------------------------------
+
+On the schematic the chopped offset at typ is -1.6 uV mean with a sigma of
+13.4 uV over 14 samples, so 3 sigma stays within about 42 uV. With the core
+extracted the same benches give -94.7 uV mean and 18.7 uV sigma over 13 samples,
+and 4 samples a corner read -48 to -149 uV, the hot corners worst
+(``signoff sim signoff/kaoina.toml chop_offset``, with and without
+``--schematic``). The shift is systematic. The extraction shows phase 2 coupled
+to A1's left mirror drain by 2.6 fF and phase 1 to A2's left drain by 1.8 fF,
+against 0.2 fF on the right drains, and INN takes 3 fF from P1 and P1B where INP
+takes 1.3 fF from P2. The mirror drains are the first stage's high-impedance
+nodes, and one of them is the integrator's input in each phase, so an edge that
+reaches only one side is rectified by the mirror chopper.
+
+One attempt is recorded. We moved the phase trunks between quiet bias trunks, so
+that no net of A1 or A2 runs beside one. The coupling did not change, because it
+sits in the rows' own track channels, where a drain track of the mirror chopper
+runs beside a phase gate track. The next attempt is to give each chopper row's
+drain tracks like neighbours on both sides, or a grounded track between drains
+and gates. The row stays in signoff/pending with its best figure.
+
+Chopped rows outside CI
+-----------------------
+
+A 100 us chopped transient of the extracted core takes about two CPU-minutes,
+against about 20 CPU-seconds on the schematic, because the clock edges keep the
+time step near the 10 ns limit and the extracted core has some 5000 fF of
+wiring on its nodes. The chopped rows need 150 offset runs, 60 drift reruns, 30
+runs at 30 % duty and five 1.25 ms transients, about eight CPU-hours, which is
+far beyond CI's 30 minutes on 8 cores. They are in benches/chopped.toml, which
+``make chopped`` runs and records in runs/chopped.txt, and each stands in
+signoff/pending. In CI the chopped mode is held by the clock generator's rows,
+the supply current with the clock running, and the planted chopped fault.
+
+Clock generator held still with CHOP low
+----------------------------------------
+
+Once CHOP gates the clock input, the divider stands still in the unchopped mode,
+and the clock generator's bench, which required HALF to toggle while CHOP was
+low, read held_phase = 0 at every corner. The bench now requires HALF to stay
+low instead, since that is the design's behaviour. The phases are still checked
+as before.

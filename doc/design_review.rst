@@ -6,6 +6,7 @@ They worked concrete cases through it by hand and reported only faults that
 they could show. A second reading of the plan and the specification added
 rows 11 and 12, and a review of the first cut added rows 13 and 14. Rows 15
 to 21 were found while the model, the planted faults and the datasheet were
+built, and rows 22 to 24 come from a review of the chopped mode before it was
 built. The table
 keeps each finding with its failing case, its severity, the fix that went into
 the design and the test or run that covers it. Figures named here come from
@@ -257,3 +258,45 @@ and A3 and the network are schematic, unless a row says otherwise.
      - The datasheet gives the worst sample's figures for budgeting.
      - ``make psrr`` (runs/psrr.txt, core extracted, 30 samples at every
        corner).
+   * - 22
+     - With the phases following CLK's high and low times, phase 1 lasts
+       0.4 T and phase 2 0.6 T at 40 % duty, and the Miller integrator
+       leaves (t1 - t2)/T of the unchopped offset at the input, 314 uV for
+       a 1.57 mV sample. A3's share of the chopped offset is 1/20 of its
+       own, not 1/25.
+     - Breaks the chopped offset aim
+     - The clock generator divides CLK by two, so each phase is one CLK
+       period. The two dead times and the two high times are held as rows
+       of the clock generator (clock_dead_match and clock_imbalance, within
+       5 ns). A3's share is taken as 1/20.
+     - Rows clock_imbalance (worst -1.4 ns) and clock_dead_match (worst
+       -0.85 ns) at every corner, schematic. Row chop_offset_duty, CLK at
+       30 % duty, runs in ``make chopped`` and is not in CI. Four samples
+       at each corner read within 0.1 uV of the 50 % runs (extracted, signoff/pending).
+   * - 23
+     - Four switches sit in series with the gates of A1 and A2, so their
+       thermal noise adds to binding row 5 in both modes, and their
+       resistance with the 1.5 pF gate adds a pole to each loop. A
+       unit-ratio switch at A3's inputs (1.68 V at slow_cold) would cost A3
+       about 21 deg.
+     - Breaks binding rows 5 and 6
+     - A3 keeps the unchopped op-amp (tests/test_cells.py). The input
+       switches are transmission gates of 4 um PMOS and 2 um NMOS, 2.8 kOhm
+       at slow_hot and 1.6 V and 1.6 kOhm at slow_cold.
+     - Rows noise and pm_input_p, pm_input_n in the unchopped mode at every
+       corner. The noise bench prints the switches' share (15.4 nV/rtHz at
+       slow_hot). The rows with phase 2 held (pm_held_input_p and
+       pm_held_input_n) run in CI but find no operating point in phase 2,
+       so they stand in signoff/pending.
+   * - 24
+     - The budget left out the chopped transient and a fault's rerun, and a
+       mirror chopper on the wrong phases inverts the op-amp in the
+       unchopped mode as well, so it guards nothing of the chopped mode.
+     - Breaks CI's time
+     - The planted chopped fault inverts CHOP's gating inside the clock
+       generator, and the clock generator's short bench catches it in the
+       chopped state. The 240 chopped transients of the extracted core take
+       about two CPU-minutes each, so the chopped rows run in ``make
+       chopped`` and stand in signoff/pending.
+     - Fault chop_gating_inverted, caught by row clock_chopping in the CI
+       run. ``.ci/run`` prints each configuration's time.

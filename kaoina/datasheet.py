@@ -24,6 +24,7 @@ OVERLOAD_COPIES = ("pos", "neg", "step")
 
 NOISE_POINTS = (10.0, 100.0, 1e3, 20e3)
 NOISE_BAND = (10.0, 20e3)
+CHOP_HZ = 200e3
 
 
 def label(value):
@@ -340,8 +341,26 @@ def integrated_noise(frequency, density, low, high):
     return math.sqrt(total)
 
 
+def chopped_noise(frequency, density, chop=CHOP_HZ):
+    """Estimated in-band density with the input chopped by a square wave at chop.
+
+    Square-wave chopping folds the density at each odd harmonic n chop into the band with
+    the weight 8/(pi n)^2. Those weights sum to one, and the harmonics above the sweep take
+    the density at its last point.
+    """
+    frequency = np.asarray(frequency, float)
+    harmonics = [n for n in range(1, 10001, 2) if n * chop <= frequency[-1] * (1 + 1e-9)]
+    if not harmonics or chop < frequency[0]:
+        raise MeasureError(f"the sweep from {frequency[0]:g} to {frequency[-1]:g} Hz does not reach the chop frequency {chop:g} Hz")
+    weights = [8 / (math.pi * n) ** 2 for n in harmonics]
+    power = sum(weight * at_log_frequency(frequency, density, n * chop) ** 2 for n, weight in zip(harmonics, weights))
+    power += (1 - sum(weights)) * density[-1] ** 2
+    return math.sqrt(power)
+
+
 def noise_density_figures(frequency, density):
     figures = {f"noise_{label(point)}_nv": 1e9 * at_log_frequency(frequency, density, point) for point in NOISE_POINTS}
+    figures["noise_chopped_estimate_nv"] = 1e9 * chopped_noise(frequency, density)
     low, high = NOISE_BAND
     figures[f"noise_rms_{label(low)}_{label(high)}_uv"] = 1e6 * integrated_noise(frequency, density, low, high)
     return figures

@@ -329,3 +329,33 @@ def test_command_fails_on_missing_run(tmp_path):
                             capture_output=True, text=True, cwd=Path(__file__).parent.parent)
     assert result.returncode != 0
     assert "no such raw file" in result.stderr
+
+
+# chopped noise estimate
+
+def test_chopped_noise_keeps_a_white_floor():
+    frequency = np.logspace(0, 6, 61)
+    assert datasheet.chopped_noise(frequency, np.full(61, 30e-9)) == pytest.approx(30e-9, rel=1e-9)
+
+
+def test_chopped_noise_leaves_flicker_out_of_band():
+    frequency = np.logspace(0, 6, 61)
+    density = np.hypot(1e-6 / np.sqrt(frequency), 20e-9)
+    # at 200 kHz the flicker term is 2.2 nV/rtHz against the 20 nV/rtHz floor
+    assert datasheet.chopped_noise(frequency, density) == pytest.approx(20e-9, rel=0.01)
+    assert datasheet.chopped_noise(frequency, density) < 0.1 * density[np.argmin(abs(frequency - 10))]
+
+
+@pytest.mark.parametrize("low, high", [(10e-9, 40e-9), (40e-9, 10e-9)])
+def test_chopped_noise_weights_the_first_harmonic(low, high):
+    frequency = np.logspace(0, 6, 61)
+    density = np.where(frequency < 400e3, low, high)
+    # 200 kHz carries 8/pi^2 of the power and the harmonics from 600 kHz the rest
+    expected = math.sqrt(8 / math.pi ** 2 * low ** 2 + (1 - 8 / math.pi ** 2) * high ** 2)
+    assert datasheet.chopped_noise(frequency, density) == pytest.approx(expected, rel=1e-6)
+
+
+def test_chopped_noise_short_sweep_raises():
+    frequency = np.logspace(0, 4, 41)
+    with pytest.raises(MeasureError, match="chop frequency"):
+        datasheet.chopped_noise(frequency, np.full(41, 1e-8))

@@ -4,12 +4,16 @@ kaoina is the front end of a resistive-bridge pressure and strain sensor chip on
 
 It is the classic three-op-amp instrumentation amplifier. A1 and A2 give a differential gain of 25 and pass the common mode at unity, and the difference stage A3 with four matched resistors gives another 4 around the reference pin REF. What sets it apart is the tail of each input pair: a small PMOS cascode sits between the five-unit tail source and the pair's common source, so that the tail resistance R_SS grows by the cascode's intrinsic gain. In `make opamp-cmrr` (runs/opamp_cmrr.txt, schematic, typ) it raises R_SS from 55 MOhm to 9.2 GOhm, and each op-amp's own rejection at 10 Hz from 135 dB to 168 dB, and that rejection turns at 125 Hz against a tail zero of 128 Hz. The tail node's capacitance hardly moves (133 fF against 135 fF, mostly the pair's own source junctions), so at 20 kHz both tails give the op-amp 99.5 dB within 0.2 dB, and the front end's rejection there is set by how well the open-loop gains of A1 and A2 match. The op-amp's own figures hold only while both halves of the pair see the same drain voltage, and three mismatch samples brought its rejection at 10 Hz down to 95 to 123 dB (doc/design_notes.rst, sections on the op-amp rejection).
 
+Its chopped mode (CHOP high) moves the offset and flicker noise of A1 and A2 up to the chop frequency, half the CLK frequency. Each of A1 and A2 has an input chopper between its inputs and its pair's gates and a mirror chopper that swaps the roles of its two mirror devices, so the signal passes both choppers and the pair's and mirror's offsets only one. A clock generator in the core divides CLK by two and makes two non-overlapping phases, held in phase 1 while CHOP is low, which is the unchopped mode. A3 is never chopped.
+
 ```
-          +---------------- core ------------------+
- INP ---->| A1 +                              OUTP |--> R2 || Cf --> FBP --> A1 -
- INN ---->| A2 +                              OUTN |--> R2 || Cf --> FBN --> A2 -   Rg from FBP to FBN
- IBIAS -->| bias --> VBP, VBC (also to A3)         |
-          +----------------------------------------+
+          +------------------------- core -------------------------+
+ INP ---->| chopper -> A1 pair -> mirror chopper -> A1 2nd stage OUTP |--> R2 || Cf --> FBP --> A1 -
+ INN ---->| chopper -> A2 pair -> mirror chopper -> A2 2nd stage OUTN |--> R2 || Cf --> FBN --> A2 -
+ CLK ---->| clock generator: CLK / 2, dead time --> P1, P1B, P2, P2B  |      Rg from FBP to FBN
+ CHOP --->|   (phase 1 held while CHOP is low)   to all four choppers |
+ IBIAS -->| bias --> VBP, VBC (also to A3)                            |
+          +----------------------------------------------------------+
  OUTP --> R3 --> DIFP --> A3 +    R4 from DIFP to REF
  OUTN --> R3 --> DIFN --> A3 -    R4 from DIFN to OUT        OUT = REF + 100 (INP - INN)
 ```
@@ -96,16 +100,16 @@ make layout layout-plot
 
 ## Tools
 
-The project needs ngspice (45), the IHP SG13G2 kit under `$PDK_ROOT`, KLayout (for the kit's PCells), Magic and Netgen (for the sign-off's extraction and LVS), OpenVAF (for the model), Python 3 with numpy, pytest, matplotlib and gdstk, and `signoff`, the project's sign-off command (`signoff help`). The last line of `signoff run` gives the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs ngspice (45), the IHP SG13G2 kit under `$PDK_ROOT`, KLayout (for the kit's PCells), Magic and Netgen (for the sign-off's extraction and LVS), OpenVAF (for the model), Python 3 with numpy, pytest, matplotlib and gdstk, patch, and `signoff`, the project's sign-off command (`signoff help`). The last line of `signoff run` gives the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 ## Where things are
 
 | Folder | Contents |
 |---|---|
-| cells/ | hand-written SPICE: opamp, bias, core (A1, A2 and the bias), network (typed out by network.py), kaoina (top level) |
-| benches/ | ngspice decks: tran, mismatch, noise, stability, supply, the core's stability, the rejection sweeps, the sample transfer's and the model's decks, and the datasheet's load range, supply rejection, overload and noise sweep |
+| cells/ | hand-written SPICE: opamp (A3), chopamp (A1 and A2, opamp's devices with the choppers), chopper, clockgen, bias, core (A1, A2, the bias and the clock generator), network (typed out by network.py), kaoina (top level) |
+| benches/ | ngspice decks: tran, mismatch, noise, stability (and with phase 2 held), supply, the clock generator's, the chopped transient, offset and mode change, the core's stability, the rejection sweeps, the sample transfer's and the model's decks, and the datasheet's load range, supply rejection, overload and noise sweep; crossings.toml and chopped.toml for the make targets that CI does not run |
 | model/ | the Verilog-A model of the front end (kaoina.va), compiled by OpenVAF into build/model |
-| kaoina/ | Python that sizes (gmid, sizing), fits the model (model) and measures (measure, post_tran, loop, tail, transfer, rules, datasheet, plots) |
+| kaoina/ | Python that sizes (gmid, sizing), fits the model (model) and measures (measure, post_tran, loop, tail, transfer, recovery, rules, datasheet, plots) |
 | layout/ | the core's layout script (core.py), the kit's PCells it places (pcells.py) and its plot (plot.py) |
 | runs/ | records of the make targets that CI does not run |
 | sizing/ | the deck that sweeps the gm/ID tables |
@@ -113,7 +117,7 @@ The project needs ngspice (45), the IHP SG13G2 kit under `$PDK_ROOT`, KLayout (f
 | tests/ | tests of the Python code, with their inputs in tests/cases/ |
 | doc/ | datasheet, model, design review table, design notes and plots |
 
-`make tables` sweeps both HV devices at the five corners, and `make sizing` prints the first cut that the netlists carry.
+`make tables` sweeps both HV devices at the five corners, and `make sizing` prints the first cut that the netlists carry. `make chopped` runs the chopped rows of benches/chopped.toml on the extracted core and records them in runs/chopped.txt, and `make chop-records` records the recovery after CHOP is raised and lowered and the chopped rows for CLK from 200 kHz to 1 MHz.
 
 ## Ports
 
@@ -124,3 +128,5 @@ The project needs ngspice (45), the IHP SG13G2 kit under `$PDK_ROOT`, KLayout (f
 | REF | output reference | VDD/2 from a buffered source |
 | IBIAS | bias current | 2 uA sunk off chip, counted in the supply current |
 | OUT | output | REF +- 1 V into 5 pF |
+| CLK | chop clock | 0 to VDD, 400 kHz nominal (chop frequency 200 kHz), 30 to 70 % duty; the benches drive it through 1 kOhm with 5 ns edges |
+| CHOP | mode | high chops A1 and A2; low, or CLK stopped, leaves them unchopped in one phase |
