@@ -852,3 +852,14 @@ and the clock generator's bench, which required HALF to toggle while CHOP was
 low, read held_phase = 0 at every corner. The bench now requires HALF to stay
 low instead, since that is the design's behaviour. The phases are still checked
 as before.
+
+Unchopped rows with the choppers in place
+-----------------------------------------
+
+With CHOP low, A1 and A2 run in phase 1 with the input switches in series with
+their gates and the mirror switches on their mirror drains. In the CI run on the
+extracted core the phase margins at fast_hot fell from 61.9 to 60.3 deg (A1) and
+from 61.7 to 59.7 deg (A2), which is the switches' resistance with the 1.5 pF
+gate and their junctions on the mirror nodes, and the noise at slow_hot rose
+from 73.9 to 75.5 nV/rtHz, the switches' thermal share of 15.4 nV/rtHz added in
+quadrature. A2's 2.0 deg is the largest loss, and no row lost more than 1 dB.

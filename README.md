@@ -20,41 +20,64 @@ Its chopped mode (CHOP high) moves the offset and flicker noise of A1 and A2 up 
 
 ## Results
 
-The figures below come from the CI run of commit e7404ec on a fresh clone (`.ci/run`). In `signoff run signoff/kaoina.toml` the core (A1, A2 and the bias) is the drawn layout extracted with its wiring capacitance, and A3 and the network are schematic (view "extracted"). Since the specification takes rows 2 to 5 on schematic transistors, the same benches were also run on the all-schematic netlists with `signoff sim signoff/kaoina.toml BENCH --schematic` (view "schematic"). Those runs were made in a clone of commit 2517392, whose cells, layout and benches are the same and whose CI run gave the same extracted figures. Every row is the worst over the five corners of the specification, and the statistical rows take 30 fixed-seed mismatch samples at each corner. Only row model_gain involves the model.
+The figures below come from the CI run of commit 8a6696f on a fresh clone (`.ci/run`, 16 min 38 s on 8 cores, about 125 CPU-minutes: signoff/core.toml 9 s, signoff/kaoina.toml about 980 s with its two circuit faults in 45 s). In `signoff run signoff/kaoina.toml` the core (A1 and A2 with their choppers, the bias and the clock generator) is the drawn layout extracted with its wiring capacitance, and A3 and the network are schematic (view "extracted"). Every bench of that configuration runs with CLK at 400 kHz through 1 kOhm and CHOP low, the unchopped mode. The specification takes rows 2 to 5 on schematic transistors, so the same benches were also run on the all-schematic netlists with `signoff sim signoff/kaoina.toml BENCH --schematic` in a clone of the same cells (view "schematic"). Every row is the worst over the five corners of the specification, and the statistical rows take 30 fixed-seed mismatch samples at each corner.
+
+### Unchopped mode (CHOP low)
 
 | Row | Bench | Limit | Extracted, CI run | Schematic, `signoff sim` | Where (extracted) |
 |---|---|---|---|---|---|
-| function_typ, gain at 1 kHz, whole front end | tran | 39.5 to 40.5 dB | 39.982 dB | 39.982 dB | typ |
-| gain, the same at every corner (binding row 1) | tran | 39.5 to 40.5 dB | 39.972 dB | 39.972 dB | fast_hot |
-| cmrr_dc, worst sample (binding row 2) | mismatch | at least 76 dB | 85.1 dB | 86.0 dB | slow_hot |
-| cmrr_20k, worst sample (binding row 3) | mismatch | at least 66 dB | 77.7 dB | 78.1 dB | slow_hot |
-| cmrr_20k_stretch | mismatch | at least 76 dB | 77.7 dB | 78.1 dB | slow_hot |
-| transfer_schematic, schematic samples applied by device name against the kit-drawn ones | transfer | within 0.5 dB | | 2.7e-7 dB | |
-| cmrr_20k_extracted, schematic samples carried to the extracted core (binding row 3) | transfer | at least 66 dB | 80.1 dB | | slow_hot sample 3 |
-| cmrr_20k_extracted_stretch | transfer | at least 76 dB | 80.1 dB | | slow_hot sample 3 |
-| offset, mean plus and minus 3 sigma (binding row 4) | mismatch | within 4.5 mV | 1.28 mV | 1.57 mV | slow_hot |
-| noise at 1 kHz, input-referred (binding row 5) | noise | at most 80 nV/rtHz | 73.9 nV/rtHz | 74.0 nV/rtHz | slow_hot |
-| pm_input_p, A1 at unity feedback in the circuit (binding row 6) | stability | at least 55 deg | 61.9 deg | 64.9 deg | fast_hot |
-| pm_input_n, A2 at unity feedback in the circuit (binding row 6) | stability | at least 55 deg | 61.7 deg | 64.9 deg | fast_hot |
+| function_typ, gain at 1 kHz, whole front end | tran | 39.5 to 40.5 dB | 39.982 dB | | typ |
+| gain, every corner (binding row 1) | tran | 39.5 to 40.5 dB | 39.97 to 39.99 dB | | fast_hot |
+| cmrr_dc, worst sample (binding row 2) | mismatch | at least 76 dB | 87.5 dB | 86.6 dB | slow_hot |
+| cmrr_20k, worst sample (binding row 3) | mismatch | at least 66 dB | 78.4 dB | 78.2 dB | slow_hot |
+| cmrr_20k_stretch | mismatch | at least 76 dB | 78.4 dB | 78.2 dB | slow_hot |
+| transfer_schematic, samples applied by device name against the kit-drawn ones | transfer | within 0.5 dB | | 6.0e-7 dB | |
+| cmrr_20k_extracted, schematic samples carried to the extracted core (binding row 3) | transfer | at least 66 dB | 79.5 dB | | slow_hot sample 14 |
+| offset, mean plus and minus 3 sigma (binding row 4) | mismatch | within 4.5 mV | 1.26 mV | 1.30 mV | slow_hot |
+| noise at 1 kHz, input-referred (binding row 5) | noise | at most 80 nV/rtHz | 75.5 nV/rtHz | 75.6 nV/rtHz | slow_hot |
+| pm_input_p, A1 at unity feedback in the circuit (binding row 6) | stability | at least 55 deg | 60.3 deg | 64.2 deg | fast_hot |
+| pm_input_n, A2 at unity feedback in the circuit (binding row 6) | stability | at least 55 deg | 59.7 deg | 64.2 deg | fast_hot |
 | pm_difference, A3 at unity feedback into R4 and 5 pF (binding row 6) | stability | at least 55 deg | 62.6 deg | 62.6 deg | fast_hot |
 | pm_difference_in_circuit, A3's own loop inside kaoina | stability | at least 55 deg | 65.3 deg | 65.3 deg | fast_cold |
-| supply (binding row 7) | supply | at most 60 uA | 49.6 uA | 49.6 uA | typ |
-| pm_core, each op-amp of the core alone (signoff/core.toml) | stability_core | at least 55 deg | 61.7 deg | | fast_hot |
-| model_gain, model against transistors, 30 samples (model) | model | within 0.3 dB | 0.014 dB | | fast_hot |
+| supply, clock running (binding row 7) | supply | at most 60 uA | 49.6 uA | | typ |
+| pm_core, each op-amp of the core alone (signoff/core.toml) | stability_core | at least 55 deg | 59.7 deg | | fast_hot |
+| model_gain, model against transistors, 30 samples | model | within 0.3 dB | 0.021 dB (model) | | fast_hot sample 3 |
+| model_gain_nominal, without mismatch | model | within 0.3 dB | 0.020 dB (model) | | fast_hot |
+| model_cmrr_20k, model's 20 kHz rejection against the transistors' | model | within 1 dB | 1.30 dB, missed in 3 of 150 samples (model) | | typ sample 10 |
 
-The model's fit has since changed (doc/model.rst), and its rows were rerun with `signoff sim -j 2 signoff/kaoina.toml model --samples 30` (model against the extracted core, not a CI run):
+On the schematic the mismatch run found no operating point for fast_cold sample 30 (KLU), so its schematic figures are of 149 samples. The noise bench prints the input switches' share, 15.4 nV/rtHz at slow_hot, which is what the chopped op-amp added to binding row 5 (73.9 nV/rtHz before the choppers). Against the unchopped core, A1 and A2 lost 1.6 and 2.0 deg of margin at fast_hot and A3 none (design notes, "Unchopped rows with the choppers in place").
 
-| Row | Limit | Model against extracted core | Where |
+### Chopped mode (CHOP high)
+
+The clock generator's rows run in CI on its schematic, with 150 fF on each phase line. The chopped rows of the whole front end are in benches/chopped.toml, which `make chopped` runs, because their transients of the extracted core take about eight CPU-hours. They have not yet been run whole, so each stands in signoff/pending, and the figures below name their runs (doc/datasheet.rst, "Chopped mode").
+
+| Row or figure | Limit or aim | Figure | View, run |
 |---|---|---|---|
-| model_gain, gain at 1 kHz, 30 samples | within 0.3 dB | 0.021 dB | fast_hot sample 17 |
-| model_cmrr_20k, rejection at 20 kHz, 30 samples | within 1 dB | 0.51 dB | fast_hot sample 2 |
-| model_gain_nominal, gain at 1 kHz without mismatch | within 0.3 dB | 0.020 dB | fast_hot |
+| clock_dead_min, shorter dead time | at least 10 ns | 19.2 ns (fast_cold) | schematic, CI |
+| clock_overlap, highest min(P1, P2) | at most 0.1 V | 0.25 mV | schematic, CI |
+| clock_imbalance, P1 high time less P2's | within 5 ns | -1.4 ns (slow_hot) | schematic, CI |
+| clock_dead_match, difference of the two dead times | within 5 ns | -0.85 ns (fast_hot) | schematic, CI |
+| clock_held, phase 1 held while CHOP is low | held | held at every corner | schematic, CI |
+| clock_chopping, share of phase 2 with CHOP high | 0.45 to 0.55 | 0.491 to 0.495 | schematic, CI |
+| clock_supply, clock generator at 400 kHz | at most 1.5 uA | 1.0 uA (fast_hot) | schematic, CI |
+| clock_edge, slowest phase edge into 150 fF | at most 5 ns | 3.5 ns (slow_hot) | schematic, CI |
+| chop_offset, 3 sigma of 30 samples | within 100 uV | -95 uV mean, 19 uV sigma at typ over 13 samples; -48 to -149 uV over 4 samples a corner | extracted, `signoff sim` |
+| the same on the schematic | within 100 uV | -1.6 uV mean, 13.4 uV sigma at typ over 14 samples | schematic, `signoff sim` |
+| chop_offset_duty, CLK at 30 % duty | within 100 uV | within 0.1 uV of the 50 % figure, sample by sample | extracted, `signoff sim` |
+| chop_drift, -40 C to 125 C | at most 1 uV/C | 0.027 uV/C, one sample at fast_cold | schematic, `signoff sim` |
+| chop_gain at 1 kHz | 39.5 to 40.5 dB | 39.82 dB at typ | extracted, `signoff sim` |
+| chop_cmrr_20k, the tone's rejection | at least 66 dB | 84.5 dB at typ | extracted, `signoff sim` |
+| ripple at OUT, peak to peak | printed | 14.2 mV nominal, 11 to 49 mV over 3 samples at typ | extracted, `signoff sim` |
+| noise in the band, estimate from .noise | printed | 36 to 76 nV/rtHz | estimate, `signoff sim noise_sweep` |
+| pm_held_input_p, pm_held_input_n, phase 2 held | at least 55 deg | not measured: no operating point in phase 2 | extracted, CI |
 
-A3 is schematic in both views, so its margins differ only by the extracted load on OUTP and OUTN. The transfer rows need the two views at once: the schematic row checks that the deviations read from a kit-drawn sample, applied by device name, repeat its 20 kHz rejection, and the extracted rows apply the same deviations to every extracted piece of each device. The extracted core's own kit-drawn samples (row cmrr_20k) are other draws, because the kit draws deviations per instance.
+The chopped offset meets its aim on the schematic but not on the drawn core, where the phase lines couple into one mirror drain of each op-amp (design notes, "Chopped offset of the drawn core"). The noise figure is an estimate, because ngspice has no periodic noise analysis: it folds the unchopped front end's input-referred density at the odd harmonics of the chop frequency into the band.
 
-The drawn core now holds the chopped A1 and A2 with their input and mirror choppers, the bias and the clock generator (design notes, "Choppers and clock generator in the drawn core"). `signoff run signoff/core.toml` gives SIGNOFF PASS for it: DRC clean, LVS with 133 devices and 13 ports matched, 4852 fF of extracted wiring, 265 um by 302 um (80,076 um^2), pm_core 59.7 deg at fast_hot, and the planted layout fault (the Miller capacitors' plates swapped, tests/cases/faults/swapped_miller_plates.patch) caught by LVS. The unchopped core had 53 devices, 3170 fF and 247 um by 199 um. With this core extracted and CHOP low, `signoff sim -j 2 signoff/kaoina.toml stability --corner fast_hot` gives 60.3 deg for A1 and 59.7 deg for A2, and `signoff sim -j 2 signoff/kaoina.toml noise --corner slow_hot` gives 75.5 nV/rtHz at 1 kHz, of which 15.4 nV/rtHz comes from the chopper switches. With CHOP high, `signoff sim -j 2 signoff/kaoina.toml chop_tran --corner typ` on the extracted core gives 39.83 dB of gain and 88.9 dB of rejection of the 20 kHz tone, with phase 1 held for half of the window, so the drawn clock generator chops. Note that signoff's table marks the rows of signoff/kaoina.toml "met on the schematic" although the core it simulates is the Magic extraction. `.ci/run` checks the header of that netlist after the run, and the item stays open in signoff/pending under a 'tool:' reason.
+The drawn core holds the chopped A1 and A2 with their input and mirror choppers, the bias with its mirror as a centroid, and the clock generator at the far end from the pairs (design notes, "Choppers and clock generator in the drawn core"). `signoff run signoff/core.toml` gives SIGNOFF PASS for it: DRC clean, LVS matched, 264 um by 306 um (81,003 um^2), pm_core 59.7 deg at fast_hot, and the planted layout fault (the Miller capacitors' plates swapped, tests/cases/faults/swapped_miller_plates.patch) caught by LVS. Note that signoff's table marks the rows of signoff/kaoina.toml "met on the schematic" although the core it simulates is the Magic extraction. `.ci/run` checks the header of that netlist after the run, and the item stays open in signoff/pending under a 'tool:' reason.
 
-`.ci/run` prints the time of each configuration. On a fresh clone on 8 cores signoff/core.toml took 10 s and signoff/kaoina.toml 1050 s (473 s for the rows and 577 s for the two circuit faults, since the model's fault then reran the model bench for all 150 samples), and the whole of `.ci/run` 18 min with about 100 CPU-minutes. Both configurations end SIGNOFF PASS. The model's fault now reruns row model_gain_nominal, five runs without mismatch, which took 34 s with `signoff sim -j 2` on a patched copy, where the 150 samples took 907 s on the same machine. A run of the model bench takes about 12 CPU-seconds, as before.
+signoff/kaoina.toml plants two circuit faults, each a patch in tests/cases/faults/ that signoff applies to a copy. In swapped_a3_bias A3's VBP and VBC are swapped at the top level, and the supply row caught it at 76.9 uA. In ref_on_outn the network's REF pin sits on OUTN, which the model fitted from the blocks cannot see, and row model_gain_nominal caught it at 1.17 to 1.18 dB at every corner, five runs in place of the 150 samples that the model's fault reran before. The chopped-mode fault (the phase request gated by the complement of CHOP) is in benches/chopped.toml and not in CI, because its faulty transient stops at one corner (signoff/pending).
+
+The CI run ends SIGNOFF FAIL on signoff/kaoina.toml only through rows that signoff/pending lists, and with those rows listed it ends SIGNOFF OPEN: pm_held_input_p and pm_held_input_n (no operating point in phase 2) and model_cmrr_20k (three samples over 1 dB on the chopped core). The other open items are the chopped rows outside CI, plain_tail_turn (out of reach after three recorded attempts) and the 'tool:' item on the view label.
 
 ![Drawn core](doc/plots/core_layout.png)
 
@@ -68,11 +91,7 @@ The loop gains and the transient come from the CI run's folders (core extracted)
 
 The Verilog-A model (model/kaoina.va, doc/model.rst) is fitted in the model bench from block runs of the extracted core, A3 and the network, for each corner and each mismatch sample carried to the extracted core by device name, and is then compared with the transistors' whole front end in the same run, on the gain at 1 kHz and the rejection at 20 kHz. `make model-records` runs the model of each corner's worst carried sample over the records too long for CI (rejection from 1 Hz to 1 MHz, and a 100 ms transient with full-scale signal and the common-mode tone) and keeps them in runs/model_records/.
 
-signoff/kaoina.toml plants two circuit faults, each a patch in tests/cases/faults/ that signoff applies to a copy. In swapped_a3_bias A3's VBP and VBC are swapped at the top level, and the supply row must catch it. In ref_on_outn the network's REF pin sits on OUTN, which the model fitted from the blocks cannot see, and row model_gain_nominal must catch it. In the CI run the supply row read 76.9 uA with the first, and model_gain 1.18 dB with the second, so both were caught. Aimed at model_gain_nominal, the second read 1.17 to 1.18 dB at every corner (`signoff sim` on a patched copy).
-
 The datasheet (doc/datasheet.rst) gives these figures per corner, with the output load range, supply rejection, overload recovery and noise density from `make datasheet`, and the model's rejection and output spectrum from `make model-records model-plots`.
-
-Both configurations now end SIGNOFF PASS, and `signoff/pending` holds two of the project's own items, which signoff does not judge. With the plain tail the op-amp's own rejection turns at 0.074 of its tail zero, which three recorded attempts did not bring within the factor of 1.5 (design notes, "Plain tail turns below its zero"). And signoff's table calls every row of signoff/kaoina.toml "met on the schematic", though the core it simulates is extracted.
 
 ## Running it
 
