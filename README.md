@@ -77,7 +77,7 @@ The drawn core holds the chopped A1 and A2 with their input and mirror choppers,
 
 signoff/kaoina.toml plants two circuit faults, each a patch in tests/cases/faults/ that signoff applies to a copy. In swapped_a3_bias A3's VBP and VBC are swapped at the top level, and the supply row caught it at 76.9 uA. In ref_on_outn the network's REF pin sits on OUTN, which the model fitted from the blocks cannot see, and row model_gain_nominal caught it at 1.17 to 1.18 dB at every corner, five runs in place of the 150 samples that the model's fault reran before. The chopped-mode fault (the phase request gated by the complement of CHOP) is in benches/chopped.toml and not in CI, because its faulty transient stops at one corner (signoff/pending).
 
-The CI run ends SIGNOFF FAIL on signoff/kaoina.toml only through rows that signoff/pending lists, and with those rows listed it ends SIGNOFF OPEN: pm_held_input_p and pm_held_input_n (no operating point in phase 2) and model_cmrr_20k (three samples over 1 dB on the chopped core). The other open items are the chopped rows outside CI, plain_tail_turn (out of reach after three recorded attempts) and the 'tool:' item on the view label.
+A later CI run on a fresh clone of commit b76b679, whose cells, benches and figures are those above with model_cmrr_20k added to signoff/pending, ended SIGNOFF PASS on signoff/core.toml and SIGNOFF OPEN on signoff/kaoina.toml in 17 min 11 s (signoff/kaoina.toml 1002 s). Its open rows are pm_held_input_p and pm_held_input_n (no operating point in phase 2) and model_cmrr_20k (three samples over 1 dB on the chopped core). The other open items are the chopped rows outside CI, plain_tail_turn (out of reach after three recorded attempts) and the 'tool:' item on the view label.
 
 ![Drawn core](doc/plots/core_layout.png)
 
@@ -87,7 +87,7 @@ The CI run ends SIGNOFF FAIL on signoff/kaoina.toml only through rows that signo
 
 ![Transient at typ](doc/plots/transient.png)
 
-The loop gains and the transient come from the CI run's folders (core extracted) and `make plots` draws them after a sign-off run. The rejection plot comes from `make compare-tail`, which runs the rejection sweep at slow_hot over 30 samples on the schematic, once as it is and once on a copy patched to a plain tail. `make layout-plot` draws the core from the built GDS. `make crossings` runs the benches once at the crossings of the specification's ranges (fast and hot at 3.0 V, slow transistors with bcs passives hot and cold, fast transistors with wcs passives hot and cold) and with 3 mV of input offset at slow_cold either way and at slow_hot upward, with the core extracted. Its record is runs/crossings.txt, and every row held there, with 61.1 deg for A2 at slow_hot with bcs passives as the least margin.
+The loop gains and the transient come from a CI run's folders (core extracted) and `make plots` draws them after a sign-off run. The plots here were drawn from the CI run of the unchopped core and have not been remade with the choppers. The rejection plot comes from `make compare-tail`, which runs the rejection sweep at slow_hot over 30 samples on the schematic, once as it is and once on a copy patched to a plain tail. `make layout-plot` draws the core from the built GDS. `make crossings` runs the benches once at the crossings of the specification's ranges (fast and hot at 3.0 V, slow transistors with bcs passives hot and cold, fast transistors with wcs passives hot and cold) and with 3 mV of input offset at slow_cold either way and at slow_hot upward, with the core extracted. Its record is runs/crossings.txt, made on the unchopped core, where every row held, with 61.1 deg for A2 at slow_hot with bcs passives as the least margin. It now also runs the chopped gain and offset benches, and it has not been rerun on the chopped core.
 
 The Verilog-A model (model/kaoina.va, doc/model.rst) is fitted in the model bench from block runs of the extracted core, A3 and the network, for each corner and each mismatch sample carried to the extracted core by device name, and is then compared with the transistors' whole front end in the same run, on the gain at 1 kHz and the rejection at 20 kHz. `make model-records` runs the model of each corner's worst carried sample over the records too long for CI (rejection from 1 Hz to 1 MHz, and a 100 ms transient with full-scale signal and the common-mode tone) and keeps them in runs/model_records/.
 
