@@ -72,11 +72,10 @@ def chopped(waves, start=CHOPPED_START, stop=CHOPPED_STOP):
         raise MeasureError(f"phase 1 holds {share:.3f} of the window, so the amplifier is not chopping")
 
     # ripple, what is left at OUT once the signal and the tone are taken out
-    output = resample(time, output, start, stop, 200_000)[1]
+    left = resample(time, output, start, stop, 200_000)[1]
     for frequency in (SIGNAL_HZ, TONE_HZ):
-        output = output - np.real(phasor(time, columns(waves, ("output",))[0], frequency, start, stop)
-                                  * np.exp(2j * math.pi * frequency * grid))
-    results["ripple_mv"] = 1e3 * (np.max(output) - np.min(output))
+        left = left - np.real(phasor(time, output, frequency, start, stop) * np.exp(2j * math.pi * frequency * grid))
+    results["ripple_mv"] = 1e3 * (np.max(left) - np.min(left))
     results["phase1_share"] = share
     return results
 

@@ -258,12 +258,12 @@ def query_lines(devices, prefix):
     return names, lines + ["write deviations.raw deviations"]
 
 
-def write_deck(folder, header, cells, alters, queries, nodesets=(), operating_point=False, solver="klu"):
+def write_deck(folder, header, cells, alters, queries, nodesets=(), operating_point=False, solver=""):
     text = TEMPLATE.read_text()
     fills = {"*@header": f'.include "{header}"', "*@cells": "\n".join(f'.include "{path}"' for path in cells),
              "*@nodeset": "\n".join(nodesets), "*@alter": "\n".join(alters),
              "*@mode": f"let operating_point_only = {int(operating_point)}", "*@query": "\n".join(queries),
-             "*@solver": f".options {solver}" if operating_point and solver else ""}
+             "*@solver": f".options {solver}" if solver else ""}
     for mark, fill in fills.items():
         if len(re.findall(rf"(?m)^{re.escape(mark)}$", text)) != 1:
             raise TransferError(f"{TEMPLATE.name} must hold the line {mark} exactly once")
@@ -288,19 +288,20 @@ def simulate(folder, header, cells, devices, alters=(), nodesets=(), operating_p
     """Run one circuit. Returns ({device path: {parameter: value}}, the op's node voltages or the 20 kHz CMRR in dB)."""
     folder.mkdir(parents=True, exist_ok=True)
     result = folder / ("op.raw" if operating_point else "gains.raw")
-    for stale in ("op.raw", "gains.raw", "deviations.raw"):
-        (folder / stale).unlink(missing_ok=True)
     names, queries = query_lines(devices, f"{DUT}.")
-    deck = write_deck(folder, header, cells, alters, queries, nodesets, operating_point)
-    failure = batch(folder, deck, folder / "run.log")
 
     # KLU and Sparse each miss the chopped front end's operating point in a few samples,
     # never the same ones seen here, so an operating point that KLU misses is solved again
-    # with Sparse. Its log is kept beside the first.
-    if operating_point and (failure or not result.exists()):
-        (folder / "run.log").replace(folder / "run_klu.log")
-        deck = write_deck(folder, header, cells, alters, queries, nodesets, operating_point, solver="")
+    # with Sparse. The ac runs keep Sparse, since KLU ran out of memory there.
+    solvers = ("klu", "") if operating_point else ("",)
+    for solver in solvers:
+        for stale in ("op.raw", "gains.raw", "deviations.raw"):
+            (folder / stale).unlink(missing_ok=True)
+        deck = write_deck(folder, header, cells, alters, queries, nodesets, operating_point, solver)
         failure = batch(folder, deck, folder / "run.log")
+        if not failure and result.exists() or solver == solvers[-1]:
+            break
+        (folder / "run.log").replace(folder / f"run_{solver}.log")
     if failure:
         raise TransferError(f"ngspice failed in {folder}: {failure}")
     raw_names, raw_values = read_raw(folder / "deviations.raw")

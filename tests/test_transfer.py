@@ -317,3 +317,20 @@ def test_sample_transfer_needs_a_mismatch_header(tmp_path, monkeypatch):
     header.write_text(".lib /kit/cornerMOShv.lib mos_tt\n")
     with pytest.raises(TransferError, match="no mismatch section"):
         transfer.run(tmp_path / "run", header, CASES / "transfer_schematic.spice")
+
+
+def test_operating_point_is_solved_again_with_sparse(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch)
+    with pytest.raises(MeasureError):
+        transfer.simulate(tmp_path / "run", tmp_path / "header.spice", [], schematic(), operating_point=True)
+    # the fake writes no results, so KLU's run is kept aside and Sparse's deck has no solver line
+    assert (tmp_path / "run" / "run_klu.log").is_file()
+    assert ".options klu" not in (tmp_path / "run" / "run.sp").read_text()
+
+
+def test_ac_run_is_not_repeated(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch)
+    with pytest.raises(MeasureError):
+        transfer.simulate(tmp_path / "run", tmp_path / "header.spice", [], schematic())
+    assert not (tmp_path / "run" / "run_klu.log").exists()
+    assert ".options" not in (tmp_path / "run" / "run.sp").read_text()
