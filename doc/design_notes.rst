@@ -836,7 +836,7 @@ Chopped rows outside CI
 
 A 100 us chopped transient of the extracted core takes about two CPU-minutes,
 against about 20 CPU-seconds on the schematic, because the clock edges keep the
-time step near the 10 ns limit and the extracted core has some 5000 fF of
+time step near the decks' 10 and 20 ns limits, and the extracted core has some 5000 fF of
 wiring on its nodes. The chopped rows need 150 offset runs, 60 drift reruns, 30
 runs at 30 % duty and five 1.25 ms transients, about eight CPU-hours, which is
 far beyond CI's 30 minutes on 8 cores. They are in benches/chopped.toml, which

@@ -44,15 +44,15 @@ def recovery(time, output, differential, start, stop):
     gain, offset = np.linalg.lstsq(np.column_stack([signal[late], np.ones(late.sum())]), out[late], rcond=None)[0]
     if not 50 < gain < 200:
         raise MeasureError(f"OUT follows the input with a gain of {gain:.3g} once settled")
-    residue = out[late] - gain * signal[late] - offset
-    halves = np.array_split(residue, 2)
+    residue = out - gain * signal - offset
+    halves = np.array_split(residue[late], 2)
     drift = np.mean(halves[1]) - np.mean(halves[0])
     if abs(drift) > BAND / 2:
         raise MeasureError(f"OUT is still moving by {drift * 1e3:.1f} mV across the settled window")
 
     # one chop period's mean takes out the ripple
     width = int(round(CHOP_PERIOD / STEP))
-    error = np.convolve(out - gain * signal - offset, np.ones(width) / width, mode="valid")
+    error = np.convolve(residue, np.ones(width) / width, mode="valid")
     outside = np.flatnonzero(np.abs(error) > BAND)
     if len(outside) and grid[outside[-1] + width - 1] > stop - SETTLED:
         raise MeasureError(f"OUT is still {np.abs(error[outside[-1]]) * 1e3:.1f} mV off at the end of the settled window")
