@@ -14,7 +14,8 @@ xm_clock_n clock clock_bar VSS VSS sg13_hv_nmos w=0.6u l=0.45u
 xm_clock_p clock clock_bar VDD VDD sg13_hv_pmos w=1.5u l=0.45u
 
 * toggle flip-flop, master
-* Minimum devices, since the switched feedback inverter never fights the input
+* Minimum devices, since the switched feedback inverter never fights the input. The
+* NAND on CHOP keeps the master's loop open in the unchopped mode, as the slave's does.
 xm_master_in_n HALF clock_bar master VSS sg13_hv_nmos w=0.3u l=0.45u
 xm_master_in_p HALF clock master VDD sg13_hv_pmos w=0.3u l=0.45u
 xm_master_bar_n1 master_bar master master_stack VSS sg13_hv_nmos w=0.3u l=0.45u
