@@ -782,8 +782,12 @@ loop is closed. And every deck that solves an operating point of the chopped
 core uses KLU (``.options klu``), because Sparse met singular pivots during gmin
 stepping even then. With both, 150 of 150 mismatch samples converged by direct
 Newton or gmin stepping, with no transient start (``signoff sim signoff/kaoina.toml
-mismatch --samples 30 --schematic``). KLU breaks ngspice's .noise, so the noise
-decks keep Sparse, and they converge at every corner.
+mismatch --samples 30 --schematic``). Once CHOP also gated the clock input, the
+same command found no operating point for fast_cold sample 30 with KLU, while
+Sparse solves it. The transfer's and the model's operating points are therefore
+solved again with Sparse when KLU misses them. The mismatch deck is not, and on
+the extracted core in CI it converged in every sample. KLU breaks ngspice's
+.noise, so the noise decks keep Sparse, and they converge at every corner.
 
 The chopped transients stopped on the clock generator's edges with gear
 integration ("Timestep too small" at INP and at the clock request node). They now
