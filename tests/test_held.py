@@ -148,6 +148,11 @@ def test_run_stops_when_the_transient_ends_in_phase_one(tmp_path, monkeypatch):
     assert not (tmp_path / "run" / "loop").exists()
 
 
+def test_run_stops_when_the_transient_lacks_a_phase(tmp_path, monkeypatch):
+    with pytest.raises(HeldError, match="has no xcore.p2"):
+        fake_run(tmp_path, monkeypatch, settle="held_settle_no_p2.raw")
+
+
 @pytest.mark.parametrize("op", ["held_op_phase1.raw", "held_op_metastable.raw"])
 def test_run_refuses_an_operating_point_out_of_phase_two(tmp_path, monkeypatch, op):
     with pytest.raises(HeldError, match="held operating point is not in phase 2"):
