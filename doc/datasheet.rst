@@ -743,8 +743,10 @@ CLK was run at 400 kHz, and at 30 % duty. The rows from 200 kHz to 1 MHz and the
 recovery after CHOP is raised and lowered (``make chop-records``) have not been
 run yet. With the clock stopped the amplifier works unchopped in the phase where
 it stopped. Phase 1 (CHOP low) is the unchopped mode and holds every row of the
-unchopped tables. The margin with phase 2 held could not be simulated (design
-notes, "Phase 2 held in the operating point").
+unchopped tables. With phase 2 held the margins are at least 59.4 deg for A1 and
+58.4 deg for A2, both at fast_hot (extracted core, ``signoff sim
+signoff/kaoina.toml stability_held``; design notes, "Phase 2 held in the operating
+point").
 
 Runs
 ----

@@ -799,19 +799,107 @@ has not shown it.
 Phase 2 held in the operating point
 -----------------------------------
 
-The stability bench with the clock stopped in phase 2 (CLK low, CHOP high) gets
-no operating point at any corner. With CHOP high the phases are no longer set
-from the pin, the divider's latch is closed, and the iterates break down as
-above. We tried a nodeset on HALF, nodesets on every node of the clock generator
-under both its schematic and its extracted names, .ic in place of the nodesets,
-CLK held high, and the options itl1, gminsteps, srcsteps, gminfactor, rshunt and
-optran, with Sparse and with KLU. Where the transient start finished, it landed
-in phase 1, whatever was set. The deck checks the phases in its operating point
-and writes no loop runs otherwise, so rows pm_held_input_p and pm_held_input_n
-are not measured and stand in signoff/pending. A command bench could take the
-end of a short transient in phase 2 as nodesets for every node and then solve
-the loop, as the model bench does with its sample's operating point. That has
-not been built.
+With CLK stopped low and CHOP high the divider's state lives in its slave latch,
+and HALF high selects phase 2. The stability bench for this state got no
+operating point at any corner of the extracted core, nor at typ on the
+schematic. Direct
+Newton iteration from ngspice's default start fails for the front end in either
+mode, with every node at NaN after the first iterations, so even the unchopped
+operating point comes from gmin stepping. With CHOP high, gmin stepping, source
+stepping and the transient start lose the nodeset on HALF, as in the clock
+generator's own bench ("Nodeset lost when the operating point falls back to gmin
+stepping"), and the iterates then broke down in the op-amps' compensation
+resistors (the rppd model reported voltages beyond its vmax) and in the network.
+Where the transient start finished, it landed in phase 1.
+
+We tried a nodeset on HALF, nodesets on every node of the clock generator under
+both its schematic and its extracted names, .ic in place of the nodesets, CLK held
+high, and the options itl1, gminsteps, srcsteps, gminfactor, rshunt and optran,
+with Sparse and with KLU. None gave phase 2. Diagnosis runs with the old deck
+(nodeset on HALF, KLU, typ, schematic) then put the fault in the free latch rather
+than in the phase logic or the switches:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Clock generator in the run
+     - Operating point
+   * - as drawn
+     - none, every stepping and the transient start fail
+   * - phases from 1 kOhm resistors, phase 2
+     - gmin stepping, phase 2
+   * - as drawn, HALF tied to VDD by 1 kOhm
+     - gmin stepping, phase 2
+   * - as drawn, HALF pulled to VDD by 10 MOhm
+     - transient start, phase 1
+
+With the transient's end state of the front end's nodes and HALF as nodesets,
+true gmin stepping reached phase 2, and with the clock generator's nodes alone
+it did not. Newton needs a start near the analog solution, and every stepping
+method that could give it one clears the latch.
+
+The bench is now the command kaoina.held on the template
+benches/stability_held.sp, run twice. A 5 us transient starts unchopped, where
+the phases come from the pin, raises CHOP at 0.5 us and gives CLK one 0.5 us
+pulse at 1 us, so the divider toggles once and ends with HALF high. Every node of
+its last point, device-internal nodes left out, is then given as a nodeset to the
+operating point, and Newton converges from there directly at every corner with no
+stepping, so the latch keeps the state that the transient set. The operating point
+is solved with Sparse, because KLU refuses a nodeset on a node without a diagonal
+entry, as the network's rppd chain has. Both the transient's end and the operating
+point must read P2 above 0.95 and P1 below 0.05 of VDD, or the command fails, and
+the deck writes the loop runs only after the same check. As a check of the
+method, the same two passes without the CLK pulse (phase 1, CHOP high) repeated
+the unchopped stability bench's margins at typ, 71.403 deg and 70.734 deg.
+
+Both rows hold at every corner. The table gives the extracted core from
+``signoff sim signoff/kaoina.toml stability_held``, and the last column the
+schematic from the same command with ``--schematic``, where A1 and A2 agree
+within 0.002 deg. A run takes 9 to 12 CPU-seconds a corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - P1 / VDD
+     - P2 / VDD
+     - A1 margin, crossover
+     - A2 margin, crossover
+     - Schematic margin
+   * - typ
+     - 2.6e-10
+     - 1.000
+     - 70.5 deg, 0.77 MHz
+     - 69.4 deg, 0.77 MHz
+     - 75.3 deg
+   * - slow_cold
+     - 2.5e-12
+     - 1.000
+     - 80.7 deg, 0.88 MHz
+     - 79.4 deg, 0.87 MHz
+     - 85.6 deg
+   * - slow_hot
+     - 6.6e-8
+     - 1.000
+     - 69.8 deg, 0.57 MHz
+     - 68.7 deg, 0.57 MHz
+     - 74.4 deg
+   * - fast_cold
+     - 7.8e-10
+     - 1.000
+     - 68.2 deg, 0.99 MHz
+     - 67.0 deg, 0.98 MHz
+     - 73.1 deg
+   * - fast_hot
+     - 2.9e-7
+     - 1.000
+     - 59.4 deg, 0.67 MHz
+     - 58.4 deg, 0.67 MHz
+     - 64.2 deg
+
+Against phase 1 at fast_hot (60.3 deg and 59.7 deg in CI) the drawn core loses
+0.9 deg in A1 and 1.3 deg in A2 in phase 2, while the schematic gives 64.2 deg in
+both phases, so the difference comes from the drawn core's wiring.
 
 Chopped offset of the drawn core
 --------------------------------

@@ -286,8 +286,9 @@ and A3 and the network are schematic, unless a row says otherwise.
      - Rows noise and pm_input_p, pm_input_n in the unchopped mode at every
        corner. The noise bench prints the switches' share (15.4 nV/rtHz at
        slow_hot). The rows with phase 2 held (pm_held_input_p and
-       pm_held_input_n) run in CI but find no operating point in phase 2,
-       so they stand in signoff/pending.
+       pm_held_input_n) take their operating point from a settling
+       transient's last point and hold at every corner, 58.4 deg at worst
+       (A2, fast_hot, extracted).
    * - 24
      - The budget left out the chopped transient and a fault's rerun, and a
        mirror chopper on the wrong phases inverts the op-amp in the

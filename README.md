@@ -69,7 +69,7 @@ The clock generator's rows run in CI on its schematic, with 150 fF on each phase
 | chop_cmrr_20k, the tone's rejection | at least 66 dB | 84.5 dB at typ | extracted, `signoff sim` |
 | ripple at OUT, peak to peak | printed | 14.2 mV nominal, 11 to 49 mV over 3 samples at typ | extracted, `signoff sim` |
 | noise in the band, estimate from .noise | printed | 36 to 76 nV/rtHz | estimate, `signoff sim noise_sweep` |
-| pm_held_input_p, pm_held_input_n, phase 2 held | at least 55 deg | not measured: no operating point in phase 2 | extracted, CI |
+| pm_held_input_p, pm_held_input_n, phase 2 held | at least 55 deg | 59.4 deg (A1) and 58.4 deg (A2) at fast_hot | extracted, `signoff sim` |
 
 The chopped offset meets its aim on the schematic but not on the drawn core, where the phase lines couple into one mirror drain of each op-amp (design notes, "Chopped offset of the drawn core"). The noise figure is an estimate, because ngspice has no periodic noise analysis: it folds the unchopped front end's input-referred density at the odd harmonics of the chop frequency into the band.
 
@@ -128,7 +128,7 @@ The project needs ngspice (45), the IHP SG13G2 kit under `$PDK_ROOT`, KLayout (f
 | cells/ | hand-written SPICE: opamp (A3), chopamp (A1 and A2, opamp's devices with the choppers), chopper, clockgen, bias, core (A1, A2, the bias and the clock generator), network (typed out by network.py), kaoina (top level) |
 | benches/ | ngspice decks: tran, mismatch, noise, stability (and with phase 2 held), supply, the clock generator's, the chopped transient, offset and mode change, the core's stability, the rejection sweeps, the sample transfer's and the model's decks, and the datasheet's load range, supply rejection, overload and noise sweep; crossings.toml and chopped.toml for the make targets that CI does not run |
 | model/ | the Verilog-A model of the front end (kaoina.va), compiled by OpenVAF into build/model |
-| kaoina/ | Python that sizes (gmid, sizing), fits the model (model) and measures (measure, post_tran, loop, tail, transfer, recovery, rules, datasheet, plots) |
+| kaoina/ | Python that sizes (gmid, sizing), fits the model (model) and measures (measure, post_tran, loop, held, tail, transfer, recovery, rules, datasheet, plots) |
 | layout/ | the core's layout script (core.py), the kit's PCells it places (pcells.py) and its plot (plot.py) |
 | runs/ | records of the make targets that CI does not run |
 | sizing/ | the deck that sweeps the gm/ID tables |
