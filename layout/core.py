@@ -47,6 +47,7 @@ MIRROR_SWITCHES = switches("xmirror.xn", ["1a", "2a", "1b", "2b"])
 INPUT_N = switches("xin.xn", ["1a", "2b", "2a", "1b"])
 INPUT_P = switches("xin.xp", ["1a", "2b", "2a", "1b"])
 CHOPPER = "a b c' d' - e f g' h'"
+PHASES = {"P1", "P1B", "P2", "P2B"}
 
 ROWS = [
     ("n", MIRROR_SWITCHES, CHOPPER),
@@ -208,8 +209,9 @@ def tie(kind, y, left, right):
 
 
 # Each Metal2 (or Metal4) track is (net, y, right end, metal), and reaches its net's trunk.
-# A row's tracks also note their leftmost via, for trunks on the right.
-tracks, ties, diffusion, starts = [], [], defaultdict(list), {}
+# A row's tracks also note their leftmost via, for trunks on the right. A shield is a
+# supply track (net, y, the gates it guards, right end) that reaches their farthest trunk.
+tracks, ties, diffusion, starts, shields = [], [], defaultdict(list), {}, []
 
 
 def row(kind, y, parts):
@@ -235,8 +237,17 @@ def row(kind, y, parts):
     first = bottom + 0.45 if over else y + 1.0
     level = {net: first + TRACK * n for n, net in enumerate(drains)}
     channel = bottom + tallest + 0.8
-    level |= {("gate", net): channel + TRACK * n for n, net in enumerate(gates)}
-    top = channel + TRACK * max(len(gates), 1) - 0.15
+
+    # Chopper rows' phase tracks between two supply tracks
+    # Magic couples a track to its nearest neighbour on the same metal up to 8 um away.
+    # Without the shields a phase line took 2 to 3 fF from the drain or input track
+    # nearest it in the rows on either side, but only on one side of each op-amp.
+    shielded = bool(gates) and set(gates) <= PHASES
+    level |= {("gate", net): channel + TRACK * (n + shielded) for n, net in enumerate(gates)}
+    top = channel + TRACK * (max(len(gates), 1) + 2 * shielded) - 0.15
+    if shielded:
+        for at in (channel, channel + TRACK * (len(gates) + 1)):
+            shields.append((supply, at, gates, x + row_width(parts)))
     ends = defaultdict(float)
 
     def reach_to(key, x):
@@ -397,7 +408,7 @@ y = stack(rows, y)
 # left edge would swamp.
 ports = circuits["core"]["ports"]
 reach = defaultdict(list)
-for net, at, *_ in tracks + ties:
+for net, at, *_ in tracks + ties + shields:
     reach[net].append(at)
 named = set(reach) - {"VDD", "VSS"}
 local = sorted(net for net in named if max(reach[net]) < clock_top and net not in ports)
@@ -421,6 +432,10 @@ for net, at, end, metal in tracks:
     start = min(trunk[net], trunk[partner.get(net, net)], starts.get((net, at), end))
     box(METALS[metal], start - 0.3, at - 0.15, max(end, trunk[net]) + 0.3, at + 0.15)
     via(trunk[net], at, min(metal, 2), max(metal, 2))
+for net, at, covered, end in shields:
+    start = min(trunk[gate] for gate in covered)
+    box(METAL2, start - 0.3, at - 0.15, end + 0.3, at + 0.15)
+    via(trunk[net], at, 1, 2)
 for net, at in ties:
     box(METAL1, trunk[net] - 0.3, at - 0.25, 0.0, at + 0.25)
     box(METAL2, trunk[net] - 0.25, at - 0.25, trunk[net] + 0.25, at + 0.25)
