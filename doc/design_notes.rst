@@ -817,23 +817,76 @@ Chopped offset of the drawn core
 --------------------------------
 
 On the schematic the chopped offset at typ is -1.6 uV mean with a sigma of
-13.4 uV over 14 samples, so 3 sigma stays within about 42 uV. With the core
-extracted the same benches give -94.7 uV mean and 18.7 uV sigma over 13 samples,
-and 4 samples a corner read -48 to -149 uV, the hot corners worst
+13.4 uV over 14 samples, so 3 sigma stays within about 42 uV. With the first
+drawn core extracted the same benches gave -94.7 uV mean and 18.7 uV sigma over
+13 samples, and 4 samples a corner read -48 to -149 uV, the hot corners worst
 (``signoff sim signoff/kaoina.toml chop_offset``, with and without
-``--schematic``). The shift is systematic. The extraction shows phase 2 coupled
-to A1's left mirror drain by 2.6 fF and phase 1 to A2's left drain by 1.8 fF,
-against 0.2 fF on the right drains, and INN takes 3 fF from P1 and P1B where INP
-takes 1.3 fF from P2. The mirror drains are the first stage's high-impedance
-nodes, and one of them is the integrator's input in each phase, so an edge that
-reaches only one side is rectified by the mirror chopper.
+``--schematic``). The shift was systematic. The extraction showed phase 2
+coupled to A1's left mirror drain by 2.6 fF and phase 1 to A2's left drain by
+1.8 fF, against 0.2 fF on the right drains, and INN took 3 fF from P1 and P1B
+where INP took 1.3 fF from P2. The mirror drains are the first stage's
+high-impedance nodes, and one of them is the integrator's input in each phase,
+so an edge that reaches only one side is rectified by the mirror chopper.
 
-One attempt is recorded. We moved the phase trunks between quiet bias trunks, so
-that no net of A1 or A2 runs beside one. The coupling did not change, because it
-sits in the rows' own track channels, where a drain track of the mirror chopper
-runs beside a phase gate track. The next attempt is to give each chopper row's
-drain tracks like neighbours on both sides, or a grounded track between drains
-and gates. The row stays in signoff/pending with its best figure.
+In the first attempt we moved the phase trunks between quiet bias trunks, so
+that no net of A1 or A2 runs beside one. The coupling did not change, because
+it sits in the rows' own Metal2 tracks. Magic couples a track to its nearest
+neighbour on the same metal up to 8 um away (``sidehalo`` in the kit's
+extraction rules). Each phase track of a chopper row runs about 140 um from its
+trunk at the core's left edge to the switches, and over that run nothing else
+lies in the gate channel. The lower phase track therefore took its coupling
+from the top track of the row's drain channel 4 um below (A2's left drain in
+the mirror chopper row, INN in both input chopper rows), and the upper one from
+the lowest track of the row above (A1's left drain in the first mirror row, INP
+in the PMOS input chopper row, A1's tail above the PMOS row).
+
+In the second attempt each chopper row's phase tracks lie between two supply
+tracks, VSS in the NMOS rows and VDD in the PMOS row, which run from the
+farthest phase trunk to the row's right end. The core grows by 3.6 um to 264 um
+by 309 um. The couplings below are from ``signoff extract signoff/core.toml
+core`` and ``python3 -m kaoina.coupling`` (extracted), and they now differ by
+0.04 fF at most between the two sides of either op-amp.
+
+================ ===== ============== ==============
+Nets             Phase Before (fF)    After (fF)
+================ ===== ============== ==============
+A1 left, right   P2    2.589, 0.161   0.126, 0.133
+A2 left, right   P1    1.807, 0.222   0.223, 0.195
+A2 left, right   P2    0.254, 0.442   0.217, 0.195
+INP, FBP         P2    1.268, 0.093   0.079, 0.079
+INN, FBN         P1    1.700, 0.122   0.117, 0.093
+INN, FBN         P1B   1.278, 0.209   0.220, 0.190
+INP, INN         P2B   0.080, 0.241   0.080, 0.225
+================ ===== ============== ==============
+
+The largest difference left is INP against INN, 0.14 fF from P1B and from P2B.
+It most likely comes from A2's input tracks, which cross the phase trunks on
+their way to their own trunks farther out, where A1's stop short of them.
+Gate1 and gate2 of either op-amp differ by 0.012 fF at most from any phase.
+
+The chopped offset moved by about 80 uV at typ and 105 uV at fast_hot
+(``signoff sim benches/chopped.toml chop_offset --corner CORNER --samples 4 -j 2``,
+extracted, in uV):
+
+========= ====== ======== ======== ======== ======== ======= =======
+Corner    Layout Sample 1 Sample 2 Sample 3 Sample 4 Mean    Sigma
+========= ====== ======== ======== ======== ======== ======= =======
+typ       before -72.7    -95.6    -112.9   -87.7    -92.2   16.7
+typ       after  3.4      -12.2    -10.5    -23.9    -10.8   11.2
+fast_hot  before -101.3   -128.1   -149.2   -121.4   -125.0  19.8
+fast_hot  after  -3.1     -21.3    -18.8    -37.5    -20.2   14.1
+========= ====== ======== ======== ======== ======== ======= =======
+
+The extraction numbers its devices afresh, so a sample of the new core need not be
+the same draw as the sample of the same number before, and the means are what
+compare. Mean and 3 sigma of the 4 samples stay within -63 to +23 uV, and the
+30 samples a corner of the row have not been run. The ripple at OUT at typ
+read 28 to 48 mV over the same samples, against 6 to 42 mV before.
+
+The shields load the phase lines. The extraction gives 235 fF of wiring on P1,
+199 fF on P2, 194 fF on P1B and 216 fF on P2B, against 166 to 202 fF before,
+and the clock generator's rows were taken on its schematic with 150 fF on each
+line, so its edges and dead times on the extracted core still need a run.
 
 Chopped rows outside CI
 -----------------------
