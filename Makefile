@@ -152,12 +152,15 @@ crossings: cells
 	done; } 2>&1 | grep -v '^Not a sign-off' | tee runs/crossings.txt
 
 # Chopped rows at every corner on the extracted core, with 30 samples each, recorded with any misses
+# Each row runs at its own corners, so the 30 % duty case stays at slow_hot.
+CHOPPED_JOBS ?= 8
+
 chopped: cells layout
 	mkdir -p runs
-	{ for corner in typ slow_cold slow_hot fast_cold fast_hot; do \
-		signoff sim benches/chopped.toml chop_tran --corner $$corner; \
-		signoff sim benches/chopped.toml chop_offset --corner $$corner --samples 30; \
-	done; } 2>&1 | grep -v '^Not a sign-off' | tee runs/chopped.txt
+	{ signoff sim -j $(CHOPPED_JOBS) benches/chopped.toml chop_tran; \
+		signoff sim -j $(CHOPPED_JOBS) benches/chopped.toml chop_offset --samples 30; \
+		signoff sim -j $(CHOPPED_JOBS) benches/chopped.toml supply; \
+	} 2>&1 | grep -v '^Not a sign-off' | tee runs/chopped.txt
 
 # Chopped mode at typ: recovery after CHOP is raised and lowered under the signal, nominal and
 # three mismatch samples, and the chopped rows for CLK from 200 kHz to 1 MHz. Each record keeps a

@@ -75,6 +75,8 @@ end
 * in variables across the second transient.
 set first_offset = "$&offset_cold"
 set first_temp = "$&cold"
+let draw = @n.xdut.xa3.xm1.nsg13_hv_pmos[delvto]
+set first_draw = "$&draw"
 if cold < 0
   option temp=125
   tran 2n 100u 0 20n
@@ -83,12 +85,19 @@ if cold < 0
   let mean_hot = 1e30
   meas tran mean_hot avg output from=50.0025u to=100.0025u > /dev/null
   let offset_hot = 1e6 * mean_hot / 100
+  * One device's mismatch draw, read at both temperatures, shows that the rerun kept
+  * the sample.
+  let draw_change = abs(@n.xdut.xa3.xm1.nsg13_hv_pmos[delvto] - ($first_draw))
   if stop_time < 99.99u | mean_hot > 1e29
     echo "chop_offset: transient at 125 C stopped at $&stop_time s or its measure failed"
   else
-    let drift = abs(offset_hot - $first_offset) / (125 - $first_temp)
-    echo "offset_hot_uv = $&offset_hot"
-    echo "drift_uv_per_c = $&drift"
+    if draw_change > 1e-9
+      echo "chop_offset: the sample's mismatch draw changed at 125 C"
+    else
+      let drift = abs(offset_hot - ($first_offset)) / (125 - ($first_temp))
+      echo "offset_hot_uv = $&offset_hot"
+      echo "drift_uv_per_c = $&drift"
+    end
   end
 end
 .endc

@@ -1,9 +1,11 @@
 * kaoina clock generator: phases, dead times and supply current
 .include ../cells/clockgen.spice
 
-* Gear stopped with 'timestep too small' at fast_hot on the first phase change, and
-* plain trapezoidal at the cold corners on a CLK edge. Damped trapezoidal runs all five.
-.options method=trap xmu=0.45
+* ngspice stops now and then with 'timestep too small' on CLK a few ns into one of its
+* edges, in about one run of ten, whatever the method. Damped trapezoidal steps with a
+* 0.5 ns limit run all five corners here, and the planted chopped fault's too, and
+* reltol stays at 1e-4 because 1e-3 doubled the fast corners' current.
+.options method=trap xmu=0.4
 
 .param duty=0.5
 .param chop_on=8u
@@ -16,12 +18,12 @@ rclk clk_source clk 1k
 vchop chop_source 0 pwl(0 0 {chop_on} 0 {chop_on + 5n} {vdd})
 rchop chop_source chop 1k
 
-* switch gates, wiring included
+* phase lines of the drawn core, up to 235 fF of wiring and 40 fF of switch gates each
 xdut vdd 0 clk chop p1 p1b p2 p2b half clockgen
-xc1 p1 0 cparasitic c=150f
-xc1b p1b 0 cparasitic c=150f
-xc2 p2 0 cparasitic c=150f
-xc2b p2b 0 cparasitic c=150f
+xc1 p1 0 cparasitic c=280f
+xc1b p1b 0 cparasitic c=280f
+xc2 p2 0 cparasitic c=280f
+xc2b p2b 0 cparasitic c=280f
 
 * start in phase 1 with HALF low
 .nodeset v(half)=0
@@ -30,7 +32,7 @@ xc2b p2b 0 cparasitic c=150f
 set filetype=ascii
 
 save v(vdd) v(clk) v(chop) v(half) v(p1) v(p1b) v(p2) v(p2b) i(vdd)
-tran 0.1n 44u 0 1n
+tran 0.1n 44u 0 0.5n
 
 let stop_time = time[length(time) - 1]
 if stop_time lt 43.9u

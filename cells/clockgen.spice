@@ -27,12 +27,22 @@ xm_master_hold_p master_hold master_bar VDD VDD sg13_hv_pmos w=0.6u l=0.45u
 xm_master_loop_n master_hold clock master VSS sg13_hv_nmos w=0.3u l=0.45u
 xm_master_loop_p master_hold clock_bar master VDD sg13_hv_pmos w=0.3u l=0.45u
 
+* toggle delay
+* Both gates of a latch are open together for the inverter delay between clock_bar and
+* clock on each edge, and at the fast corners the new state ran round the loop within it,
+* so the divider toggled on both edges. Two more inverters make the loop slower than that
+* overlap.
+xm_toggle_bar_n toggle_bar master_bar VSS VSS sg13_hv_nmos w=0.3u l=1u
+xm_toggle_bar_p toggle_bar master_bar VDD VDD sg13_hv_pmos w=0.3u l=1u
+xm_toggle_n toggle toggle_bar VSS VSS sg13_hv_nmos w=0.3u l=1u
+xm_toggle_p toggle toggle_bar VDD VDD sg13_hv_pmos w=0.3u l=1u
+
 * toggle flip-flop, slave
 * HALF is the slave's storage node, not its buffered output. With CLK low it sits in
 * the slave's own loop, and with CLK high the open slave gate ties it to the master's
 * loop, so a nodeset on HALF sets the divider's state in the clock generator's own bench.
-xm_slave_in_n master_bar clock HALF VSS sg13_hv_nmos w=0.3u l=0.45u
-xm_slave_in_p master_bar clock_bar HALF VDD sg13_hv_pmos w=0.3u l=0.45u
+xm_slave_in_n toggle clock HALF VSS sg13_hv_nmos w=0.3u l=0.45u
+xm_slave_in_p toggle clock_bar HALF VDD sg13_hv_pmos w=0.3u l=0.45u
 * With CHOP low the slave's inverter becomes a NAND that holds HALF low while CLK is low,
 * so the operating point of every unchopped bench has one solution. A free divider
 * left ngspice's operating point without a solution at typ.
@@ -62,7 +72,8 @@ xm_request_p request request_bar VDD VDD sg13_hv_pmos w=0.6u l=0.45u
 * CHOP low the four phases are set from the pin itself, whatever the divider and the latch
 * do. Phase lines driven through the logic left ngspice's operating point of the whole
 * front end without a solution, because gmin stepping let them wander and the network's
-* rppd model went to NaN. The buffers give edges near 2 ns into 150 fF.
+* rppd model went to NaN. The buffers give edges of 2 to 4 ns into the drawn core's
+* phase lines, about 280 fF each with the switch gates.
 xm_one_set_p1 one_set_bar request_bar VDD VDD sg13_hv_pmos w=0.6u l=0.45u
 xm_one_set_p2 one_set_bar P2B VDD VDD sg13_hv_pmos w=0.6u l=0.45u
 xm_one_set_n1 one_set_bar P2B one_stack VSS sg13_hv_nmos w=0.6u l=0.45u
@@ -74,12 +85,12 @@ xm_one_sharp_n one_sharp one_delay VSS VSS sg13_hv_nmos w=0.3u l=1u
 xm_one_sharp_p one_sharp one_delay VDD VDD sg13_hv_pmos w=0.3u l=1u
 xm_one_mid_n one_mid one_sharp VSS VSS sg13_hv_nmos w=0.6u l=0.45u
 xm_one_mid_p one_mid one_sharp VDD VDD sg13_hv_pmos w=1.5u l=0.45u
-xm_p1_n1 P1 one_sharp p1_stack VSS sg13_hv_nmos w=2u l=0.45u
-xm_p1_n2 p1_stack CHOP VSS VSS sg13_hv_nmos w=2u l=0.45u
-xm_p1_p1 P1 one_sharp VDD VDD sg13_hv_pmos w=2.5u l=0.45u
-xm_p1_p2 P1 CHOP VDD VDD sg13_hv_pmos w=2.5u l=0.45u
-xm_p1b_n P1B P1 VSS VSS sg13_hv_nmos w=1u l=0.45u
-xm_p1b_p P1B P1 VDD VDD sg13_hv_pmos w=2.5u l=0.45u
+xm_p1_n1 P1 one_sharp p1_stack VSS sg13_hv_nmos w=3u l=0.45u
+xm_p1_n2 p1_stack CHOP VSS VSS sg13_hv_nmos w=3u l=0.45u
+xm_p1_p1 P1 one_sharp VDD VDD sg13_hv_pmos w=4u l=0.45u
+xm_p1_p2 P1 CHOP VDD VDD sg13_hv_pmos w=4u l=0.45u
+xm_p1b_n P1B P1 VSS VSS sg13_hv_nmos w=1.5u l=0.45u
+xm_p1b_p P1B P1 VDD VDD sg13_hv_pmos w=4u l=0.45u
 
 * phase 2 branch
 xm_two_set_p1 two_set_bar request VDD VDD sg13_hv_pmos w=0.6u l=0.45u
@@ -93,11 +104,11 @@ xm_two_sharp_n two_sharp two_delay VSS VSS sg13_hv_nmos w=0.3u l=1u
 xm_two_sharp_p two_sharp two_delay VDD VDD sg13_hv_pmos w=0.3u l=1u
 xm_two_mid_n two_mid two_sharp VSS VSS sg13_hv_nmos w=0.6u l=0.45u
 xm_two_mid_p two_mid two_sharp VDD VDD sg13_hv_pmos w=1.5u l=0.45u
-xm_p2b_n1 P2B two_mid p2b_stack VSS sg13_hv_nmos w=2u l=0.45u
-xm_p2b_n2 p2b_stack CHOP VSS VSS sg13_hv_nmos w=2u l=0.45u
-xm_p2b_p1 P2B two_mid VDD VDD sg13_hv_pmos w=2.5u l=0.45u
-xm_p2b_p2 P2B CHOP VDD VDD sg13_hv_pmos w=2.5u l=0.45u
-xm_p2_n P2 P2B VSS VSS sg13_hv_nmos w=1u l=0.45u
-xm_p2_p P2 P2B VDD VDD sg13_hv_pmos w=2.5u l=0.45u
+xm_p2b_n1 P2B two_mid p2b_stack VSS sg13_hv_nmos w=3u l=0.45u
+xm_p2b_n2 p2b_stack CHOP VSS VSS sg13_hv_nmos w=3u l=0.45u
+xm_p2b_p1 P2B two_mid VDD VDD sg13_hv_pmos w=4u l=0.45u
+xm_p2b_p2 P2B CHOP VDD VDD sg13_hv_pmos w=4u l=0.45u
+xm_p2_n P2 P2B VSS VSS sg13_hv_nmos w=1.5u l=0.45u
+xm_p2_p P2 P2B VDD VDD sg13_hv_pmos w=4u l=0.45u
 
 .ends
