@@ -41,22 +41,26 @@ cload out 0 5p
 * at 10 kHz came out 1 % off once SPARSE had chosen its pivots at 1 Hz. A1 and A2 are driven
 * together, so that their outputs move in common mode and each sees R3 and R4 as in the
 * circuit's common mode. Driven at in_ol instead, the copy gives each op-amp's common-mode
-* error at its pins with every coupling of the drawn core and the load of the network in place.
+* error at its pins with every coupling of the drawn core and the load of the network in place,
+* and the current that each input pin draws, through vplus and vdrive.
 ibias_ol ibias_ol 0 2u
 ribias_ol ibias_ol 0 100meg
 vin_ol in_ol 0 dc {vdd/2} ac 0
 vref_ol refsrc_ol 0 {vdd/2}
 rref_ol refsrc_ol ref_ol 100
-xcore_ol vdd 0 ibias_ol in_ol in_ol fbp_a1 fbn_a2 outp_ol outn_ol vbp_ol vbc_ol clk_ol chop_ol core
-xa3_ol vdd 0 difp_ol difn_a3 out_ol vbp_ol vbc_ol opamp
+xcore_ol vdd 0 ibias_ol in_a1 in_a2 fbp_a1 fbn_a2 outp_ol outn_ol vbp_ol vbc_ol clk_ol chop_ol core
+xa3_ol vdd 0 difp_a3 difn_a3 out_ol vbp_ol vbc_ol opamp
 xnetwork_ol outp_ol outn_ol fbp_ol fbn_ol difp_ol difn_ol out_ol ref_ol 0 network
 xroutes_ol 0 outp_ol outn_ol fbp_ol fbn_ol difp_ol difn_ol out_ol vbp_ol vbc_ol routes
 cload_ol out_ol 0 5p
 vdrive_a1 fbp_a1 fbp_ol dc 0 ac 0
 vdrive_a2 fbn_a2 fbn_ol dc 0 ac 0
 vdrive_a3 difn_a3 difn_ol dc 0 ac 0
+vplus_a1 in_ol in_a1 dc 0 ac 0
+vplus_a2 in_ol in_a2 dc 0 ac 0
+vplus_a3 difp_ol difp_a3 dc 0 ac 0
 
-* own common-mode gain at unity feedback, as in benches/opamp_cmrr.sp
+* offset and input noise of each op-amp at unity feedback, as in benches/opamp_cmrr.sp
 ibias_cm ibias_cm 0 2u
 ribias_cm ibias_cm 0 100meg
 xcore_cm vdd 0 ibias_cm inp_cm1 inp_cm2 fbk_cm1 fbk_cm2 out_cm1 out_cm2 vbp_cm vbc_cm clk_cm chop_cm core
@@ -102,41 +106,25 @@ let offset_a3 = v(out_cm3) - v(inp_cm3)
 *@tail
 write op.raw out_dc offset_a1 offset_a2 offset_a3 v(outp_nw) v(outn_nw) v(fbp_nw) v(fbn_nw) v(difp_nw) v(difn_nw) v(out_nw) v(ref_nw) i(vnw_outp) i(vnw_outn) i(vnw_fbp) i(vnw_fbn) i(vnw_difp) i(vnw_difn) i(vnw_out) i(vnw_ref) tail_op
 
-* differential gain, input pins of A1 and A2 together, Cf
-* The core's wiring couples A1 and A2, so both pins take the common mode at once.
-save out ref fbp_nw fbn_nw vnw_fbp#branch vnw_fbn#branch vcm_a1#branch vfb_a1#branch vcm_a2#branch vfb_a2#branch
+* differential gain, Cf
+save out ref fbp_nw fbn_nw vnw_fbp#branch vnw_fbn#branch
 alter @vdiffp[acmag] = 0.5
 alter @vdiffn[acmag] = 0.5
-alter @vcm_a1[acmag] = 1
-alter @vfb_a1[acmag] = 1
-alter @vcm_a2[acmag] = 1
-alter @vfb_a2[acmag] = 1
 alter @vnw_outp[acmag] = 1
 alter @vnw_outn[acmag] = 1
 *@sweep
 let gain_diff = v(out) - v(ref)
 let cf_p = imag(i(vnw_fbp)) / (2 * pi * frequency)
 let cf_n = imag(i(vnw_fbn)) / (2 * pi * frequency)
-let pin_plus_a1 = -i(vcm_a1)
-let pin_minus_a1 = -i(vfb_a1)
-let pin_plus_a2 = -i(vcm_a2)
-let pin_minus_a2 = -i(vfb_a2)
-settype notype pin_plus_a1 pin_minus_a1 pin_plus_a2 pin_minus_a2
-write ac_1.raw gain_diff cf_p cf_n pin_plus_a1 pin_minus_a1 pin_plus_a2 pin_minus_a2
+write ac_1.raw gain_diff cf_p cf_n
 
-* common-mode gain, each op-amp's common-mode error in the closed-loop copy, input pins of A3
-save out ref in_ol fbp_a1 fbn_a2 difp_ol difn_a3 outp_ol outn_ol out_ol ref_ol vcm_a3#branch vfb_a3#branch
+* common-mode gain, each op-amp's common-mode error and input pins in the closed-loop copy
+save out ref in_ol fbp_a1 fbn_a2 difp_ol difn_a3 outp_ol outn_ol out_ol ref_ol vplus_a1#branch vplus_a2#branch vplus_a3#branch vdrive_a1#branch vdrive_a2#branch vdrive_a3#branch
 alter @vdiffp[acmag] = 0
 alter @vdiffn[acmag] = 0
 alter @vcmp[acmag] = 1
 alter @vcmn[acmag] = 1
 alter @vin_ol[acmag] = 1
-alter @vcm_a1[acmag] = 0
-alter @vfb_a1[acmag] = 0
-alter @vcm_a2[acmag] = 0
-alter @vfb_a2[acmag] = 0
-alter @vcm_a3[acmag] = 1
-alter @vfb_a3[acmag] = 1
 alter @vnw_outp[acmag] = 0
 alter @vnw_outn[acmag] = 0
 *@sweep
@@ -150,10 +138,20 @@ let output_a2 = v(outn_ol) - v(ref_ol)
 let error_a3 = v(difp_ol) - v(difn_a3)
 let common_a3 = (v(difp_ol) + v(difn_a3)) / 2 - v(ref_ol)
 let output_a3 = v(out_ol) - v(ref_ol)
-let pin_plus_a3 = -i(vcm_a3)
-let pin_minus_a3 = -i(vfb_a3)
-settype notype pin_plus_a3 pin_minus_a3
-write ac_2.raw gain_cm error_a1 common_a1 output_a1 error_a2 common_a2 output_a2 error_a3 common_a3 output_a3 pin_plus_a3 pin_minus_a3
+let plus_a1 = v(in_ol)
+let minus_a1 = v(fbp_a1)
+let plus_a2 = v(in_ol)
+let minus_a2 = v(fbn_a2)
+let plus_a3 = v(difp_ol)
+let minus_a3 = v(difn_a3)
+let pin_plus_a1 = i(vplus_a1)
+let pin_minus_a1 = -i(vdrive_a1)
+let pin_plus_a2 = i(vplus_a2)
+let pin_minus_a2 = -i(vdrive_a2)
+let pin_plus_a3 = i(vplus_a3)
+let pin_minus_a3 = -i(vdrive_a3)
+settype notype plus_a1 minus_a1 plus_a2 minus_a2 plus_a3 minus_a3 pin_plus_a1 pin_minus_a1 pin_plus_a2 pin_minus_a2 pin_plus_a3 pin_minus_a3
+write ac_2.raw gain_cm error_a1 common_a1 output_a1 plus_a1 minus_a1 error_a2 common_a2 output_a2 plus_a2 minus_a2 error_a3 common_a3 output_a3 plus_a3 minus_a3 pin_plus_a1 pin_minus_a1 pin_plus_a2 pin_minus_a2 pin_plus_a3 pin_minus_a3
 
 * A1 and A2 open loop together
 save in_ol outp_ol fbp_a1 outn_ol fbn_a2
@@ -162,8 +160,6 @@ alter @vcmn[acmag] = 0
 alter @vin_ol[acmag] = 0
 alter @vdrive_a1[acmag] = 1
 alter @vdrive_a2[acmag] = 1
-alter @vcm_a3[acmag] = 0
-alter @vfb_a3[acmag] = 0
 *@sweep
 let open_a1 = v(outp_ol) / (v(in_ol) - v(fbp_a1))
 let open_a2 = v(outn_ol) / (v(in_ol) - v(fbn_a2))

@@ -165,13 +165,29 @@ def fit_common_mode(frequency, gain, tz=0.0, at=2e4):
     return float(a), float(value.imag / high), float(c)
 
 
-def pin_capacitance(frequency, current, at=2e4):
-    """Capacitance of an input pin to ground from the current it draws per volt of common mode."""
-    value = gain_at(frequency, current, at)
-    capacitance = value.imag / (2 * math.pi * at)
+def pin_coupling(frequency, current, voltage, error, at=2e4):
+    """(c, d) of an input pin that draws s (c v + d e), exact at at, with e the op-amp's input error.
+
+    The pair's gate-source capacitance couples each pin to the other through the tail, so in the
+    circuit a pin also draws current in proportion to the error, in quadrature with the pin's own.
+    For the inverting pin pass -e.
+    """
+    _, current = checked(frequency, current, "pin current")
+    _, voltage = checked(frequency, voltage, "pin voltage")
+    _, error = checked(frequency, error, "input error")
+    pin, level, offset = (gain_at(frequency, values, at) for values in (current, voltage, error))
+    if level == 0:
+        raise ModelError(f"an input pin stands still at {at:g} Hz")
+    # pin / (s v) = c + d e/v
+    admittance = pin / (2j * math.pi * at * level)
+    share = offset / level
+    if not abs(share.imag) > 1e-6:
+        raise ModelError(f"the input error at {at:g} Hz ({share:.3g} of the pin) has no part in quadrature")
+    coupling = admittance.imag / share.imag
+    capacitance = admittance.real - coupling * share.real
     if not capacitance > 0:
-        raise ModelError(f"an input pin draws {value:.3g} A/V at {at:g} Hz, no capacitance")
-    return float(capacitance)
+        raise ModelError(f"an input pin draws {pin:.3g} A at {at:g} Hz, no capacitance")
+    return float(capacitance), float(coupling)
 
 
 def stage_error(frequency, output, error, common, open_loop_gain):
@@ -269,7 +285,8 @@ def parameters(blocks):
                        f"vos_{amp}": one["offset"], f"acm_{amp}": one["acm"], f"fz_{amp}": one["zero"],
                        f"k1_{amp}": one["k1"], f"k2_{amp}": one["k2"],
                        f"en_{amp}": one["en"], f"fc_{amp}": one["fc"],
-                       f"cplus_{amp}": one["cplus"], f"cminus_{amp}": one["cminus"]})
+                       f"cplus_{amp}": one["cplus"], f"cminus_{amp}": one["cminus"],
+                       f"dplus_{amp}": one["dplus"], f"dminus_{amp}": one["dminus"]})
     result.update(blocks["network"])
     return result
 
@@ -297,6 +314,8 @@ def figures(parameters, blocks):
         out[f"flicker_corner_{amp}_hz"] = one["fc"]
         out[f"cin_plus_{amp}_ff"] = one["cplus"] * 1e15
         out[f"cin_minus_{amp}_ff"] = one["cminus"] * 1e15
+        out[f"cin_error_plus_{amp}_ff"] = one["dplus"] * 1e15
+        out[f"cin_error_minus_{amp}_ff"] = one["dminus"] * 1e15
     a1, a2 = blocks["a1"], blocks["a2"]
     out["a0_mismatch_pct"] = 200 * (a1["a0"] - a2["a0"]) / (a1["a0"] + a2["a0"])
     out["gbw_mismatch_pct"] = 200 * (a1["unity"] - a2["unity"]) / (a1["unity"] + a2["unity"])
@@ -515,9 +534,11 @@ def read_blocks(folder, found):
         acm, rise, curve = fit_common_mode(frequency, common, tz)
         zero = tail.zero_frequency(resistance, capacitance)
         k1, k2 = rising_terms(acm, rise, curve, zero)
+        error = sweeps[f"error_{amp}"]
+        cplus, dplus = pin_coupling(frequency, sweeps[f"pin_plus_{amp}"], sweeps[f"plus_{amp}"], error)
+        cminus, dminus = pin_coupling(frequency, sweeps[f"pin_minus_{amp}"], sweeps[f"minus_{amp}"], -error)
         blocks[amp] = {
-            "cplus": pin_capacitance(frequency, sweeps[f"pin_plus_{amp}"]),
-            "cminus": pin_capacitance(frequency, sweeps[f"pin_minus_{amp}"]),
+            "cplus": cplus, "cminus": cminus, "dplus": dplus, "dminus": dminus,
             "a0": a0, "fp1": fp1, "fp2": fp2, "tz": tz, "unity": unity_frequency(frequency, sweeps[f"open_{amp}"]),
             "offset": op[f"offset_{amp}"], "acm": acm, "k1": k1, "k2": k2,
             "cmrr_own_20k_db": -20 * math.log10(abs(gain_at(frequency, common, 2e4))),

@@ -144,12 +144,61 @@ def test_stage_error_from_the_pins():
         model.stage_error(GRID, output, pin_error, 0 * common, gain)
 
 
-def test_pin_capacitance_from_the_current_per_volt():
-    s = 2j * math.pi * GRID
-    assert model.pin_capacitance(GRID, 1.1e-12 * s + 1e-18 * s * s) == pytest.approx(1.1e-12, rel=1e-9)
-    assert model.pin_capacitance(GRID, 2.2e-12 * s) == pytest.approx(2.2e-12, rel=1e-9)
+# A1's pins in the closed-loop copy: the pin at 1 V, the error nearly in quadrature
+PIN = np.full(len(GRID), 1.0 - 2e-4j)
+ERROR = -3.4e-4 + 0.0128j * GRID / 2e4
+
+
+def pin_current(capacitance, coupling, error=ERROR):
+    return 2j * math.pi * GRID * (capacitance * PIN + coupling * error)
+
+
+def test_pin_coupling_of_a_known_pin():
+    found = model.pin_coupling(GRID, pin_current(1.1487e-12, 3.035e-13), PIN, ERROR)
+    assert found == pytest.approx((1.1487e-12, 3.035e-13), rel=1e-9)
+
+
+def test_pin_coupling_of_a_plain_capacitor():
+    assert model.pin_coupling(GRID, pin_current(2.2e-12, 0.0), PIN, ERROR) == pytest.approx((2.2e-12, 0.0), abs=1e-24)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_pin_coupling_of_the_inverting_pin(sign):
+    """The inverting pin draws s (c v - d e), so the bench passes -e and reads d back."""
+    found = model.pin_coupling(GRID, pin_current(1.1354e-12, -sign * 3.372e-13), PIN, -ERROR)
+    assert found == pytest.approx((1.1354e-12, sign * 3.372e-13), rel=1e-9)
+
+
+def test_pin_coupling_tells_a1_from_a2():
+    a1 = model.pin_coupling(GRID, pin_current(1.1354e-12, 3.372e-13), PIN, ERROR)
+    a2 = model.pin_coupling(GRID, pin_current(1.1447e-12, 3.559e-13), PIN, ERROR)
+    assert a1 == pytest.approx((1.1354e-12, 3.372e-13), rel=1e-9)
+    assert a2 == pytest.approx((1.1447e-12, 3.559e-13), rel=1e-9)
+
+
+def test_pin_coupling_without_a_quadrature_error_fails():
+    real = np.full(len(GRID), 1e-4 + 0j)
+    with pytest.raises(ModelError, match="quadrature"):
+        model.pin_coupling(GRID, pin_current(1.1e-12, 3e-13, real), PIN, real)
+
+
+def test_pin_coupling_with_no_capacitance_fails():
     with pytest.raises(ModelError, match="no capacitance"):
-        model.pin_capacitance(GRID, -1.1e-12 * s)
+        model.pin_coupling(GRID, pin_current(-1.1e-12, 3e-13), PIN, ERROR)
+
+
+def test_pin_coupling_of_a_still_pin_fails():
+    with pytest.raises(ModelError, match="still"):
+        model.pin_coupling(GRID, pin_current(1.1e-12, 3e-13), 0 * PIN, ERROR)
+
+
+def test_pin_coupling_refuses_a_short_or_broken_sweep():
+    with pytest.raises(ModelError, match="one length"):
+        model.pin_coupling(GRID, pin_current(1.1e-12, 3e-13)[:-1], PIN, ERROR)
+    broken = pin_current(1.1e-12, 3e-13)
+    broken[40] = np.nan
+    with pytest.raises(ModelError, match="not finite"):
+        model.pin_coupling(GRID, broken, PIN, ERROR)
 
 
 def test_sweep_fit_ignores_the_rise_above_the_crossing():
@@ -370,8 +419,18 @@ def rejection_error(folder, osdi):
 
 
 def test_stored_sample_meets_the_rejection_row(tmp_path):
-    # the model bench read 82.30 dB on this sample against 82.19 dB on the transistors
+    # the model bench read 108.23 dB on this sample against 108.25 dB on the transistors
     assert rejection_error(tmp_path, compiled(tmp_path)) < 0.3
+
+
+def test_stored_sample_leans_on_the_pins_error_coupling(tmp_path):
+    sample = json.loads((CASES / "model_sample.json").read_text())
+    parameters = dict(sample["parameters"])
+    for amp in model.AMPS:
+        parameters[f"dplus_{amp}"] = parameters[f"dminus_{amp}"] = 0.0
+    result = model.model_run(tmp_path, parameters, sample["temperature"], sample["vdd"], compiled(tmp_path))
+    found = model.front_end(result["frequency"].real, result["gain_diff"], result["gain_cm"])
+    assert abs(found["cmrr_20k_db"] - sample["cmrr_20k_transistor_db"]) > 0.5
 
 
 def test_planted_pin_capacitance_bug_fails_the_rejection_row(tmp_path):

@@ -9,21 +9,25 @@ PARAMETERS = {"a0_a1": 6.4e4, "fp1_a1": 20.0, "fp2_a1": 2.5e7, "rg": 2.0e4}
 SWEEP = {"frequency": [1.0, 1e3, 2e4], "gain_diff": [[100.0, 0.0], [99.9, -2.2], [95.0, -21.0]],
          "gain_cm": [[1e-4, 0.0], [1e-4, 1e-6], [1e-4, 2e-5]]}
 
-# typ sample 3 of `signoff sim -j 2 signoff/kaoina.toml model --samples 30`, fitted to the extracted
-# core, and the transistors' rejection that the same run printed
+# typ sample 10 of `signoff sim -j 2 signoff/kaoina.toml model --corner typ --samples 30`, fitted to
+# the extracted chopped core, and the transistors' rejection that the same run printed. Its front
+# end nearly cancels its common mode at 20 kHz, so the pins' coupling to the input error shows.
 SAMPLE_PARAMETERS = {
-    "a0_a1": 64355.69, "fp1_a1": 24.57662, "fp2_a1": 558438.9, "tz_a1": 2.698899e-07, "vos_a1":
-    0.0002511885, "acm_a1": 1.710861e-05, "fz_a1": 130.9305, "k1_a1": -2.087434e-08, "k2_a1":
-    -6.618732e-16, "en_a1": 2.307066e-08, "fc_a1": 1903.405, "cplus_a1": 1.110871e-12, "cminus_a1":
-    1.109435e-12, "a0_a2": 65215.38, "fp1_a2": 24.08986, "fp2_a2": 591947.6, "tz_a2": 2.537807e-07,
-    "vos_a2": -0.0004764383, "acm_a2": -1.172247e-05, "fz_a2": 130.6666, "k1_a2": 1.431562e-08, "k2_a2":
-    -6.664291e-16, "en_a2": 2.30812e-08, "fc_a2": 1903.828, "cplus_a2": 1.114132e-12, "cminus_a2":
-    1.114042e-12, "a0_a3": 64224.74, "fp1_a3": 24.57614, "fp2_a3": 1629683.0, "tz_a3": 6.740199e-08,
-    "vos_a3": 5.546162e-05, "acm_a3": 1.134023e-05, "fz_a3": 129.4264, "k1_a3": -1.254123e-08, "k2_a3":
-    -6.184199e-17, "en_a3": 2.312106e-08, "fc_a3": 1895.388, "cplus_a3": 1.073294e-12, "cminus_a3":
-    1.072321e-12, "r2p": 240313.7, "r2n": 240249.8, "rg": 19995.26, "r3p": 100131.7, "r4p": 400314.7,
-    "r3n": 100150.3, "r4n": 400375.4, "cfp": 1.480223e-12, "cfn": 1.481291e-12}
-SAMPLE = {"corner": "typ", "temperature": 27.0, "vdd": 3.3, "cmrr_20k_transistor_db": 82.192,
+    "a0_a1": 64393.93, "fp1_a1": 24.37856, "fp2_a1": 673951.2, "tz_a1": 2.164505e-07,
+    "vos_a1": 0.0001347228, "acm_a1": 6.519366e-07, "fz_a1": 126.0186, "k1_a1": -8.403718e-10,
+    "k2_a1": -6.756301e-16, "en_a1": 2.403449e-08, "fc_a1": 1757.425, "cplus_a1": 1.148708e-12,
+    "cminus_a1": 1.135106e-12, "dplus_a1": 3.035299e-13, "dminus_a1": 3.372074e-13,
+    "a0_a2": 64601.55, "fp1_a2": 24.2893, "fp2_a2": 731332.8, "tz_a2": 1.952062e-07,
+    "vos_a2": 7.111245e-05, "acm_a2": 3.892317e-06, "fz_a2": 126.653, "k1_a2": -4.82774e-09,
+    "k2_a2": -7.017295e-16, "en_a2": 2.404459e-08, "fc_a2": 1756.605, "cplus_a2": 1.15488e-12,
+    "cminus_a2": 1.144709e-12, "dplus_a2": 3.192162e-13, "dminus_a2": 3.558948e-13,
+    "a0_a3": 64325.02, "fp1_a3": 24.38282, "fp2_a3": 1612386, "tz_a3": 6.856921e-08,
+    "vos_a3": -0.0003962064, "acm_a3": 1.363981e-05, "fz_a3": 121.6058, "k1_a3": -1.644355e-08,
+    "k2_a3": -4.330456e-17, "en_a3": 2.322605e-08, "fc_a3": 1881.705, "cplus_a3": 1.070883e-12,
+    "cminus_a3": 1.071901e-12, "dplus_a3": -5.334549e-13, "dminus_a3": 9.973308e-13, "r2p": 240035,
+    "r2n": 240233.9, "rg": 20069.3, "r3p": 100012.4, "r4p": 400421.1, "r3n": 100198.4,
+    "r4n": 400391.2, "cfp": 1.480708e-12, "cfn": 1.481271e-12}
+SAMPLE = {"corner": "typ", "temperature": 27.0, "vdd": 3.3, "cmrr_20k_transistor_db": 108.254,
           "parameters": SAMPLE_PARAMETERS}
 
 # transfer runs of one corner: sample 2 has the lowest rejection at 20 kHz
