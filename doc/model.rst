@@ -21,7 +21,8 @@ For each op-amp, with v+ and v- its inputs and s the Laplace variable:
    v1 = a0 ((1 + s tz) e + ec) / (1 + s/w1)
    v2 = v1 / (1 + s/w2)
    v(out) = v(REF) + vswing tanh(v2 / vswing), through ro
-   i(v+) = cplus s v+,  i(v-) = cminus s v-
+   i(v+) = cplus s v+ + dplus s (v+ - v-)
+   i(v-) = cminus s v- - dminus s (v+ - v-)
 
 with wz = 2 pi fz, w1 = 2 pi fp1 and w2 = 2 pi fp2. The input noise vn has the density
 en^2 (1 + fc/f). The term acm (1 + s/wz) is the common-mode gain of the tail, which
@@ -29,8 +30,16 @@ rises above its zero fz = 1/(2 pi R_SS C_SS). The terms k1 and k2 hold the part 
 op-amp's own common-mode gain that the tail does not explain (see the design notes,
 section on the model's common-mode gain). Each input pin has its common-mode capacitance
 to ground, about 1.1 pF, which is mostly the input pair's gate to its well in weak
-inversion. The feedback network drives FBP and FBN through R2, so a difference of a few
-fF between A1 and A2 shows in the front end's rejection at 20 kHz.
+inversion. It also draws a current with the rate of the input error, which in A1 and A2
+is the pair's gate-source capacitance coupling one input to the other through the tail
+(dplus and dminus of 240 to 410 fF over the corners). In the front end's common mode the
+error is about 1.3 % of the input and in quadrature with it, so this term acts as a
+conductance of about 0.5 nS at each pin at 20 kHz, of opposite sign on the two inputs. In
+A3 the fitted term is no capacitor between the pins (dplus -1410 to -170 fF, dminus 560
+to 1840 fF, varying from sample to sample), and it holds whatever else moves A3's pin
+currents with the difference stage's load. The feedback network drives FBP and FBN
+through R2, so a difference of a few tenths of a fF or a few hundredths of a nS between A1
+and A2 shows in the front end's rejection at 20 kHz.
 
 The outputs are ideal sources, so an op-amp's gain does not change with its load. Each
 op-amp is therefore fitted in a closed-loop copy of the front end, under the load that
@@ -69,6 +78,7 @@ k1, k2         s, s^2 rising common-mode terms beyond the tail
 en             V/rtHz white input noise
 fc             Hz     flicker corner of the input noise
 cplus, cminus  F      capacitance of the non-inverting and inverting input to ground
+dplus, dminus  F      each input's coupling to the rate of the input error (either sign)
 ro             Ohm    output resistance (10 Ohm, not fitted)
 vswing         V      output swing about REF (1.55 V, not fitted)
 r2p ... r4n    Ohm    network arms
@@ -113,16 +123,24 @@ its points. From that run:
   the error there does not depend on the fit of the gain.
 - fz comes from R_SS and C_SS read from the operating point with the formula of
   kaoina/tail.py, summed over the extracted pieces of each tail device.
-- cplus and cminus come from the imaginary part at 20 kHz of the current that each pin of
-  the unity-feedback copies draws per volt of common mode, A1's and A2's four pins driven
-  together.
+- cplus, dplus, cminus and dminus come from the current that each input pin draws at
+  20 kHz in the closed-loop copy with its input driven in common mode, read through a
+  series source at every pin (vplus at the non-inverting pins, vdrive at the inverting
+  ones). With v the pin's voltage and e the op-amp's input error there, the current is
+  s v (c + d e/v) at the non-inverting pin and s v (c - d e/v) at the inverting pin. The
+  imaginary part of e/v (about 0.013 in A1 and A2) gives d, and the real part what is left
+  for c. The copy holds the pins as the circuit does, with the output moving with the
+  inputs and the error that the loop leaves. The unity-feedback copies, which drive both
+  inputs and hold the output still, left the inverting pins about 1.2 fF high and gave no
+  conductance, and they now serve only the offset and the noise.
 - en and fc come from en^2 + en^2 fc/f fitted to the .noise input density from 10 Hz to
   10 kHz.
 - The seven resistances come from the held network's pin currents in the operating
   point, and cfp and cfn from the imaginary part of the FBP and FBN currents at 100 kHz.
 
 The bench prints the parameters with their units in the names (``a0_a1_db``,
-``fz_tail_a1_hz``, ``rss_a1_mohm``, ``noise_white_a1_nv``, ``cin_plus_a1_ff``, ``g1``,
+``fz_tail_a1_hz``, ``rss_a1_mohm``, ``noise_white_a1_nv``, ``cin_plus_a1_ff``,
+``cin_error_plus_a1_ff`` (dplus), ``g1``,
 ``g2`` and so on), the transistors' and the model's gain at 1 kHz, and both views'
 rejection at DC and at 20 kHz. The row model_gain takes ``gain_error_db``, the
 difference of the two gains at 1 kHz, and the row model_cmrr_20k takes
@@ -141,37 +159,52 @@ Results
 -------
 
 The figures below are from ``signoff sim -j 2 signoff/kaoina.toml model --samples 30``,
-model against the extracted core, with A3 and the network as schematics. Each sample's
-model is fitted to that sample and compared with the transistors of that sample. The
-differences, in dB, are the model's figure less the transistors', and the medians are of their
-magnitude.
+model against the extracted core (with the chopped A1 and A2, CHOP low), with A3 and the
+network as schematics. Each sample's model is fitted to that sample and compared with the
+transistors of that sample. The differences, in dB, are the model's figure less the
+transistors', and the medians are of their magnitude.
 
 ========= ========== ================== ================== ================= ==========
 Corner    gain_error 20 kHz rejection   DC rejection       100 kHz rejection tail zero
           worst (dB) median (range)     median (range)     median (range)    fz (Hz)
 ========= ========== ================== ================== ================= ==========
-typ       0.013      0.07 (-0.44, 0.30) 0.01 (-0.01, 0.02) 0.20 (-0.3, 0.8)  122 to 139
-slow_cold 0.009      0.09 (-0.42, 0.37) 0.01 (-0.10, 0.02) 0.23 (-0.2, 0.8)  145 to 163
-slow_hot  0.016      0.15 (-0.13, 0.42) 0.02 (0.01, 0.05)  0.23 (-0.3, 0.9)  163 to 182
-fast_cold 0.012      0.09 (-0.34, 0.26) 0.01 (0.00, 0.02)  0.19 (-0.4, 0.8)  112 to 129
-fast_hot  0.021      0.12 (-0.51, 0.39) 0.02 (-0.01, 0.03) 0.25 (-0.4, 1.0)  118 to 137
+typ       0.013      0.07 (-0.05, 0.12) 0.01 (-0.02, 0.04) 0.33 (-0.4, 0.6)  126 to 136
+slow_cold 0.009      0.05 (-0.10, 0.10) 0.01 (0.00, 0.03)  0.31 (-0.3, 0.5)  148 to 160
+slow_hot  0.016      0.15 (0.04, 0.21)  0.02 (0.01, 0.02)  0.31 (-0.4, 0.8)  166 to 179
+fast_cold 0.012      0.04 (-0.08, 0.09) 0.01 (-0.05, 0.02) 0.26 (-0.3, 0.4)  117 to 126
+fast_hot  0.021      0.12 (0.03, 0.18)  0.02 (0.00, 0.03)  0.42 (-0.4, 0.8)  123 to 134
 ========= ========== ================== ================== ================= ==========
 
-All three rows held: model_gain (at most 0.3 dB) with a worst of 0.021 dB at fast_hot,
-model_cmrr_20k (at most 1 dB) with a worst of 0.51 dB at fast_hot sample 2, where the
-transistors give 105.6 dB, and model_gain_nominal with 0.009 to 0.020 dB. The gain error
-is nearly the same in every sample of a corner (the model reads high), so it lies in the
-model's structure rather than in each sample's fit. We have not traced it. It grew from
-0.014 dB when A3's gain at DC, which the old loop break read as 75 dB, became 93 dB.
+All three rows held at every corner: model_gain (at most 0.3 dB) with a worst of 0.021 dB
+at fast_hot sample 3, model_cmrr_20k (at most 1 dB) with a worst of 0.21 dB at slow_hot
+sample 5, where the transistors give 88.5 dB, and model_gain_nominal with 0.009 to
+0.020 dB. The gain error is nearly the same in every sample of a corner (the model reads
+high), so it lies in the model's structure rather than in each sample's fit. We have not
+traced it. It grew from 0.014 dB when A3's gain at DC, which the old loop break read as
+75 dB, became 93 dB.
 
-The lowest 20 kHz rejection on the transistors was sample 3 at every corner (80.1 dB at
-slow_hot to 84.5 dB at fast_cold), and there the model read 0.09 to 0.17 dB high at
-20 kHz and 0.3 to 0.8 dB high at 100 kHz. Without mismatch (the nominal runs of row
-model_gain_nominal) the model's 20 kHz rejection was within 0.19 dB of the transistors'
-94.8 to 98.4 dB at every corner.
+Most of what is left at 20 kHz is the differential gain, which the model reads 0.5 to
+1.9 % high and 0.7 to 1.6 deg ahead of the transistors' at 20 kHz (fast_cold lowest,
+slow_hot highest). That lifts the model's rejection by 0.05 to 0.16 dB in every sample,
+which is why the differences lean positive at slow_hot and fast_hot. We take it to be the
+load, since the op-amps' outputs are ideal sources with the gain of the common-mode load,
+while in differential drive A2 drives R3N into A3's virtual ground. In typ sample 10 the
+transistors' FBP and FBN in differential drive sum to 3 % of either, where the model's
+sum to 0.06 %.
 
-Before the fixes in the design notes (section "Model rejection above 30 kHz and in single
-samples"), the same command on the previous fit gave:
+The lowest 20 kHz rejection on the transistors was sample 14 at every corner (79.5 dB at
+slow_hot to 84.5 dB at fast_cold), and there the model read 0.03 to 0.14 dB high. The
+deepest notch, typ sample 10 at 108.25 dB, now reads 108.23 dB. Without mismatch (the
+nominal runs of row model_gain_nominal) the model's 20 kHz rejection was within 0.17 dB of
+the transistors' 95.4 to 100.4 dB at every corner.
+
+Before the pins were fitted in the closed-loop copy (design notes, section "Model
+rejection with the chopped inputs"), the CI run had 3 of 150 samples over 1 dB, with a
+worst of 1.30 dB at typ sample 10. The same design note gives the figures of each corner
+before and after.
+
+On the unchopped core, before the fixes in the design notes (section "Model rejection
+above 30 kHz and in single samples"), the same command on the fit of that time gave:
 
 ========== =========== ============ ============ ===========================
 Corner     20 kHz      20 kHz off   20 kHz off   100 kHz, sample 3,
@@ -184,7 +217,8 @@ fast_cold  12.2        21           3            74.6 and 70.1
 fast_hot   27.7        26           11           82.3 and 67.5
 ========== =========== ============ ============ ===========================
 
-and now no sample is off by more than 0.51 dB at 20 kHz or 1.0 dB at 100 kHz.
+and after them no sample was off by more than 0.51 dB at 20 kHz (fast_hot sample 2) or
+1.0 dB at 100 kHz.
 
 On the nominal extracted core at typ the model carries a tail zero of 130.8 Hz
 (R_SS = 9224 MOhm, C_SS = 131.9 fF), and on the nominal schematic 127.6 Hz from
@@ -228,4 +262,6 @@ In the last run of ``make model-records`` (model, extracted core, sample 3 at ev
 corner) the model's rejection at 20 kHz read 0.09 to 0.17 dB above the carried
 transistors' at every corner, and 0.3 to 0.8 dB above at 100 kHz. The transient ran at
 all five corners and gave a gain of 39.999 to 40.002 dB and a tone residue of 571 to
-856 uV (runs/model_records/summary.txt, doc/plots/model_rejection.png).
+856 uV (runs/model_records/summary.txt, doc/plots/model_rejection.png). That run was made
+on the unchopped core with the pins fitted in the unity-feedback copies, and it has not
+been repeated since.
