@@ -867,3 +867,76 @@ from 61.7 to 59.7 deg (A2), which is the switches' resistance with the 1.5 pF
 gate and their junctions on the mirror nodes, and the noise at slow_hot rose
 from 73.9 to 75.5 nV/rtHz, the switches' thermal share of 15.4 nV/rtHz added in
 quadrature. A2's 2.0 deg is the largest loss, and no row lost more than 1 dB.
+
+Model rejection with the chopped inputs
+---------------------------------------
+
+Once A1 and A2 became chopped op-amps, the model bench missed row model_cmrr_20k in 3 of
+150 carried samples (worst 1.30 dB at typ sample 10 in the CI run). We reran typ with
+``signoff sim -j 2 signoff/kaoina.toml model --corner typ --samples 30`` (model against
+extracted core) and took sample 10, where the transistors give 108.25 dB at 20 kHz and the
+model gave 106.96 dB. That sample sits close to a notch, where the front end's
+common-mode gain is the small sum of large parts, so an error of a few percent in any part
+shows in dB.
+
+We saved every node of the transistors' front end at 20 kHz in sample 10 and checked each
+part of the model against it. Each op-amp's common-mode error, read at its pins in the
+front end with the fitted gain, agreed with the fit within 3e-8. The remaining currents at
+the nodes pointed at the input pins. Read through series sources in the closed-loop copy,
+A1's inverting pin drew 1135.3 fF and 0.54 nS at 20 kHz, where the unity-feedback copy
+that the fit used gave 1136.4 fF and 0.02 nS. The non-inverting pins drew -0.49 nS (A1)
+and -0.51 nS (A2), and A2's inverting pin 0.57 nS. With these pin currents in place of the
+fitted ones, a front end rebuilt in Python from the model's equations came from 1.30 dB to
+0.03 dB of the transistors on sample 10.
+
+The cause is the condition in which the pins were fitted. The unity-feedback copy drives
+both inputs of an op-amp with the same source and holds its output still, so its input
+error is about 1e-5 of the drive. In the front end the output moves with the inputs, and
+the loop leaves an error of 1.3 % of the common mode, in quadrature with it. The pair's
+gate-source capacitance couples the two inputs through the tail, so each pin draws a
+current with the rate of that error (about 300 fF times s e), which is a conductance of
+either sign at 20 kHz. The input switches' own share is small. In the follower the pins
+draw 0.02 nS, of the order that 2 kOhm in series with the 1.1 pF gate gives. We have not
+rerun the unchopped core to compare, but these terms were missing there as well, and sample
+10 lies deeper in its notch (108.3 dB) than any unchopped sample did (105.6 dB).
+
+The fix is in the fit and the model. Each op-amp's pin now draws s (c v +- d (v+ - v-)),
+and the bench reads every pin's current at 20 kHz in the
+closed-loop copy (a series source on each input) with its input driven in common mode, as
+it already did for the error. The imaginary part of e/v gives d and the real part c, so
+the pins are exact at 20 kHz in the front end's common mode. In A1 and A2 d comes out at
+242 to 405 fF over the corners, the same in every sample of a corner within 3 fF. In A3 it
+varies from sample to sample (-1410 to -170 fF on DIFP, 560 to 1840 fF on DIFN), so there
+it is no capacitor between the pins. It takes up how A3's pins follow the load current of
+the difference stage, which we have not traced. The unity-feedback copies now serve only
+the offset and the noise.
+
+With an extra real variable in the op-amp macro for the error's derivative, the compiled
+model gave sample 10 a common-mode gain of 0.034 instead of 3.6e-4, even with that variable
+set to zero and the new parameters at zero. We did not trace it in OpenVAF. The error's
+term is written as two contributions of its own instead.
+
+The figures below are the worst difference of the 20 kHz rejection over 30 carried samples
+at each corner, from ``signoff sim -j 2 signoff/kaoina.toml model --samples 30`` (model
+against extracted core) on commit 0f2ceea before the fix and on the fix after it.
+
+========== ============================== ==============================
+Corner     Before: worst (dB), sample,    After: worst (dB), sample,
+           transistors (dB)               transistors (dB)
+========== ============================== ==============================
+typ        1.30, 10, 108.3                0.12, 13, 87.8
+slow_cold  0.78, 10, 103.5                0.10, 17, 92.6
+slow_hot   1.13, 10, 100.5                0.21, 5, 88.5
+fast_cold  0.39, 10, 100.4                0.09, 13, 89.6
+fast_hot   1.11, 10, 106.8                0.18, 13, 89.2
+========== ============================== ==============================
+
+Before the fix, sample 10 was the worst at every corner, and the deepest notch of each
+corner but slow_hot. 3 of the 150 samples missed the row (sample 10 at typ, slow_hot and
+fast_hot), as in the CI run. After it no sample is off by more than 0.21 dB, and the worst
+ones are no longer the notches but the samples where the model's differential gain at
+20 kHz, 0.5 to 1.9 % high, lifts the rejection most ("Behavioural model", section
+"Results", gives the rest of the figures). Row model_gain stayed at
+0.009 to 0.021 dB and model_gain_nominal at 0.009 to 0.020 dB. A model run takes about
+25 to 30 CPU-seconds, as before (typ sample 10 run alone, 30.5 s before and 25.4 s after,
+on a shared machine).
