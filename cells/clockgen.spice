@@ -40,7 +40,7 @@ xm_toggle_p toggle toggle_bar VDD VDD sg13_hv_pmos w=0.3u l=1u
 * toggle flip-flop, slave
 * HALF is the slave's storage node, not its buffered output. With CLK low it sits in
 * the slave's own loop, and with CLK high the open slave gate ties it to the master's
-* loop, so a nodeset on HALF sets the divider's state in the clock generator's own bench.
+* loop through the toggle delay.
 xm_slave_in_n toggle clock HALF VSS sg13_hv_nmos w=0.3u l=0.45u
 xm_slave_in_p toggle clock_bar HALF VDD sg13_hv_pmos w=0.3u l=0.45u
 * With CHOP low the slave's inverter becomes a NAND that holds HALF low while CLK is low,
