@@ -514,8 +514,9 @@ Clock generator
 ---------------
 
 The clock generator (``cells/clockgen.spice``) makes the four chopper phases from
-the CLK pin. It contains 56 HV devices: a two-inverter clock buffer, a static
-master-slave toggle flip-flop built from transmission gates, a NAND that gates the
+the CLK pin. It contains 60 HV devices: a two-inverter clock buffer, a static
+master-slave toggle flip-flop built from transmission gates with a two-inverter delay
+in its loop, a NAND that gates the
 flip-flop's output with CHOP, and two identical branches that make the
 non-overlapping phases. Each branch is a NAND cross-coupled with the other branch
 through the far phase's complement, a delay inverter, a sharpening inverter, a middle
@@ -533,7 +534,7 @@ inverter and two output buffers.
    * - CHOP
      - high chops, low holds phase 1
    * - P1, P1B, P2, P2B
-     - switch gates, about 150 fF each with wiring
+     - switch gates, about 280 fF each with the drawn core's wiring
    * - HALF
      - flip-flop state, for a bench's nodeset and for reading; nothing else uses it
 
@@ -547,29 +548,31 @@ W = 0.3 um and L = 24 um charges the gate of a 2 um by 2 um NMOS. The rising edg
 a phase waits for that delay, the falling edge does not, so both transitions take
 the same path through identical branches and their dead times agree within 0.01 ns.
 The sharpening inverter has L = 1 um to limit its crowbar current on the slow edge.
-The buffers (NMOS 1 um, PMOS 2.5 um, L = 0.45 um) give edges of 1.5 to 3.6 ns into
-150 fF. The flip-flop uses minimum devices (0.3 um NMOS, 0.3 or 0.6 um PMOS). The
+The output NANDs (NMOS 3 um, PMOS 4 um) and inverters (NMOS 1.5 um, PMOS 4 um, all
+at L = 0.45 um) give edges of 1.7 to 4.1 ns into 280 fF. The flip-flop uses minimum
+devices (0.3 um NMOS, 0.3 or 0.6 um PMOS). The
 first clock inverter is small (0.3 um and 0.6 um) because it sees the pin's 5 ns
 edge through 1 kOhm.
 
 The flip-flop's nodes are ``master``, ``master_bar`` and ``master_hold`` in the
-master, and ``HALF``, ``slave_bar`` and ``slave_hold`` in the slave, with
-``clock_bar`` and ``clock`` from the clock buffer. HALF is the slave's storage node.
-With CLK low it sits in the slave's own loop (HALF, slave_bar, slave_hold) and
-drives the master through the open master gate. With CLK high the open slave gate
-joins it to ``master_bar``, so it belongs to the master's loop. In both cases a
-nodeset on HALF sets every node of the flip-flop, and the phase logic follows. For
-example, ``.nodeset v(half)=0`` with CHOP high and CLK stopped holds phase 1, and
-``.nodeset v(half)={vdd}`` holds phase 2.
+master, ``toggle_bar`` and ``toggle`` in the loop delay, and ``HALF``,
+``slave_bar`` and ``slave_hold`` in the slave, with ``clock_bar`` and ``clock``
+from the clock buffer. HALF is the slave's storage node. With CLK low it sits in
+the slave's own loop (HALF, slave_bar, slave_hold) and drives the master through
+the open master gate. With CLK high the open slave gate joins it to ``toggle``, so
+it follows the master. Before the loop delay was added, a nodeset on HALF alone set
+every node of the flip-flop at typ and slow_cold. With the delay it no longer does
+at any corner (row clock_nodeset_hold, printed only), so the bench with phase 2
+held sets the divider with a short transient instead (see "Phase 2 held in the
+operating point").
 
 Figures
 ~~~~~~~
 
 The figures below are schematic, from ``signoff sim signoff/kaoina.toml clockgen
-clockgen_hold --corner typ,slow_cold,slow_hot,fast_cold,fast_hot -j 2``. CLK runs at
-400 kHz with 50 % duty, CHOP rises at 8 us, and every figure is taken over four chop
-periods from 12 us on. The dead times are measured at VDD/2, and the imbalance is P1's
-high time minus P2's.
+-j 2`` with 280 fF on each phase line. CLK runs at 400 kHz with 50 % duty, CHOP
+rises at 8 us, and every figure is taken over four chop periods from 12 us on. The
+dead times are measured at VDD/2, and the imbalance is P1's high time minus P2's.
 
 .. list-table::
    :header-rows: 1
@@ -581,58 +584,58 @@ high time minus P2's.
      - Overlap (mV)
      - Slowest edge (ns)
      - Supply current (uA)
-     - Nodeset holds
+     - P1 high (us)
    * - typ
-     - 28.61
-     - 28.61
-     - -0.04
-     - 0.10
-     - 2.20
-     - 0.79
-     - yes
-   * - slow_cold
-     - 27.11
-     - 27.10
-     - -0.03
-     - 0.08
-     - 2.17
-     - 0.65
-     - yes
-   * - slow_hot
-     - 45.24
-     - 45.25
-     - -0.03
-     - 0.08
-     - 3.60
-     - 0.71
-     - no
-   * - fast_cold
-     - 19.38
-     - 19.39
-     - -0.01
+     - 28.83
+     - 29.32
+     - -0.79
      - 0.12
-     - 1.48
-     - 0.93
-     - yes
+     - 2.51
+     - 1.21
+     - 2.471
+   * - slow_cold
+     - 27.69
+     - 27.45
+     - -0.84
+     - 0.10
+     - 2.49
+     - 1.05
+     - 2.472
+   * - slow_hot
+     - 45.73
+     - 46.24
+     - -0.95
+     - 0.10
+     - 4.10
+     - 1.12
+     - 2.454
+   * - fast_cold
+     - 19.48
+     - 19.93
+     - -0.59
+     - 0.15
+     - 1.69
+     - 1.35
+     - 2.480
    * - fast_hot
-     - 32.63
-     - 32.63
-     - 0.00
-     - 0.13
-     - 2.71
-     - 1.03
-     - yes
+     - 32.55
+     - 33.78
+     - -0.75
+     - 0.16
+     - 3.12
+     - 1.47
+     - 2.467
 
-Phase 1 stayed held with CHOP low while CLK ran at every corner. At 30 % and 70 %
-duty (``--at duty=0.3,0.7`` at typ and slow_hot) every figure moved by less than
-0.01 ns, and the high times stayed at 2.471 us (typ) and 2.455 us (slow_hot). About
-0.4 uA of the current is the four 150 fF lines themselves (C VDD f at 200 kHz each),
-and the rest is mostly crossover current in the clock buffer and the phase inverters.
-The dead time is longest at slow_hot and shortest at fast_cold, following the mobility
+Phase 1 stayed held with CHOP low while CLK ran at every corner. The figures of the
+first cut at 30 % and 70 % duty (``--at duty=0.3,0.7`` at typ and slow_hot) moved by
+less than 0.01 ns from those at 50 %, and they were not rerun after the changes below.
+About 0.8 uA of the current is the four 280 fF lines themselves (C VDD f at 200 kHz
+each), and the rest is mostly crossover current in the clock buffer and the phase
+inverters. The dead time is longest at slow_hot and shortest at fast_cold, following the mobility
 of the long delay PMOS.
 
-At the crossings of ``benches/crossings.toml`` (``signoff sim benches/crossings.toml
-clockgen clockgen_hold``, schematic) slow_hot_bcs gave 44.98 ns, slow_cold_bcs 26.93
+On the first cut, at the crossings of ``benches/crossings.toml`` (``signoff sim
+benches/crossings.toml clockgen clockgen_hold``, schematic), slow_hot_bcs gave 44.98 ns, slow_cold_bcs 26.93
 ns and fast_hot_wcs 32.80 ns of dead time, with imbalances within 0.03 ns and 1.11 uA
 at fast_hot_wcs. The transient stopped with "timestep too small" on node ``clk`` at
 fast_hot_low and fast_cold_wcs, so those two gave no figures. The nodeset held at
@@ -665,16 +668,62 @@ Row clock_nodeset_hold prints the figure and gates nothing.
 The held copies were first in the transient deck. At slow_cold their failed operating
 point voided the whole run, so they now have a deck of their own.
 
+Phase lines as drawn
+~~~~~~~~~~~~~~~~~~~~
+
+The clock generator was sized for 150 fF on each phase line. Once the choppers were
+drawn and their phase tracks shielded, ``signoff extract signoff/core.toml core``
+gave 194 to 235 fF of wiring on each line, and the eight switch gates on a line add
+about 40 fF more. With 280 fF in the bench the slowest edge at slow_hot was 5.0 ns,
+at the row's 5 ns limit. The output NANDs went from 2 um to 3 um (NMOS) and 2.5 um to
+4 um (PMOS), and the inverters from 1 um to 1.5 um and 2.5 um to 4 um, which gives
+4.1 ns at slow_hot. The bench now loads each line with 280 fF.
+
+Divider toggling on both CLK edges
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each latch of the toggle flip-flop is a transmission gate driven by ``clock_bar``
+and ``clock``, and ``clock`` is ``clock_bar`` inverted. On each CLK edge the early
+phase opens one latch's gate before the late phase has closed the other's, so for
+one inverter delay both latches are transparent. At fast_cold and fast_hot the new
+state ran round the loop (master gate, master inverter, slave gate) within that
+window, and the divider toggled on both CLK edges. Each phase then lasted half a CLK
+period (1.22 us in place of 2.47 us), so the chop frequency doubled, while phase 2's
+share stayed at 0.49 and no row saw it. The runs showed it only at reltol 1e-3, where
+the clock generator's current also read 2.85 uA at fast_hot in place of 1.47 uA.
+At reltol 1e-4 the same circuit toggled once per period, so the margin was too thin
+to trust either way.
+
+Two minimum inverters with L = 1 um now sit between ``master_bar`` and the slave's
+gate, which makes the loop slower than the overlap. With them each phase lasts one
+CLK period at every corner at both tolerances. Rows clock_phase1_length and
+clock_phase2_length (2.3 to 2.5 us at 400 kHz) now hold each phase's high time, so
+a divider that toggles on both edges fails them.
+
 Step control in the transient
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 With the project's gear integration the clockgen transient stopped with "timestep too
-small" at fast_hot on the first phase change after CHOP rose, on a node that changed
-with each change we tried (a shorter maximum step, a shorter delay PMOS, the NAND's
-stack order). Plain trapezoidal integration ran fast_hot but stopped on node ``clk`` at
-the cold corners, and with damping (``xmu=0.3``) at fast_cold. The deck now sets
-``method=trap xmu=0.45``, which runs all five corners. This is a workaround, and it
-still stops at two of the crossings.
+small" at fast_hot on the first phase change after CHOP rose. Plain trapezoidal
+integration ran fast_hot but stopped on node ``clk`` at the cold corners. With the
+changes above, damped trapezoidal steps (``xmu=0.45``) also stopped on ``clk``, at
+fast_cold, always a few ns into a CLK edge or CHOP's edge, where the input NAND
+switches. The stop follows no option. We ran the clock generator and its planted
+fault at all five corners under 26 sets of options over the last three versions of
+the cell (xmu from 0.35 to 0.45, trtol 3 and 5, maximum steps of 0.5, 1 and 2 ns,
+gear, reltol 1e-3 and 1e-5, vntol 1e-5, abstol 1e-11, rshunt, and 100 fF to 1 pF on
+``clk``), and most sets stopped in one to three of the ten runs, each at another
+corner. It is not the node's stiffness, because a 1 Ohm drive on ``clk`` stopped at
+the same point. Of the sets that ran all ten, three were at reltol 1e-3, which
+misreads the current (see above), and one had rshunt = 1e10, which moved phase 2's
+share to 0.66 at slow_cold. Gear at reltol 1e-3 ran through but read a share of 0
+at fast_cold.
+
+The deck now uses ``method=trap xmu=0.4`` and a 0.5 ns maximum step, which ran all ten
+runs. A run is repeatable, so CI gives the same result each time, but any change to
+the cell or the bench can bring the stop back at some corner. The chopped decks of
+the whole front end keep ``xmu=0.45`` and their own step limits, and the runs that
+stopped are named with their rows (see "Chopped rows on the drawn core").
 
 Model rejection above 30 kHz and in single samples
 --------------------------------------------------
