@@ -159,7 +159,6 @@ chopped: cells layout
 	mkdir -p runs
 	{ signoff sim -j $(CHOPPED_JOBS) benches/chopped.toml chop_tran; \
 		signoff sim -j $(CHOPPED_JOBS) benches/chopped.toml chop_offset --samples 30; \
-		signoff sim -j $(CHOPPED_JOBS) benches/chopped.toml supply; \
 	} 2>&1 | grep -v '^Not a sign-off' | tee runs/chopped.txt
 
 # Chopped mode at typ: recovery after CHOP is raised and lowered under the signal, nominal and

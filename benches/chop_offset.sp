@@ -33,7 +33,7 @@ rchop chop_source chop 1k
 xdut vdd 0 inp inn ref ibias out clk chop kaoina
 
 .control
-save v(out) v(ref) v(xdut.xcore.p1) v(xdut.xcore.p2)
+save v(out) v(ref) v(xdut.xcore.p1) v(xdut.xcore.p2) i(vdd)
 let cold = $temp
 
 * offset over ten chop periods once the loops have settled
@@ -48,11 +48,13 @@ let high_out = 1e30
 let low_out = 1e30
 let p1_mean = 1e30
 let p2_mean = 1e30
+let idd = 1e30
 meas tran mean_out avg output from=50.0025u to=100.0025u > /dev/null
 meas tran high_out max output from=50.0025u to=100.0025u > /dev/null
 meas tran low_out min output from=50.0025u to=100.0025u > /dev/null
 meas tran p1_mean avg v(xdut.xcore.p1) from=50.0025u to=100.0025u > /dev/null
 meas tran p2_mean avg v(xdut.xcore.p2) from=50.0025u to=100.0025u > /dev/null
+meas tran idd avg i(vdd) from=50.0025u to=100.0025u > /dev/null
 let offset_cold = 1e6 * mean_out / 100
 let ripple = 1e3 * (high_out - low_out)
 let p1_share = p1_mean / (p1_mean + p2_mean)
@@ -67,6 +69,12 @@ else
     echo "offset_uv = $&offset_cold"
     echo "ripple_mv = $&ripple"
     echo "phase1_share = $&p1_share"
+    if idd < 1e29
+      let idd_ua = -1e6 * idd
+      echo "idd_ua = $&idd_ua"
+    else
+      echo "chop_offset: mean supply current not measured"
+    end
   end
 end
 
