@@ -53,14 +53,15 @@ The clock generator's rows run in CI on its schematic, with 150 fF on each phase
 
 | Row or figure | Limit or aim | Figure | View, run |
 |---|---|---|---|
-| clock_dead_min, shorter dead time | at least 10 ns | 19.2 ns (fast_cold) | schematic, CI |
-| clock_overlap, highest min(P1, P2) | at most 0.1 V | 0.25 mV | schematic, CI |
-| clock_imbalance, P1 high time less P2's | within 5 ns | -1.4 ns (slow_hot) | schematic, CI |
-| clock_dead_match, difference of the two dead times | within 5 ns | -0.85 ns (fast_hot) | schematic, CI |
+| clock_dead_min, shorter dead time | at least 10 ns | 19.5 ns (fast_cold) | schematic, CI |
+| clock_overlap, highest min(P1, P2) | at most 0.1 V | 0.16 mV | schematic, CI |
+| clock_imbalance, P1 high time less P2's | within 5 ns | -0.95 ns (slow_hot) | schematic, CI |
+| clock_phase1_length, clock_phase2_length, each phase's high time | 2.3 to 2.5 us | 2.454 to 2.481 us | schematic, CI |
+| clock_dead_match, difference of the two dead times | within 5 ns | -1.23 ns (fast_hot) | schematic, CI |
 | clock_held, phase 1 held while CHOP is low | held | held at every corner | schematic, CI |
-| clock_chopping, share of phase 2 with CHOP high | 0.45 to 0.55 | 0.491 to 0.495 | schematic, CI |
-| clock_supply, clock generator at 400 kHz | at most 1.5 uA | 1.0 uA (fast_hot) | schematic, CI |
-| clock_edge, slowest phase edge into 150 fF | at most 5 ns | 3.5 ns (slow_hot) | schematic, CI |
+| clock_chopping, share of phase 2 with CHOP high | 0.45 to 0.55 | 0.491 to 0.496 | schematic, CI |
+| clock_supply, clock generator at 400 kHz | at most 1.5 uA | 1.47 uA (fast_hot) | schematic, CI |
+| clock_edge, slowest phase edge into 280 fF | at most 5 ns | 4.1 ns (slow_hot) | schematic, CI |
 | chop_offset, 3 sigma of 30 samples | within 100 uV | -95 uV mean, 19 uV sigma at typ over 13 samples; -48 to -149 uV over 4 samples a corner | extracted, `signoff sim` |
 | the same on the schematic | within 100 uV | -1.6 uV mean, 13.4 uV sigma at typ over 14 samples | schematic, `signoff sim` |
 | chop_offset_duty, CLK at 30 % duty | within 100 uV | within 0.1 uV of the 50 % figure, sample by sample | extracted, `signoff sim` |
