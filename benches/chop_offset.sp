@@ -59,6 +59,7 @@ let offset_cold = 1e6 * mean_out / 100
 let ripple = 1e3 * (high_out - low_out)
 let p1_share = p1_mean / (p1_mean + p2_mean)
 
+let cold_ok = 0
 if stop_time < 99.99u | mean_out > 1e29 | high_out > 1e29 | low_out > 1e29 | p1_mean > 1e29
   echo "chop_offset: transient stopped at $&stop_time s or a measure failed"
 else
@@ -66,6 +67,7 @@ else
   if p1_share < 0.4 | p1_share > 0.6
     echo "chop_offset: phase 1 holds $&p1_share of the window, so the amplifier is not chopping"
   else
+    let cold_ok = 1
     echo "offset_uv = $&offset_cold"
     echo "ripple_mv = $&ripple"
     echo "phase1_share = $&p1_share"
@@ -85,7 +87,7 @@ set first_offset = "$&offset_cold"
 set first_temp = "$&cold"
 let draw = @n.xdut.xa3.xm1.nsg13_hv_pmos[delvto]
 set first_draw = "$&draw"
-if cold < 0
+if cold < 0 & cold_ok > 0
   option temp=125
   tran 2n 100u 0 20n
   let stop_time = time[length(time) - 1]
