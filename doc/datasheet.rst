@@ -653,8 +653,11 @@ CLK period whatever CLK's duty cycle. The signal passes both choppers, while the
 offset and flicker noise of the input pairs and mirrors pass only the mirror
 chopper and come out at the chop frequency, 200 kHz for a 400 kHz CLK. A3 is not
 chopped, and its offset reaches the input divided by 20. The chopped rows are the
-project's own and are not yet part of CI (signoff/pending), so every figure below
-names the run that made it.
+project's own. Those that need chopped transients of the extracted core run in
+``make chopped`` rather than in CI (signoff/pending), so every figure below names the
+run that made it: "chopped" is the last run of ``make chopped`` (runs/chopped.txt),
+"CI" the CI run named in the README, and "clock" ``signoff sim signoff/kaoina.toml
+clockgen``.
 
 .. list-table::
    :header-rows: 1
@@ -664,89 +667,86 @@ names the run that made it.
      - Value
      - View
      - Run
-   * - Offset, typ, 13 samples
-     - -94.7 uV mean, 18.7 uV sigma
+   * - Offset, 3 sigma, 29 or 30 samples a corner
+     - -91 to +50 uV (slow_hot and fast_hot widest)
      - extracted
-     - chop sim
-   * - Offset, 4 samples at each corner
-     - -48 to -149 uV
+     - chopped
+   * - Offset, mean over the samples
+     - -10 to -25 uV
      - extracted
-     - chop sim
-   * - Offset, typ, 14 samples
-     - -1.6 uV mean, 13.4 uV sigma
-     - schematic
-     - chop sim
-   * - Offset with CLK at 30 % duty
-     - within 0.1 uV of the 50 % figure, sample by sample
+     - chopped
+   * - Offset with CLK at 30 % duty, slow_hot
+     - within 0.02 uV of the 50 % samples
      - extracted
-     - chop sim
-   * - Drift, -40 C to 125 C
-     - 0.027 uV/C (one sample, fast_cold); not yet run over 30 samples
-     - schematic
-     - chop sim
-   * - Gain at 1 kHz, typ
-     - 39.82 dB
+     - chopped
+   * - Drift, -40 C to 125 C, slow and fast process
+     - 0.185 uV/C at most
      - extracted
-     - chop tran
-   * - 20 kHz tone rejection, typ
-     - 84.5 dB
+     - chopped
+   * - Gain at 1 kHz
+     - 39.70 to 39.88 dB
      - extracted
-     - chop tran
-   * - Ripple at OUT, typ, nominal
-     - 14.2 mV peak to peak
+     - chopped
+   * - 20 kHz tone rejection
+     - 77.8 to 88.1 dB
      - extracted
-     - chop tran
-   * - Ripple at OUT, typ, 3 samples
-     - 11 to 49 mV peak to peak
+     - chopped
+   * - Ripple at OUT, without mismatch
+     - 8 to 14 mV peak to peak
      - extracted
-     - chop sim
+     - chopped
+   * - Ripple at OUT, over the samples
+     - up to 111 mV peak to peak (fast_cold)
+     - extracted
+     - chopped
    * - Supply current, typ, clock running
-     - see the README's CI results (row chop_supply)
+     - 53.7 uA
      - extracted
      - CI
    * - Dead time between phases
-     - 19.2 to 44.9 ns
+     - 19.5 to 46.2 ns
      - schematic
-     - clock sim
-   * - Phase high-time difference
-     - -0.8 to -1.4 ns
+     - clock
+   * - Phase high time at 400 kHz
+     - 2.454 to 2.481 us
      - schematic
-     - clock sim
+     - clock
    * - Clock generator current at 400 kHz
-     - 0.66 to 1.0 uA
+     - 1.05 to 1.47 uA
      - schematic
-     - clock sim
+     - clock
 
-The chopped offset meets the 100 uV aim on the schematic but not on the drawn
-core, where the phase lines couple into one mirror drain of each op-amp
-(design notes, "Chopped offset of the drawn core"). Note that the offset in the
-unchopped mode is 1.2 to 1.3 mV at 3 sigma, so chopping still takes it down by a
-factor of about eight on the drawn core.
+Three of the 150 chopped offset transients stopped in ngspice ("timestep too small"
+a few ns after a CLK edge), so the offset and drift figures are over the samples that
+ran, and those two rows stand in signoff/pending (design notes, "Chopped rows on the
+drawn core"). With CHOP high the supply current rises by 4.1 uA over the unchopped
+49.6 uA. The clock generator's own bench reads 1.2 uA of it at typ, and the rest
+has not been broken down.
+Chopping takes the offset from 1.2 to 1.3 mV at 3 sigma down to under 0.1 mV.
 
 The ripple is the chopped offset of A1 and A2 as a square wave at the chop
 frequency, integrated by their loops and amplified by A3. The next stage must
 remove it. A second-order low-pass at 20 kHz takes about 40 dB off at 200 kHz,
-which brings 49 mV peak to peak to under 0.5 mV, and an ADC that averages over
+which brings 111 mV peak to peak to about 1.1 mV, and an ADC that averages over
 whole chop periods removes it entirely.
 
 The chopped noise is an estimate, because ngspice has no periodic noise analysis
 and its devices are silent in a transient. It takes the unchopped front end's
 input-referred density from ``make noise-sweep`` at the odd harmonics of the chop
 frequency, weighted by 8/(pi n)^2 as square-wave chopping folds them into the
-band (kaoina.datasheet.chopped_noise). It gives 36 to 76 nV/rtHz over the corners
-(schematic clock generator, core extracted, ``signoff sim signoff/kaoina.toml
-noise_sweep``), flat in the band, against 400 to 610 nV/rtHz at 10 Hz unchopped.
-It reads high, because above the first stage's bandwidth the front end's
-input-referred density rises with the noise of A3 and the network.
+band (kaoina.datasheet.chopped_noise). It gave 36 to 76 nV/rtHz over the corners
+(first drawn core, extracted, ``signoff sim signoff/kaoina.toml noise_sweep``),
+flat in the band, against 400 to 610 nV/rtHz at 10 Hz unchopped. It reads high,
+because above the first stage's bandwidth the front end's input-referred density
+rises with the noise of A3 and the network.
 
 CLK was run at 400 kHz, and at 30 % duty. The rows from 200 kHz to 1 MHz and the
 recovery after CHOP is raised and lowered (``make chop-records``) have not been
-run yet. With the clock stopped the amplifier works unchopped in the phase where
+run. With the clock stopped the amplifier works unchopped in the phase where
 it stopped. Phase 1 (CHOP low) is the unchopped mode and holds every row of the
 unchopped tables. With phase 2 held the margins are at least 59.4 deg for A1 and
-58.4 deg for A2, both at fast_hot (extracted core, ``signoff sim
-signoff/kaoina.toml stability_held``; design notes, "Phase 2 held in the operating
-point").
+58.4 deg for A2, both at fast_hot (extracted core, CI; design notes, "Phase 2 held
+in the operating point").
 
 Runs
 ----

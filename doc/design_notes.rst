@@ -1025,18 +1025,46 @@ The shields load the phase lines. The extraction gives 235 fF of wiring on P1,
 and the clock generator's rows were taken on its schematic with 150 fF on each
 line, so its edges and dead times on the extracted core still need a run.
 
-Chopped rows outside CI
------------------------
+Chopped rows on the drawn core
+------------------------------
 
-A 100 us chopped transient of the extracted core takes about two CPU-minutes,
-against about 20 CPU-seconds on the schematic, because the clock edges keep the
-time step near the decks' 10 and 20 ns limits, and the extracted core has some 5000 fF of
-wiring on its nodes. The chopped rows need 150 offset runs, 60 drift reruns, 30
-runs at 30 % duty and five 1.25 ms transients, about eight CPU-hours, which is
+A 100 us chopped transient of the extracted core takes about 90 CPU-seconds at typ,
+against about 20 on the schematic, because the clock edges keep the time step near
+the decks' 10 and 20 ns limits and the extracted core has about 5300 fF of wiring on
+its nodes. The chopped rows need 150 offset runs, 60 drift reruns, 30 runs at 30 %
+duty and five 1.25 ms transients of about 30 CPU-minutes each, some six CPU-hours,
 far beyond CI's 30 minutes on 8 cores. They are in benches/chopped.toml, which
-``make chopped`` runs and records in runs/chopped.txt, and each stands in
-signoff/pending. In CI the chopped mode is held by the clock generator's rows,
-the supply current with the clock running, and the planted chopped fault.
+``make chopped`` runs. In CI the chopped mode is held by the clock generator's rows,
+the held-phase margins, the supply current with the clock running (one chopped
+offset run at typ) and the planted chopped fault.
+
+The last run of the two commands of ``make chopped`` (runs/chopped.txt, extracted,
+after the phase tracks were shielded and the divider's loop delayed) gave the
+figures below. The offset's 3 sigma is taken over the samples whose transient ran to
+the end.
+
+========== ======= ============= ============== ============= ===============
+Corner     Samples Mean (uV)     Sigma (uV)     3 sigma (uV)  Drift (uV/C)
+========== ======= ============= ============== ============= ===============
+typ        29      -16.8         18.8           -73 to +40
+slow_cold  29      -10.0         16.5           -60 to +39    0.185 at most
+slow_hot   30      -20.4         23.6           -91 to +50
+fast_cold  29      -10.5         16.2           -59 to +38    0.185 at most
+fast_hot   30      -25.4         21.8           -91 to +40
+========== ======= ============= ============== ============= ===============
+
+At 30 % duty the slow_hot samples read within 0.02 uV of the 50 % ones. The chopped
+gain at 1 kHz was 39.70 to 39.88 dB and the 20 kHz tone's rejection 77.8 to 88.1 dB
+over the five corners (fast_hot and slow_hot worst), and the ripple at OUT 8 to 14 mV
+peak to peak without mismatch and up to 111 mV over the samples (fast_cold).
+
+Three of the 150 offset runs stopped with "timestep too small" a few ns after a CLK
+edge (typ sample 25 on the supply branch, slow_cold sample 27 and fast_cold sample 4
+on INP), so signoff reports rows chop_offset and chop_drift as not measured, and
+they stay in signoff/pending with these figures. The stop is the one described under
+"Step control in the transient". The mean offset of -10 to -25 uV is what remains of
+the phase lines' coupling after the shields, and the hot corners, where it is
+largest, leave 9 uV of margin at 3 sigma.
 
 Clock generator held still with CHOP low
 ----------------------------------------

@@ -269,10 +269,12 @@ and A3 and the network are schematic, unless a row says otherwise.
        period. The two dead times and the two high times are held as rows
        of the clock generator (clock_dead_match and clock_imbalance, within
        5 ns). A3's share is taken as 1/20.
-     - Rows clock_imbalance (worst -1.4 ns) and clock_dead_match (worst
-       -0.85 ns) at every corner, schematic. Row chop_offset_duty, CLK at
-       30 % duty, runs in ``make chopped`` and is not in CI. Four samples
-       at each corner read within 0.1 uV of the 50 % runs (extracted, signoff/pending).
+     - Rows clock_imbalance (worst -0.95 ns), clock_dead_match (worst
+       -1.23 ns) and clock_phase1_length and clock_phase2_length (2.454 to
+       2.481 us) at every corner, schematic, CI. Row chop_offset_duty, CLK
+       at 30 % duty, runs in ``make chopped`` and is not in CI. Its last run
+       read -91 to +50 uV at 3 sigma at slow_hot, within 0.02 uV of the 50 %
+       samples (extracted, runs/chopped.txt, signoff/pending).
    * - 23
      - Four switches sit in series with the gates of A1 and A2, so their
        thermal noise adds to binding row 5 in both modes, and their
@@ -297,7 +299,9 @@ and A3 and the network are schematic, unless a row says otherwise.
      - The planted chopped fault inverts CHOP's gating inside the clock
        generator, and the clock generator's short bench catches it in the
        chopped state. The 240 chopped transients of the extracted core take
-       about two CPU-minutes each, so the chopped rows run in ``make
-       chopped`` and stand in signoff/pending.
+       about 90 CPU-seconds each and the five 1.25 ms transients about 30
+       CPU-minutes each, so those rows run in ``make chopped`` and stand in
+       signoff/pending. CI keeps one chopped offset run at typ, for the
+       supply current with the clock running.
      - Fault chop_gating_inverted, caught by row clock_chopping in the CI
        run. ``.ci/run`` prints each configuration's time.
