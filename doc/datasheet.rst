@@ -13,7 +13,7 @@ mode at unity. The difference stage A3 with four matched rppd arms gives another
 4 and places the output around REF, so OUT = REF + 100 (INP - INN). With CHOP high
 A1 and A2 are chopped at half the CLK frequency, so that their offset and flicker
 noise leave the band. A1 and A2 with their choppers, the bias mirror and the clock
-generator are drawn as one common-centroid core of 264 um by 306 um. A3 and the gain
+generator are drawn as one common-centroid core of 264 um by 316 um. A3 and the gain
 network are not drawn yet.
 
 .. figure:: plots/core_layout.png
@@ -374,29 +374,21 @@ listed under `Runs`_.
      - extracted
      - overload
    * - Model against transistors, differential gain at 1 kHz, worst of 30 samples
-     - 0.006
-     - 0.009
-     - 0.014
-     - dB
-     - at most 0.3
-     - model
-     - CI model
-   * - Model against transistors, differential gain at 1 kHz, worst of 30 samples, present fit
      - 0.009
      - 0.013
      - 0.021
      - dB
      - at most 0.3
      - model
-     - model sim
-   * - Model against transistors, CMRR at 20 kHz, worst of 30 samples, present fit
-     - 0.34
-     - 0.44
-     - 0.51
+     - CI model
+   * - Model against transistors, CMRR at 20 kHz, worst of 30 samples
+     - 0.13
+     - 0.13
+     - 0.22
      - dB
      - at most 1
      - model
-     - model sim
+     - CI model
    * - Supply current, including the gain network and IBIAS
      -
      - 49.6
@@ -535,9 +527,8 @@ Model figures
 
 The Verilog-A model (doc/model.rst) is fitted to each sample in the model bench and
 agrees with the transistors on the differential gain at 1 kHz within 0.021 dB and on
-the rejection at 20 kHz within 0.51 dB at every corner over 30 samples (rows model_gain
-and model_cmrr_20k, ``signoff sim -j 2 signoff/kaoina.toml model --samples 30``, model
-against extracted core). ``make
+the rejection at 20 kHz within 0.22 dB at every corner over 30 samples (rows model_gain
+and model_cmrr_20k in the CI run that the README quotes, model against extracted core). ``make
 model-records`` takes each corner's worst sample, the one with the least 20 kHz
 rejection once the schematic samples are carried to the extracted core, and runs its
 model from 1 Hz to 1 MHz and through a 100 ms transient (runs/model_records/).
@@ -722,7 +713,7 @@ ran, and those two rows stand in signoff/pending (design notes, "Chopped rows on
 drawn core"). With CHOP high the supply current rises by 4.1 uA over the unchopped
 49.6 uA. The clock generator's own bench reads 1.2 uA of it at typ, and the rest
 has not been broken down.
-Chopping takes the offset from 1.2 to 1.3 mV at 3 sigma down to under 0.1 mV.
+Chopping takes the offset from 1.3 to 1.8 mV at 3 sigma (schematic and extracted) down to under 0.1 mV.
 
 The ripple is the chopped offset of A1 and A2 as a square wave at the chop
 frequency, integrated by their loops and amplified by A3. The next stage must
@@ -766,35 +757,27 @@ network as schematics. The ``make`` targets ran in this tree with
    * - Run
      - View
      - Command, and where its figures are
-   * - chop sim
-     - extracted, schematic
-     - ``signoff sim signoff/kaoina.toml chop_offset --corner CORNER --samples N``
-       (with ``--schematic`` for the schematic view), 4 samples at each corner
-       and 13 at typ on the extracted core, 14 at typ on the schematic. Not a CI run.
-   * - chop tran
+   * - chopped
      - extracted
-     - ``signoff sim signoff/kaoina.toml chop_tran --corner typ``, nominal, on the
-       core drawn before the clock input's NAND on CHOP, which in the chopped
-       mode acts as the inverter it replaced. Not a CI run.
-   * - clock sim
+     - The two commands of ``make chopped``, ``signoff sim benches/chopped.toml
+       chop_tran`` and ``signoff sim benches/chopped.toml chop_offset --samples
+       30``, on the cells of the CI run that the README quotes (runs/chopped.txt).
+       Not a CI run.
+   * - clock
      - schematic
      - ``signoff sim signoff/kaoina.toml clockgen`` at every corner, the clock
-       generator alone with 150 fF on each phase line. The same rows run in CI.
+       generator alone with 280 fF on each phase line. The same rows run in CI.
    * - CI
      - extracted
      - ``signoff run signoff/kaoina.toml`` in the CI run on a fresh clone
        (``.ci/run``) that the README's results quote, benches tran, mismatch,
-       transfer, noise, stability and supply. Its per-corner and per-sample
+       transfer, noise, stability, stability_held, supply and one chopped offset
+       run at typ (chop_supply). Its per-corner and per-sample
        figures are in spec/values.csv and spec/table.md of that run.
    * - CI model
      - model
      - The model bench of the same CI run, fitted to each sample of the
-       extracted core (row model_gain).
-   * - model sim
-     - model
-     - ``signoff sim -j 2 signoff/kaoina.toml model --samples 30`` on the present
-       fit, against the extracted core with each sample carried (rows model_gain
-       and model_cmrr_20k). Not yet a CI run.
+       extracted core (rows model_gain, model_gain_nominal and model_cmrr_20k).
    * - model-records
      - model
      - ``make model-records`` and ``make model-plots``: the model of each

@@ -1023,7 +1023,7 @@ read 28 to 48 mV over the same samples, against 6 to 42 mV before.
 The shields load the phase lines. The extraction gives 235 fF of wiring on P1,
 199 fF on P2, 194 fF on P1B and 216 fF on P2B, against 166 to 202 fF before,
 and the clock generator's rows were taken on its schematic with 150 fF on each
-line, so its edges and dead times on the extracted core still need a run.
+line. The bench now carries 280 fF a line (see "Phase lines as drawn").
 
 Chopped rows on the drawn core
 ------------------------------

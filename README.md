@@ -20,7 +20,7 @@ Its chopped mode (CHOP high) moves the offset and flicker noise of A1 and A2 up 
 
 ## Results
 
-The figures below come from the CI run of commit 8a6696f on a fresh clone (`.ci/run`, 16 min 38 s on 8 cores, about 125 CPU-minutes: signoff/core.toml 9 s, signoff/kaoina.toml about 980 s with its two circuit faults in 45 s). In `signoff run signoff/kaoina.toml` the core (A1 and A2 with their choppers, the bias and the clock generator) is the drawn layout extracted with its wiring capacitance, and A3 and the network are schematic (view "extracted"). Every bench of that configuration runs with CLK at 400 kHz through 1 kOhm and CHOP low, the unchopped mode. The specification takes rows 2 to 5 on schematic transistors, so the same benches were also run on the all-schematic netlists with `signoff sim signoff/kaoina.toml BENCH --schematic` in a clone of the same cells (view "schematic"). Every row is the worst over the five corners of the specification, and the statistical rows take 30 fixed-seed mismatch samples at each corner.
+The figures below come from the CI run of commit dd7cd02 on a fresh clone (`.ci/run`, 17 min 14 s on 8 cores, about 117 CPU-minutes: signoff/core.toml 12 s, signoff/kaoina.toml 1004 s with its three circuit faults in 132 s), which ended SIGNOFF PASS on both configurations with 486 tests passed. Later commits change only documents, runs/ and the wording of signoff/pending. In `signoff run signoff/kaoina.toml` the core (A1 and A2 with their choppers, the bias and the clock generator) is the drawn layout extracted with its wiring capacitance, and A3 and the network are schematic (view "extracted"). Every bench of that configuration runs with CLK at 400 kHz through 1 kOhm, and with CHOP low, the unchopped mode, unless its row says otherwise. The specification takes rows 2 to 5 on schematic transistors, so the same benches were also run on the all-schematic netlists with `signoff sim signoff/kaoina.toml BENCH --schematic` (view "schematic"), in a clone of the cells of commit 8a6696f, whose op-amps, bias and network are those of dd7cd02 and whose clock generator was changed since. Every row is the worst over the five corners of the specification, and the statistical rows take 30 fixed-seed mismatch samples at each corner.
 
 ### Unchopped mode (CHOP low)
 
@@ -28,12 +28,12 @@ The figures below come from the CI run of commit 8a6696f on a fresh clone (`.ci/
 |---|---|---|---|---|---|
 | function_typ, gain at 1 kHz, whole front end | tran | 39.5 to 40.5 dB | 39.982 dB | | typ |
 | gain, every corner (binding row 1) | tran | 39.5 to 40.5 dB | 39.97 to 39.99 dB | | fast_hot |
-| cmrr_dc, worst sample (binding row 2) | mismatch | at least 76 dB | 87.5 dB | 86.6 dB | slow_hot |
-| cmrr_20k, worst sample (binding row 3) | mismatch | at least 66 dB | 78.4 dB | 78.2 dB | slow_hot |
-| cmrr_20k_stretch | mismatch | at least 76 dB | 78.4 dB | 78.2 dB | slow_hot |
-| transfer_schematic, samples applied by device name against the kit-drawn ones | transfer | within 0.5 dB | | 6.0e-7 dB | |
-| cmrr_20k_extracted, schematic samples carried to the extracted core (binding row 3) | transfer | at least 66 dB | 79.5 dB | | slow_hot sample 14 |
-| offset, mean plus and minus 3 sigma (binding row 4) | mismatch | within 4.5 mV | 1.26 mV | 1.30 mV | slow_hot |
+| cmrr_dc, worst sample (binding row 2) | mismatch | at least 76 dB | 89.7 dB | 86.6 dB | slow_hot sample 17 |
+| cmrr_20k, worst sample (binding row 3) | mismatch | at least 66 dB | 77.0 dB | 78.2 dB | slow_hot sample 9 |
+| cmrr_20k_stretch | mismatch | at least 76 dB | 77.0 dB | 78.2 dB | slow_hot sample 9 |
+| transfer_schematic, samples applied by device name against the kit-drawn ones | transfer | within 0.5 dB | | 3.4e-7 dB (CI) | |
+| cmrr_20k_extracted, schematic samples carried to the extracted core (binding row 3) | transfer | at least 66 dB | 80.5 dB | | slow_hot sample 14 |
+| offset, mean plus and minus 3 sigma (binding row 4) | mismatch | within 4.5 mV | 1.77 mV | 1.30 mV | slow_hot |
 | noise at 1 kHz, input-referred (binding row 5) | noise | at most 80 nV/rtHz | 75.5 nV/rtHz | 75.6 nV/rtHz | slow_hot |
 | pm_input_p, A1 at unity feedback in the circuit (binding row 6) | stability | at least 55 deg | 60.3 deg | 64.2 deg | fast_hot |
 | pm_input_n, A2 at unity feedback in the circuit (binding row 6) | stability | at least 55 deg | 59.7 deg | 64.2 deg | fast_hot |
@@ -43,13 +43,13 @@ The figures below come from the CI run of commit 8a6696f on a fresh clone (`.ci/
 | pm_core, each op-amp of the core alone (signoff/core.toml) | stability_core | at least 55 deg | 59.7 deg | | fast_hot |
 | model_gain, model against transistors, 30 samples | model | within 0.3 dB | 0.021 dB (model) | | fast_hot sample 3 |
 | model_gain_nominal, without mismatch | model | within 0.3 dB | 0.020 dB (model) | | fast_hot |
-| model_cmrr_20k, model's 20 kHz rejection against the transistors' | model | within 1 dB | 1.30 dB, missed in 3 of 150 samples (model) | | typ sample 10 |
+| model_cmrr_20k, model's 20 kHz rejection against the transistors' | model | within 1 dB | 0.215 dB (model) | | slow_hot sample 6 |
 
-On the schematic the mismatch run found no operating point for fast_cold sample 30 (KLU), so its schematic figures are of 149 samples. The noise bench prints the input switches' share, 15.4 nV/rtHz at slow_hot, which is what the chopped op-amp added to binding row 5 (73.9 nV/rtHz before the choppers). Against the unchopped core, A1 and A2 lost 1.6 and 2.0 deg of margin at fast_hot and A3 none (design notes, "Unchopped rows with the choppers in place").
+On the schematic the mismatch run found no operating point for fast_cold sample 30 (KLU), so its schematic figures are of 149 samples. The kit draws a sample's mismatch device by device in netlist order, and the extracted core's netlist changed with the shielded chopper rows and the clock generator's new devices, so its samples are other draws than in the previous CI run, which read 1.26 mV of offset and 78.4 dB at 20 kHz (sigma of the offset now 0.57 mV at slow_hot). The noise bench prints the input switches' share, 15.4 nV/rtHz at slow_hot, which is what the chopped op-amp added to binding row 5 (73.9 nV/rtHz before the choppers). Against the unchopped core, A1 and A2 lost 1.6 and 2.0 deg of margin at fast_hot and A3 none (design notes, "Unchopped rows with the choppers in place").
 
 ### Chopped mode (CHOP high)
 
-The clock generator's rows run in CI on its schematic, with 150 fF on each phase line. The chopped rows of the whole front end are in benches/chopped.toml, which `make chopped` runs, because their transients of the extracted core take about eight CPU-hours. They have not yet been run whole, so each stands in signoff/pending, and the figures below name their runs (doc/datasheet.rst, "Chopped mode").
+The clock generator's rows run in CI on its schematic, with 280 fF on each phase line as drawn. CI also runs the margins with phase 2 held, the supply current with the clock running and the planted chopped fault. The chopped rows that need transients of the extracted core over 30 samples are in benches/chopped.toml, which `make chopped` runs, because they take about six CPU-hours. They stand in signoff/pending, and the figures below name their runs (doc/datasheet.rst, "Chopped mode"). The "make chopped" figures come from its last run, on the cells of this CI run (runs/chopped.txt).
 
 | Row or figure | Limit or aim | Figure | View, run |
 |---|---|---|---|
@@ -62,23 +62,23 @@ The clock generator's rows run in CI on its schematic, with 150 fF on each phase
 | clock_chopping, share of phase 2 with CHOP high | 0.45 to 0.55 | 0.491 to 0.496 | schematic, CI |
 | clock_supply, clock generator at 400 kHz | at most 1.5 uA | 1.47 uA (fast_hot) | schematic, CI |
 | clock_edge, slowest phase edge into 280 fF | at most 5 ns | 4.1 ns (slow_hot) | schematic, CI |
-| chop_offset, 3 sigma of 30 samples | within 100 uV | -95 uV mean, 19 uV sigma at typ over 13 samples; -48 to -149 uV over 4 samples a corner | extracted, `signoff sim` |
-| the same on the schematic | within 100 uV | -1.6 uV mean, 13.4 uV sigma at typ over 14 samples | schematic, `signoff sim` |
-| chop_offset_duty, CLK at 30 % duty | within 100 uV | within 0.1 uV of the 50 % figure, sample by sample | extracted, `signoff sim` |
-| chop_drift, -40 C to 125 C | at most 1 uV/C | 0.027 uV/C, one sample at fast_cold | schematic, `signoff sim` |
-| chop_gain at 1 kHz | 39.5 to 40.5 dB | 39.82 dB at typ | extracted, `signoff sim` |
-| chop_cmrr_20k, the tone's rejection | at least 66 dB | 84.5 dB at typ | extracted, `signoff sim` |
-| ripple at OUT, peak to peak | printed | 14.2 mV nominal, 11 to 49 mV over 3 samples at typ | extracted, `signoff sim` |
-| noise in the band, estimate from .noise | printed | 36 to 76 nV/rtHz | estimate, `signoff sim noise_sweep` |
-| pm_held_input_p, pm_held_input_n, phase 2 held | at least 55 deg | 59.4 deg (A1) and 58.4 deg (A2) at fast_hot | extracted, `signoff sim` |
+| chop_offset, 3 sigma of 30 samples | within 100 uV | -91 to +50 uV over 29 or 30 samples a corner (3 of 150 transients stopped) | extracted, make chopped |
+| chop_offset_duty, CLK at 30 % duty | within 100 uV | -91 to +50 uV at slow_hot, within 0.02 uV of the 50 % samples | extracted, make chopped |
+| chop_drift, -40 C to 125 C | at most 1 uV/C | 0.185 uV/C over 58 samples (2 of 60 stopped) | extracted, make chopped |
+| chop_gain at 1 kHz | 39.5 to 40.5 dB | 39.70 to 39.88 dB | extracted, make chopped |
+| chop_cmrr_20k, the tone's rejection | at least 66 dB | 77.8 dB (slow_hot) | extracted, make chopped |
+| chop_supply, supply current at typ with the clock running | at most 60 uA | 53.7 uA | extracted, CI |
+| ripple at OUT, peak to peak | printed | 8 to 14 mV without mismatch, up to 111 mV over the samples | extracted, make chopped |
+| noise in the band, estimate from .noise | printed | 36 to 76 nV/rtHz | estimate, first drawn core, `signoff sim noise_sweep` |
+| pm_held_input_p, pm_held_input_n, phase 2 held | at least 55 deg | 59.4 deg (A1) and 58.4 deg (A2) at fast_hot | extracted, CI |
 
-The chopped offset meets its aim on the schematic but not on the drawn core, where the phase lines couple into one mirror drain of each op-amp (design notes, "Chopped offset of the drawn core"). The noise figure is an estimate, because ngspice has no periodic noise analysis: it folds the unchopped front end's input-referred density at the odd harmonics of the chop frequency into the band.
+The chopped offset stays within its aim at every corner over the samples that ran, after the phase tracks of the drawn core were shielded (design notes, "Chopped offset of the drawn core"). Three of the 150 offset transients stopped in ngspice a few ns after a CLK edge, so signoff reads rows chop_offset and chop_drift as not measured (design notes, "Chopped rows on the drawn core"). The noise figure is an estimate, because ngspice has no periodic noise analysis: it folds the unchopped front end's input-referred density at the odd harmonics of the chop frequency into the band.
 
-The drawn core holds the chopped A1 and A2 with their input and mirror choppers, the bias with its mirror as a centroid, and the clock generator at the far end from the pairs (design notes, "Choppers and clock generator in the drawn core"). `signoff run signoff/core.toml` gives SIGNOFF PASS for it: DRC clean, LVS matched, 264 um by 306 um (81,003 um^2), pm_core 59.7 deg at fast_hot, and the planted layout fault (the Miller capacitors' plates swapped, tests/cases/faults/swapped_miller_plates.patch) caught by LVS. Note that signoff's table marks the rows of signoff/kaoina.toml "met on the schematic" although the core it simulates is the Magic extraction. `.ci/run` checks the header of that netlist after the run, and the item stays open in signoff/pending under a 'tool:' reason.
+The drawn core holds the chopped A1 and A2 with their input and mirror choppers, the bias with its mirror as a centroid, and the clock generator at the far end from the pairs (design notes, "Choppers and clock generator in the drawn core"). `signoff run signoff/core.toml` gives SIGNOFF PASS for it: DRC clean, LVS matched, 264 um by 316 um (83,572 um^2), pm_core 59.7 deg at fast_hot, and the planted layout fault (the Miller capacitors' plates swapped, tests/cases/faults/swapped_miller_plates.patch) caught by LVS. Note that signoff's table marks the rows of signoff/kaoina.toml "met on the schematic" although the core it simulates is the Magic extraction. `.ci/run` checks the header of that netlist after the run, and the item stays open in signoff/pending under a 'tool:' reason.
 
-signoff/kaoina.toml plants two circuit faults, each a patch in tests/cases/faults/ that signoff applies to a copy. In swapped_a3_bias A3's VBP and VBC are swapped at the top level, and the supply row caught it at 76.9 uA. In ref_on_outn the network's REF pin sits on OUTN, which the model fitted from the blocks cannot see, and row model_gain_nominal caught it at 1.17 to 1.18 dB at every corner, five runs in place of the 150 samples that the model's fault reran before. The chopped-mode fault (the phase request gated by the complement of CHOP) is in benches/chopped.toml and not in CI, because its faulty transient stops at one corner (signoff/pending).
+signoff/kaoina.toml plants three circuit faults, each a patch in tests/cases/faults/ that signoff applies to a copy. In swapped_a3_bias A3's VBP and VBC are swapped at the top level, and the supply row caught it at 76.9 uA. In ref_on_outn the network's REF pin sits on OUTN, which the model fitted from the blocks cannot see, and row model_gain_nominal caught it at 1.17 to 1.18 dB at every corner, five runs in place of the 150 samples that the model's fault reran before. In chop_gating_inverted the clock generator's phase request takes the complement of CHOP, which only the chopped state shows, and row clock_chopping caught it with a phase 2 share of 0 at every corner.
 
-A later CI run on a fresh clone of commit b76b679, whose cells, benches and figures are those above with model_cmrr_20k added to signoff/pending, ended SIGNOFF PASS on signoff/core.toml and SIGNOFF OPEN on signoff/kaoina.toml in 17 min 11 s (signoff/kaoina.toml 1002 s). Its open rows are pm_held_input_p and pm_held_input_n (no operating point in phase 2) and model_cmrr_20k (three samples over 1 dB on the chopped core). The other open items are the chopped rows outside CI, plain_tail_turn (out of reach after three recorded attempts) and the 'tool:' item on the view label.
+Both configurations end SIGNOFF PASS, so no row of signoff/kaoina.toml is open. signoff/pending still lists what CI does not cover: the chopped rows of benches/chopped.toml (chop_offset and chop_drift, each with a few samples whose transient stopped, and chop_offset_duty, chop_gain and chop_cmrr_20k, met in `make chopped`), the records of `make chop-records` and the chopped crossings (not run), plain_tail_turn (out of reach after three recorded attempts) and the 'tool:' item on the view label. Only SIGNOFF PASS is signed off, and the chopped rows outside CI are not.
 
 ![Drawn core](doc/plots/core_layout.png)
 
@@ -88,7 +88,7 @@ A later CI run on a fresh clone of commit b76b679, whose cells, benches and figu
 
 ![Transient at typ](doc/plots/transient.png)
 
-The loop gains and the transient come from a CI run's folders (core extracted) and `make plots` draws them after a sign-off run. The plots here were drawn from the CI run of the unchopped core and have not been remade with the choppers. The rejection plot comes from `make compare-tail`, which runs the rejection sweep at slow_hot over 30 samples on the schematic, once as it is and once on a copy patched to a plain tail. `make layout-plot` draws the core from the built GDS. `make crossings` runs the benches once at the crossings of the specification's ranges (fast and hot at 3.0 V, slow transistors with bcs passives hot and cold, fast transistors with wcs passives hot and cold) and with 3 mV of input offset at slow_cold either way and at slow_hot upward, with the core extracted. Its record is runs/crossings.txt, made on the unchopped core, where every row held, with 61.1 deg for A2 at slow_hot with bcs passives as the least margin. It now also runs the chopped gain and offset benches, and it has not been rerun on the chopped core.
+The loop gains and the transient come from a CI run's folders (core extracted, CHOP low) and `make plots` draws them after a sign-off run. Those here were drawn from the CI run of dd7cd02. The rejection plot was made before the choppers joined A1 and A2 and has not been remade. The rejection plot comes from `make compare-tail`, which runs the rejection sweep at slow_hot over 30 samples on the schematic, once as it is and once on a copy patched to a plain tail. `make layout-plot` draws the core from the built GDS. `make crossings` runs the benches once at the crossings of the specification's ranges (fast and hot at 3.0 V, slow transistors with bcs passives hot and cold, fast transistors with wcs passives hot and cold) and with 3 mV of input offset at slow_cold either way and at slow_hot upward, with the core extracted. Its record is runs/crossings.txt, made on the unchopped core, where every row held, with 61.1 deg for A2 at slow_hot with bcs passives as the least margin. It now also runs the chopped gain and offset benches, and it has not been rerun on the chopped core.
 
 The Verilog-A model (model/kaoina.va, doc/model.rst) is fitted in the model bench from block runs of the extracted core, A3 and the network, for each corner and each mismatch sample carried to the extracted core by device name, and is then compared with the transistors' whole front end in the same run, on the gain at 1 kHz and the rejection at 20 kHz. `make model-records` runs the model of each corner's worst carried sample over the records too long for CI (rejection from 1 Hz to 1 MHz, and a 100 ms transient with full-scale signal and the common-mode tone) and keeps them in runs/model_records/.
 
