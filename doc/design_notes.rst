@@ -1086,6 +1086,16 @@ gate and their junctions on the mirror nodes, and the noise at slow_hot rose
 from 73.9 to 75.5 nV/rtHz, the switches' thermal share of 15.4 nV/rtHz added in
 quadrature. A2's 2.0 deg is the largest loss, and no row lost more than 1 dB.
 
+The CI run of dd7cd02, with the shielded chopper rows and the clock generator's
+last changes, gave the same margins and noise, 89.7 dB of DC CMRR and 77.0 dB at
+20 kHz (85.1 and 77.7 dB before the choppers), and 1.77 mV of offset at 3 sigma
+(1.28 mV before the choppers, 1.26 mV in the first CI run with them). A1 and A2
+did not change between those runs. The kit draws each sample's mismatch device by
+device in netlist order, and the extracted netlist changed, so the 30 samples are
+other draws, and the offset's sigma at slow_hot went from 0.42 to 0.57 mV. We have
+not run more samples to separate the draw from a shift of the mean, which stays
+under 0.07 mV at every corner.
+
 Model rejection with the chopped inputs
 ---------------------------------------
 
