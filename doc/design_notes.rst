@@ -1092,7 +1092,7 @@ last changes, gave the same margins and noise, 89.7 dB of DC CMRR and 77.0 dB at
 (1.28 mV before the choppers, 1.26 mV in the first CI run with them). A1 and A2
 did not change between those runs. The kit draws each sample's mismatch device by
 device in netlist order, and the extracted netlist changed, so the 30 samples are
-other draws, and the offset's sigma at slow_hot went from 0.42 to 0.57 mV. We have
+other draws (the offset's sigma at slow_hot is now 0.57 mV). We have
 not run more samples to separate the draw from a shift of the mean, which stays
 under 0.07 mV at every corner.
 
