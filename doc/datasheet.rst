@@ -731,9 +731,10 @@ flat in the band, against 400 to 610 nV/rtHz at 10 Hz unchopped. It reads high,
 because above the first stage's bandwidth the front end's input-referred density
 rises with the noise of A3 and the network.
 
-CLK was run at 400 kHz, and at 30 % duty. The rows from 200 kHz to 1 MHz and the
-recovery after CHOP is raised and lowered (``make chop-records``) have not been
-run. With the clock stopped the amplifier works unchopped in the phase where
+CLK was run at 400 kHz, and at 30 % duty. The rows from 200 kHz to 1 MHz
+(``make chop-records``) have not been run. The recovery after CHOP is raised and
+lowered was run, but its measure did not settle within 1 % of full scale in any run,
+so no recovery time is given (design notes, "Recovery record after a mode change"). With the clock stopped the amplifier works unchopped in the phase where
 it stopped. Phase 1 (CHOP low) is the unchopped mode and holds every row of the
 unchopped tables. With phase 2 held the margins are at least 59.4 deg for A1 and
 58.4 deg for A2, both at fast_hot (extracted core, CI; design notes, "Phase 2 held

@@ -1066,6 +1066,26 @@ they stay in signoff/pending with these figures. The stop is the one described u
 the phase lines' coupling after the shields, and the hot corners, where it is
 largest, leave 9 uV of margin at 3 sigma.
 
+Recovery record after a mode change
+-----------------------------------
+
+The first record of ``make chop-records`` raises CHOP at 400 us and lowers it at
+1.2 ms while a full-scale 1 kHz signal runs, and kaoina.recovery fits OUT to the
+input over the last 400 us before each change, then asks when OUT, averaged over a
+chop period, stays within 10 mV (1 % of full scale) of that fit. Every run failed
+(runs/chop_mode.txt, extracted, typ nominal and three samples, slow_hot): OUT was
+still 11 to 17 mV off at the end of the chopped window. Reading the typ waveform
+again shows two causes. In the unchopped window the front end lags the input by
+1.3 deg, which a fit to the input alone leaves as 26 mV of quadrature, and a fit
+with the input's slope takes it to 0.1 mV. In the chopped window the lag is under
+0.01 deg, and the residue is a component near 2 kHz of about 8 mV that the slope
+does not take out. With a 400 us window, less than one signal period, the slope
+term also took up part of a slow decay in the test with a known answer, so the
+measure was left as it is. A window of whole signal periods and a fit with the
+harmonics would be the next attempt. The chopped transient's own distortion
+figure is -57 to -68 dB (chop_tran, runs/chopped.txt), so the 2 kHz component has
+not been explained either.
+
 Clock generator held still with CHOP low
 ----------------------------------------
 
