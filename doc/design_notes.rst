@@ -1078,13 +1078,14 @@ still 11 to 17 mV off at the end of the chopped window. Reading the typ waveform
 again shows two causes. In the unchopped window the front end lags the input by
 1.3 deg, which a fit to the input alone leaves as 26 mV of quadrature, and a fit
 with the input's slope takes it to 0.1 mV. In the chopped window the lag is under
-0.01 deg, and the residue is a component near 2 kHz of about 8 mV that the slope
-does not take out. With a 400 us window, less than one signal period, the slope
+0.01 deg, and the residue is a smooth bow, 11 mV at the window's start and -6 mV
+in its middle. A 2 kHz component of 9 mV and a slow settling tail fit it equally
+well (each leaves under 2 mV), because the window is shorter than one signal
+period, so the run does not tell a harmonic from incomplete settling. The slope
 term also took up part of a slow decay in the test with a known answer, so the
-measure was left as it is. A window of whole signal periods and a fit with the
-harmonics would be the next attempt. The chopped transient's own distortion
-figure is -57 to -68 dB (chop_tran, runs/chopped.txt), so the 2 kHz component has
-not been explained either.
+measure was left as it is. A longer window of whole signal periods, with the
+harmonics in the fit, is the next attempt. The chopped transient's own distortion
+figure is -58 to -68 dB (chop_tran, runs/chopped.txt).
 
 Clock generator held still with CHOP low
 ----------------------------------------
