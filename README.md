@@ -78,7 +78,7 @@ The drawn core holds the chopped A1 and A2 with their input and mirror choppers,
 
 signoff/kaoina.toml plants three circuit faults, each a patch in tests/cases/faults/ that signoff applies to a copy. In swapped_a3_bias A3's VBP and VBC are swapped at the top level, and the supply row caught it at 76.9 uA. In ref_on_outn the network's REF pin sits on OUTN, which the model fitted from the blocks cannot see, and row model_gain_nominal caught it at 1.17 to 1.18 dB at every corner, five runs in place of the 150 samples that the model's fault reran before. In chop_gating_inverted the clock generator's phase request takes the complement of CHOP, which only the chopped state shows, and row clock_chopping caught it with a phase 2 share of 0 at every corner.
 
-Both configurations end SIGNOFF PASS, so no row of signoff/kaoina.toml is open. signoff/pending still lists what CI does not cover: the chopped rows of benches/chopped.toml (chop_offset and chop_drift, each with a few samples whose transient stopped, and chop_offset_duty, chop_gain and chop_cmrr_20k, met in `make chopped`), the records of `make chop-records` and the chopped crossings (not run), plain_tail_turn (out of reach after three recorded attempts) and the 'tool:' item on the view label. Only SIGNOFF PASS is signed off, and the chopped rows outside CI are not.
+Both configurations end SIGNOFF PASS, so no row of signoff/kaoina.toml is open. signoff/pending still lists what CI does not cover: the chopped rows of benches/chopped.toml (chop_offset and chop_drift, each with a few samples whose transient stopped, and chop_offset_duty, chop_gain and chop_cmrr_20k, met in `make chopped`), the records of `make chop-records` (the CLK sweep and the chopped crossings not run, and the recovery run with a measure that did not settle), plain_tail_turn (out of reach after three recorded attempts) and the 'tool:' item on the view label. Only SIGNOFF PASS is signed off, and the chopped rows outside CI are not.
 
 ![Drawn core](doc/plots/core_layout.png)
 
