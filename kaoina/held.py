@@ -78,17 +78,12 @@ def operating_point(path):
 
 
 def write_deck(folder, header, cells, mode, nodesets=()):
-    text = TEMPLATE.read_text()
     fills = {"*@header": f'.include "{header}"', "*@cells": "\n".join(f'.include "{path}"' for path in cells),
              "*@nodeset": "\n".join(nodesets), "*@solver": SOLVERS[mode],
              "*@mode": f"let settle_only = {int(mode == 'settle')}"}
-    for mark, fill in fills.items():
-        if len(re.findall(rf"(?m)^{re.escape(mark)}$", text)) != 1:
-            raise HeldError(f"{TEMPLATE.name} must hold the line {mark} exactly once")
-        text = re.sub(rf"(?m)^{re.escape(mark)}$", lambda _: fill, text)
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / "run.sp"
-    deck.write_text(text)
+    deck.write_text(transfer.fill_template(TEMPLATE, fills, HeldError))
     return deck
 
 

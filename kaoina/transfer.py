@@ -258,18 +258,23 @@ def query_lines(devices, prefix):
     return names, lines + ["write deviations.raw deviations"]
 
 
+def fill_template(template, fills, error=MeasureError):
+    """The template's text with each line that is exactly a key of fills replaced by its value."""
+    text = template.read_text()
+    for mark, fill in fills.items():
+        if len(re.findall(rf"(?m)^{re.escape(mark)}$", text)) != 1:
+            raise error(f"{template.name} must hold the line {mark} exactly once")
+        text = re.sub(rf"(?m)^{re.escape(mark)}$", lambda _: fill, text)
+    return text
+
+
 def write_deck(folder, header, cells, alters, queries, nodesets=(), operating_point=False, solver=""):
-    text = TEMPLATE.read_text()
     fills = {"*@header": f'.include "{header}"', "*@cells": "\n".join(f'.include "{path}"' for path in cells),
              "*@nodeset": "\n".join(nodesets), "*@alter": "\n".join(alters),
              "*@mode": f"let operating_point_only = {int(operating_point)}", "*@query": "\n".join(queries),
              "*@solver": f".options {solver}" if solver else ""}
-    for mark, fill in fills.items():
-        if len(re.findall(rf"(?m)^{re.escape(mark)}$", text)) != 1:
-            raise TransferError(f"{TEMPLATE.name} must hold the line {mark} exactly once")
-        text = re.sub(rf"(?m)^{re.escape(mark)}$", lambda _: fill, text)
     deck = folder / "run.sp"
-    deck.write_text(text)
+    deck.write_text(fill_template(TEMPLATE, fills, TransferError))
     return deck
 
 
