@@ -20,7 +20,7 @@ Its chopped mode (CHOP high) moves the offset and flicker noise of A1 and A2 up 
 
 ## Results
 
-The figures below come from the CI run of commit dd7cd02 on a fresh clone (`.ci/run`, 17 min 14 s on 8 cores, about 117 CPU-minutes: signoff/core.toml 12 s, signoff/kaoina.toml 1004 s with its three circuit faults in 132 s), which ended SIGNOFF PASS on both configurations with 486 tests passed. Later commits change only documents, two plots, runs/, the wording of signoff/pending and, in a1f9421, the held bench's template filling (shared with the transfer's). A CI run on a fresh clone of a1f9421 repeated every figure below and ended SIGNOFF PASS on both configurations, in 26 min 37 s (signoff/kaoina.toml 1565 s, about 149 CPU-minutes), on a machine that ran the same work slower. In `signoff run signoff/kaoina.toml` the core (A1 and A2 with their choppers, the bias and the clock generator) is the drawn layout extracted with its wiring capacitance, and A3 and the network are schematic (view "extracted"). Every bench of that configuration runs with CLK at 400 kHz through 1 kOhm, and with CHOP low, the unchopped mode, unless its row says otherwise. The specification takes rows 2 to 5 on schematic transistors, so the same benches were also run on the all-schematic netlists with `signoff sim signoff/kaoina.toml BENCH --schematic` (view "schematic"), in a clone of the cells of commit 8a6696f, whose op-amps, bias and network are those of dd7cd02 and whose clock generator was changed since. Every row is the worst over the five corners of the specification, and the statistical rows take 30 fixed-seed mismatch samples at each corner.
+The figures below come from the CI run of commit dd7cd02 on a fresh clone (`.ci/run`, 17 min 14 s on 8 cores, about 117 CPU-minutes: signoff/core.toml 12 s, signoff/kaoina.toml 1004 s with its three circuit faults in 132 s), which ended SIGNOFF PASS on both configurations with 486 tests passed. Later commits change only documents, two plots, runs/, the wording of signoff/pending and, in a1f9421, the held bench's template filling (shared with the transfer's). A CI run on a fresh clone of a1f9421 repeated every figure below and ended SIGNOFF PASS on both configurations, in 26 min 37 s (signoff/kaoina.toml 1565 s, about 149 CPU-minutes, against 117 for dd7cd02 on the same machine; the cause of the difference was not looked into). In `signoff run signoff/kaoina.toml` the core (A1 and A2 with their choppers, the bias and the clock generator) is the drawn layout extracted with its wiring capacitance, and A3 and the network are schematic (view "extracted"). Every bench of that configuration runs with CLK at 400 kHz through 1 kOhm, and with CHOP low, the unchopped mode, unless its row says otherwise. The specification takes rows 2 to 5 on schematic transistors, so the same benches were also run on the all-schematic netlists with `signoff sim signoff/kaoina.toml BENCH --schematic` (view "schematic"), in a clone of the cells of commit 8a6696f, whose op-amps, bias and network are those of dd7cd02 and whose clock generator was changed since. Every row is the worst over the five corners of the specification, and the statistical rows take 30 fixed-seed mismatch samples at each corner.
 
 ### Unchopped mode (CHOP low)
 
