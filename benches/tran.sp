@@ -42,9 +42,9 @@ xdut vdd 0 inp inn ref ibias out clk chop kaoina
 
 .control
 save v(vdd) v(out) v(ref) v(inp) v(inn) v(xdut.xa3.source) v(xdut.xa3.tail)
-tran 0.5u 3m 0 0.5u
+tran 0.5u 1.25m 0 0.5u
 
-* waveforms for the post script
+* waveforms for the post script, read from 250 us on: one 1 kHz period and 20 tone periods
 let output = v(out) - v(ref)
 let input = v(inp) - v(inn)
 let common = (v(inp) + v(inn)) / 2
@@ -61,9 +61,9 @@ let cascode_vsd = 1000 * (v(xdut.xa3.source) - v(xdut.xa3.tail))
 let tail_vsd = 1000 * (v(vdd) - v(xdut.xa3.source))
 let cascode_min = 1e30
 let tail_min = 1e30
-meas tran cascode_min min cascode_vsd from=1m to=3m > /dev/null
-meas tran tail_min min tail_vsd from=1m to=3m > /dev/null
-if stop_time < 2.999m
+meas tran cascode_min min cascode_vsd from=0.25m to=1.25m > /dev/null
+meas tran tail_min min tail_vsd from=0.25m to=1.25m > /dev/null
+if stop_time < 1.249m
   echo "tran: transient stopped at $&stop_time s"
 else
   if cascode_min < 1e29

@@ -1189,3 +1189,28 @@ ones are no longer the notches but the samples where the model's differential ga
 0.009 to 0.021 dB and model_gain_nominal at 0.009 to 0.020 dB. A model run takes about
 25 to 30 CPU-seconds, as before (typ sample 10 run alone, 30.5 s before and 25.4 s after,
 on a shared machine).
+
+Shorter unchopped transient
+---------------------------
+
+The tran bench ran 3 ms and read its figures from 1 ms to 3 ms. With CLK running into
+the core, each CLK edge pulls the time step down, and the five corners cost about 31
+CPU-minutes, a sixth of the CI run's budget once the chopped rows join it. The bench now
+runs 1.25 ms and reads one 1 kHz period from 250 us, as the chopped transient does. The
+loops settle within about 80 us of the bias current's rise, so the window starts long
+after any start-up tail.
+
+Reading the waveforms of the 3 ms runs over 250 us to 1.25 ms instead of 1 ms to 3 ms
+moved no figure in its fifth digit at any corner (CI configuration, extracted core). A
+1.25 ms run at slow_cold (``signoff sim signoff/kaoina.toml tran --corner slow_cold``)
+against the 3 ms run at the same corner gave:
+
+============================ ============== ============== ============
+Figure                       3 ms run       1.25 ms run    Change
+============================ ============== ============== ============
+gain (dB)                    39.986474      39.986474      -1.5e-9
+distortion (dB)              -82.9723       -82.9722       +0.0001
+tone rejection (dB)          99.80753       99.80751       -0.00002
+A3 cascode margin (mV)       179.217        179.22
+A3 tail margin (mV)          221.779        221.78
+============================ ============== ============== ============

@@ -86,7 +86,7 @@ def transient(folder, output):
     figure, axes = plt.subplots(figsize=SIZE)
     axes.plot(time, waves["output"], linewidth=1, label="OUT - REF")
     axes.plot(time, 100 * waves["input"], linewidth=1, linestyle="--", label="100 (INP - INN)")
-    axes.plot(time, waves["common"] - np.mean(waves["common"][time > 1]), linewidth=0.5, alpha=0.6,
+    axes.plot(time, waves["common"] - np.mean(waves["common"][time > 0.25]), linewidth=0.5, alpha=0.6,
               label="input common mode, less its mean")
     axes.set_xlabel("time (ms)")
     axes.set_ylabel("V")

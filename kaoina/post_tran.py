@@ -8,10 +8,8 @@ import numpy as np
 from kaoina.measure import MeasureError, columns, decibels, phasor, read_wrdata, resample
 
 WAVES = "tran_waves.txt"
-START = 1e-3
-STOP = 3e-3
-CHOPPED_START = 0.25e-3
-CHOPPED_STOP = 1.25e-3
+START = 0.25e-3
+STOP = 1.25e-3
 SIGNAL_HZ = 1e3
 SIGNAL_V = 10e-3
 TONE_HZ = 20e3
@@ -58,7 +56,7 @@ def figures(waves, start=START, stop=STOP):
     }
 
 
-def chopped(waves, start=CHOPPED_START, stop=CHOPPED_STOP):
+def chopped(waves, start=START, stop=STOP):
     """The tran figures over the chopped window, with the share of phase 1 and the ripple at OUT."""
     results = figures(waves, start, stop)
     time, output, first, second = columns(waves, ("time", "output", "phase1", "phase2"), WAVES)
