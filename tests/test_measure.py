@@ -25,7 +25,7 @@ def tone(time, frequency, amplitude, phase=0.0):
 
 def waves(gain=100.0, signal=10e-3, common=0.1, residue=300e-6, lower=0.0, upper=0.0, second=1e-6, third=0.0,
           lag=0.0):
-    time = jittered_time()
+    time = jittered_time(stop=post_tran.STOP)
     differential = tone(time, 1e3, signal, 0.3)
     output = (
         0.02
@@ -178,7 +178,7 @@ def test_gain_phase_follows_the_output(lag_deg):
 def test_figures_use_the_settled_window_only():
     # The output is dead until just before the window, as if still powering up.
     columns = waves(gain=80.0)
-    columns["output"] = np.where(columns["time"] < 0.9e-3, 0.0, columns["output"])
+    columns["output"] = np.where(columns["time"] < 0.2e-3, 0.0, columns["output"])
     results = post_tran.figures(columns)
     assert results["gain_db"] == pytest.approx(20 * math.log10(80), abs=2e-3)
     assert results["tone_residue_uv"] == pytest.approx(3.0, rel=5e-3)
