@@ -18,12 +18,22 @@ rclk clk_source clk 1k
 vchop chop_source 0 pwl(0 0 {chop_on} 0 {chop_on + 5n} {vdd})
 rchop chop_source chop 1k
 
-* phase lines of the drawn core, up to 235 fF of wiring and 40 fF of switch gates each
 xdut vdd 0 clk chop p1 p1b p2 p2b half clockgen
-xc1 p1 0 cparasitic c=280f
-xc1b p1b 0 cparasitic c=280f
-xc2 p2 0 cparasitic c=280f
-xc2b p2b 0 cparasitic c=280f
+
+* phase lines of the drawn core
+* Wiring from the extraction, with the couplings between the lines kept as such, and 33 fF
+* of switch gates on each line. P1 and P1B share 102 fF, and since they switch together
+* each edge moves twice the supply across it.
+xc1 p1 0 cparasitic c=182f
+xc1b p1b 0 cparasitic c=128f
+xc2 p2 0 cparasitic c=153f
+xc2b p2b 0 cparasitic c=171f
+xc11b p1 p1b cparasitic c=102f
+xc22b p2 p2b cparasitic c=71f
+xc12b p1 p2b cparasitic c=6f
+xc21b p2 p1b cparasitic c=15f
+xc1b2b p1b p2b cparasitic c=9f
+xc12 p1 p2 cparasitic c=2f
 
 * start in phase 1 with HALF low
 .nodeset v(half)=0

@@ -63,32 +63,51 @@ xm_request_bar_p2 request_bar CHOP VDD VDD sg13_hv_pmos w=0.6u l=0.45u
 xm_request_n request request_bar VSS VSS sg13_hv_nmos w=0.3u l=0.45u
 xm_request_p request request_bar VDD VDD sg13_hv_pmos w=0.6u l=0.45u
 
+* late copy of CHOP for the output NANDs
+* When CHOP falls in phase 2 the request already starts the change to phase 1 through the
+* branches, so the NANDs must not force P1 high before P2 is down. chop_late falls through
+* the always-on pass pair in 60 to 170 ns, about three times the change-over, and rises
+* within a few ns through the PMOS on chop_inverse. In DC it equals CHOP through the pass
+* pair: a two-inverter delay here left the whole front end's operating point without a
+* solution, as driving the phase lines through logic did before.
+xm_chop_inverse_n chop_inverse CHOP VSS VSS sg13_hv_nmos w=0.3u l=0.45u
+xm_chop_inverse_p chop_inverse CHOP VDD VDD sg13_hv_pmos w=0.6u l=0.45u
+xm_chop_rise chop_late chop_inverse VDD VDD sg13_hv_pmos w=0.6u l=0.45u
+xm_chop_pass_n chop_late VDD CHOP VSS sg13_hv_nmos w=0.3u l=40u
+xm_chop_pass_p chop_late VSS CHOP VDD sg13_hv_pmos w=0.3u l=40u
+xm_chop_late_c VDD chop_late VDD VDD sg13_hv_pmos w=3u l=3u
+
 * phase 1 branch
-* The two branches are identical, so the two dead times match. Each dead time is
-* set by the slow rise of the delay node, a 24 um long PMOS charging a 2 um by 2 um
-* gate; the delay NMOS is shorter because the falling edge only starts the other phase.
-* The sharpening inverter is long to limit crowbar current on that slow edge.
-* P1 and P2B come from NAND gates on CHOP, and P1B and P2 are their inverses, so with
-* CHOP low the four phases are set from the pin itself, whatever the divider and the latch
-* do. Phase lines driven through the logic left ngspice's operating point of the whole
-* front end without a solution, because gmin stepping let them wander and the network's
-* rppd model went to NaN. The buffers give edges of 2 to 4 ns into the drawn core's
-* phase lines, about 280 fF each with the switch gates.
+* The two branches are identical and drawn alike, so the two dead times match. Each dead
+* time is set by the rise of the delay node, where a PMOS of L = 9 um charges a PMOS gate
+* of 34 fF to VDD. That gate stays in inversion up to VDD - |Vtp|, so its capacitance is
+* flat within 1 % over the rise to the sharpening inverter's threshold, and the drawn
+* node adds about 8 fF of wiring. The delay NMOS only starts the other phase.
+* The sharpening inverter is long to limit crowbar current on the slow edge, and it drives
+* one inverter in each branch, so both delay nodes see the same load. The output NANDs are
+* then driven from inverters, four stages after the delay node in both branches.
+* P1 and P2B come from NAND gates on chop_late, and P1B and P2 are their inverses, so with
+* CHOP low the four phases are set from the pin, whatever the divider and the latch do.
+* Phase lines driven through the logic left ngspice's operating point of the whole front
+* end without a solution, because gmin stepping let them wander and the network's rppd
+* model went to NaN. The buffers give edges of 2 to 4 ns into the drawn phase lines.
 xm_one_set_p1 one_set_bar request_bar VDD VDD sg13_hv_pmos w=0.6u l=0.45u
 xm_one_set_p2 one_set_bar P2B VDD VDD sg13_hv_pmos w=0.6u l=0.45u
 xm_one_set_n1 one_set_bar P2B one_stack VSS sg13_hv_nmos w=0.6u l=0.45u
 xm_one_set_n2 one_stack request_bar VSS VSS sg13_hv_nmos w=0.6u l=0.45u
 xm_one_delay_n one_delay one_set_bar VSS VSS sg13_hv_nmos w=0.3u l=1u
-xm_one_delay_p one_delay one_set_bar VDD VDD sg13_hv_pmos w=0.3u l=24u
-xm_one_delay_c VSS one_delay VSS VSS sg13_hv_nmos w=2u l=2u
+xm_one_delay_p one_delay one_set_bar VDD VDD sg13_hv_pmos w=0.3u l=9u
+xm_one_delay_c VDD one_delay VDD VDD sg13_hv_pmos w=2.5u l=3u
 xm_one_sharp_n one_sharp one_delay VSS VSS sg13_hv_nmos w=0.3u l=1u
 xm_one_sharp_p one_sharp one_delay VDD VDD sg13_hv_pmos w=0.3u l=1u
 xm_one_mid_n one_mid one_sharp VSS VSS sg13_hv_nmos w=0.6u l=0.45u
 xm_one_mid_p one_mid one_sharp VDD VDD sg13_hv_pmos w=1.5u l=0.45u
-xm_p1_n1 P1 one_sharp p1_stack VSS sg13_hv_nmos w=3u l=0.45u
-xm_p1_n2 p1_stack CHOP VSS VSS sg13_hv_nmos w=3u l=0.45u
-xm_p1_p1 P1 one_sharp VDD VDD sg13_hv_pmos w=4u l=0.45u
-xm_p1_p2 P1 CHOP VDD VDD sg13_hv_pmos w=4u l=0.45u
+xm_one_drive_n one_drive one_mid VSS VSS sg13_hv_nmos w=0.6u l=0.45u
+xm_one_drive_p one_drive one_mid VDD VDD sg13_hv_pmos w=1.5u l=0.45u
+xm_p1_n1 P1 one_drive p1_stack VSS sg13_hv_nmos w=3u l=0.45u
+xm_p1_n2 p1_stack chop_late VSS VSS sg13_hv_nmos w=3u l=0.45u
+xm_p1_p1 P1 one_drive VDD VDD sg13_hv_pmos w=4u l=0.45u
+xm_p1_p2 P1 chop_late VDD VDD sg13_hv_pmos w=4u l=0.45u
 xm_p1b_n P1B P1 VSS VSS sg13_hv_nmos w=1.5u l=0.45u
 xm_p1b_p P1B P1 VDD VDD sg13_hv_pmos w=4u l=0.45u
 
@@ -98,16 +117,16 @@ xm_two_set_p2 two_set_bar P1B VDD VDD sg13_hv_pmos w=0.6u l=0.45u
 xm_two_set_n1 two_set_bar P1B two_stack VSS sg13_hv_nmos w=0.6u l=0.45u
 xm_two_set_n2 two_stack request VSS VSS sg13_hv_nmos w=0.6u l=0.45u
 xm_two_delay_n two_delay two_set_bar VSS VSS sg13_hv_nmos w=0.3u l=1u
-xm_two_delay_p two_delay two_set_bar VDD VDD sg13_hv_pmos w=0.3u l=24u
-xm_two_delay_c VSS two_delay VSS VSS sg13_hv_nmos w=2u l=2u
+xm_two_delay_p two_delay two_set_bar VDD VDD sg13_hv_pmos w=0.3u l=9u
+xm_two_delay_c VDD two_delay VDD VDD sg13_hv_pmos w=2.5u l=3u
 xm_two_sharp_n two_sharp two_delay VSS VSS sg13_hv_nmos w=0.3u l=1u
 xm_two_sharp_p two_sharp two_delay VDD VDD sg13_hv_pmos w=0.3u l=1u
 xm_two_mid_n two_mid two_sharp VSS VSS sg13_hv_nmos w=0.6u l=0.45u
 xm_two_mid_p two_mid two_sharp VDD VDD sg13_hv_pmos w=1.5u l=0.45u
 xm_p2b_n1 P2B two_mid p2b_stack VSS sg13_hv_nmos w=3u l=0.45u
-xm_p2b_n2 p2b_stack CHOP VSS VSS sg13_hv_nmos w=3u l=0.45u
+xm_p2b_n2 p2b_stack chop_late VSS VSS sg13_hv_nmos w=3u l=0.45u
 xm_p2b_p1 P2B two_mid VDD VDD sg13_hv_pmos w=4u l=0.45u
-xm_p2b_p2 P2B CHOP VDD VDD sg13_hv_pmos w=4u l=0.45u
+xm_p2b_p2 P2B chop_late VDD VDD sg13_hv_pmos w=4u l=0.45u
 xm_p2_n P2 P2B VSS VSS sg13_hv_nmos w=1.5u l=0.45u
 xm_p2_p P2 P2B VDD VDD sg13_hv_pmos w=4u l=0.45u
 

@@ -238,16 +238,19 @@ def row(kind, y, parts):
     level = {net: first + TRACK * n for n, net in enumerate(drains)}
     channel = bottom + tallest + 0.8
 
-    # Chopper rows' phase tracks between two supply tracks
+    # Chopper rows' phase tracks, each between two supply tracks
     # Magic couples a track to its nearest neighbour on the same metal up to 8 um away.
     # Without the shields a phase line took 2 to 3 fF from the drain or input track
-    # nearest it in the rows on either side, but only on one side of each op-amp.
+    # nearest it in the rows on either side, but only on one side of each op-amp. With P1
+    # beside P2 the two lines shared 43 fF, and each edge of one lifted the other, held
+    # low, by 0.11 V at typ.
     shielded = bool(gates) and set(gates) <= PHASES
-    level |= {("gate", net): channel + TRACK * (n + shielded) for n, net in enumerate(gates)}
-    top = channel + TRACK * (max(len(gates), 1) + 2 * shielded) - 0.15
+    step = 1 + shielded
+    level |= {("gate", net): channel + TRACK * (step * n + shielded) for n, net in enumerate(gates)}
+    top = channel + TRACK * (step * max(len(gates), 1) + shielded) - 0.15
     if shielded:
-        for at in (channel, channel + TRACK * (len(gates) + 1)):
-            shields.append((supply, at, gates, x + row_width(parts)))
+        for n in range(len(gates) + 1):
+            shields.append((supply, channel + TRACK * step * n, gates, x + row_width(parts)))
     ends = defaultdict(float)
 
     def reach_to(key, x):
@@ -334,12 +337,35 @@ for line in UNIT_ROWS:
     parts = [(*unit, *devices[name][0][:3], title(name)) for name in (pools[key].pop() for key in line.split())]
     rows.append(("p", [(*unit, *["VDD"] * 3, "dummy"), *parts, (*unit, *["VDD"] * 3, "dummy")]))
 
-# Clock generator, one NMOS and one PMOS row in netlist order, labelled as one block
-clock_rows = []
+# Clock generator, labelled as one block
+# Each dead time is set by the capacitance of a delay node, so the two delay nodes get two
+# short rows of their own between the NMOS and the PMOS row, with the two branches mirrored
+# about the middle and each node's trunk right over its devices.
+DELAY_ROWS = [
+    ("n", "one_delay_n one_sharp_n two_sharp_n' two_delay_n'"),
+    ("p", "one_delay_p one_delay_c one_sharp_p two_sharp_p' two_delay_c two_delay_p'"),
+]
+
+
+def clock_part(token):
+    name = "xclock.xm_" + token.rstrip("'")
+    drain, gate, source = devices[name][0][:3]
+    if token.endswith("'"):
+        drain, source = source, drain
+    return (*sizes(name), drain, gate, source, "")
+
+
+delay_rows = [(kind, [clock_part(token) for token in line.split()]) for kind, line in DELAY_ROWS]
+placed = {"xclock.xm_" + token.rstrip("'") for _, line in DELAY_ROWS for token in line.split()}
+main_rows = []
 for kind in "np":
     names = [name for name, (_, model, _) in devices.items() if name.startswith("xclock.") and model == f"sg13_hv_{kind}mos"]
-    clock_rows.append((kind, [(*sizes(name), *devices[name][0][:3], "") for name in names]))
+    main_rows.append((kind, [(*sizes(name), *devices[name][0][:3], "") for name in names if name not in placed]))
+clock_rows = [main_rows[0], *delay_rows, main_rows[1]]
 assert sum(len(parts) for _, parts in clock_rows) == sum(name.startswith("xclock.") for name in devices), "clock generator has more than MOS"
+
+delay_nets = {net for _, parts in delay_rows for part in parts for net in part[3:6]}
+delay_nets -= {net for _, parts in main_rows for part in parts for net in part[3:6]}
 width = max(row_width(parts) for _, parts in rows + clock_rows)
 
 
@@ -404,8 +430,7 @@ y = stack(rows, y)
 
 # Trunks, one Metal3 line per net on the left, twins side by side
 # The clock generator's own nets get trunks beside its rows instead, on the side nearer
-# their devices. Their delays are set by small node capacitances, which tracks from the
-# left edge would swamp.
+# their devices, and a delay node's trunk runs over its own devices.
 ports = circuits["core"]["ports"]
 reach = defaultdict(list)
 for net, at, *_ in tracks + ties + shields:
@@ -418,6 +443,8 @@ clock_left = (width - max(row_width(parts) for _, parts in clock_rows)) / 2
 vias = defaultdict(list)
 for net, at, end, _ in tracks:
     vias[net] += [starts.get((net, at), end), end]
+trunk |= {net: sum(vias[net]) / len(vias[net]) for net in delay_nets}
+local = [net for net in local if net not in delay_nets]
 on_right = [net for net in local if sum(vias[net]) / len(vias[net]) > width / 2]
 on_left = [net for net in local if net not in on_right]
 trunk |= {net: clock_left - 1.5 - TRUNK * n for n, net in enumerate(on_left)}

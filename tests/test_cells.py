@@ -43,3 +43,22 @@ def test_each_chopper_passes_straight_in_phase_1_and_crossed_in_phase_2(name):
     assert paths["p1"] == straight and paths["p2"] == crossed
     if "p1b" in ports:
         assert paths["p1b"] == straight and paths["p2b"] == crossed
+
+
+def test_clock_delay_nodes_carry_alike_devices():
+    clock = instances(CELLS / "clockgen.spice", "clockgen")
+    touching = {}
+    for branch in ("one", "two"):
+        node = f"{branch}_delay"
+        touching[branch] = sorted((name.replace(branch, "branch"), cell, parameters)
+                                  for name, (cell, parameters, nets) in clock.items() if node in nets)
+    assert touching["one"] == touching["two"]
+    assert len(touching["one"]) == 5
+
+
+def test_clock_output_nands_gated_by_the_late_copy_of_chop():
+    clock = instances(CELLS / "clockgen.spice", "clockgen")
+    gates = {name: nets[1] for name, (_, _, nets) in clock.items()}
+    assert [gates[f"xm_{stage}_{device}2"] for stage in ("p1", "p2b") for device in ("n", "p")] == ["chop_late"] * 4
+    passes = {frozenset((nets[0], nets[2])) for name, (_, _, nets) in clock.items() if name.startswith("xm_chop_pass")}
+    assert passes == {frozenset(("chop_late", "chop"))}
