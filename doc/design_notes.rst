@@ -409,7 +409,8 @@ Those nets now have trunks just beside the clock rows, each on the side nearer
 its devices. The same extraction gives 36 fF on ``xclock_two_delay`` and 40 fF
 on ``xclock_one_delay``, at most 71 fF on any clock node, and 4852 fF of wiring
 for the whole core instead of 6170 fF. The clock generator's delays were sized
-on the schematic, so its dead times still need checking on the extracted core.
+on the schematic, and the 36 to 40 fF that remained still swamped them (see "Delay
+nodes swamped by their wiring").
 
 Fitting the model
 -----------------
@@ -514,13 +515,13 @@ Clock generator
 ---------------
 
 The clock generator (``cells/clockgen.spice``) makes the four chopper phases from
-the CLK pin. It contains 60 HV devices: a two-inverter clock buffer, a static
+the CLK pin. It contains 76 HV devices: a two-inverter clock buffer, a static
 master-slave toggle flip-flop built from transmission gates with a two-inverter delay
-in its loop, a NAND that gates the
-flip-flop's output with CHOP, and two identical branches that make the
-non-overlapping phases. Each branch is a NAND cross-coupled with the other branch
-through the far phase's complement, a delay inverter, a sharpening inverter, a middle
-inverter and two output buffers.
+in its loop, a NAND that gates the flip-flop's output with CHOP (the phase request),
+a late copy of CHOP, and two branches that make the non-overlapping phases. Each
+branch is a NAND cross-coupled with the other branch through the far phase's
+complement, a delay inverter with its capacitor, a sharpening inverter, inverters up
+to the output NAND, and an output inverter.
 
 .. list-table::
    :header-rows: 1
@@ -534,25 +535,47 @@ inverter and two output buffers.
    * - CHOP
      - high chops, low holds phase 1
    * - P1, P1B, P2, P2B
-     - switch gates, about 280 fF each with the drawn core's wiring
+     - switch gates, 240 to 290 fF each with the drawn core's wiring
    * - HALF
      - flip-flop state, for a bench's nodeset and for reading; nothing else uses it
 
 The flip-flop toggles on each rising CLK edge, so each phase lasts exactly one CLK
 period whatever the duty cycle. With CHOP high, P2 is high while HALF is high and
-P1 while HALF is low. With CHOP low the NAND holds its output high, which holds
-phase 1 (P1 high, P2 low) while the flip-flop keeps running.
+P1 while HALF is low. With CHOP low the phase request holds phase 1 (P1 high, P2 low),
+and CHOP also stops the flip-flop with HALF low.
 
-The dead time is set by the slow rise of each branch's delay node, where a PMOS of
-W = 0.3 um and L = 24 um charges the gate of a 2 um by 2 um NMOS. The rising edge of
-a phase waits for that delay, the falling edge does not, so both transitions take
-the same path through identical branches and their dead times agree within 0.01 ns.
-The sharpening inverter has L = 1 um to limit its crowbar current on the slow edge.
-The output NANDs (NMOS 3 um, PMOS 4 um) and inverters (NMOS 1.5 um, PMOS 4 um, all
-at L = 0.45 um) give edges of 1.7 to 4.1 ns into 280 fF. The flip-flop uses minimum
-devices (0.3 um NMOS, 0.3 or 0.6 um PMOS). The
-first clock inverter is small (0.3 um and 0.6 um) because it sees the pin's 5 ns
-edge through 1 kOhm.
+The dead time is set by the rise of each branch's delay node, where a PMOS of
+W = 0.3 um and L = 9 um charges the gate of a 2.5 um by 3 um PMOS whose source, drain
+and well are on VDD (34 fF). That gate stays in inversion until the node comes
+within |Vtp| of VDD, so its capacitance is flat over the rise to the sharpening
+inverter's threshold: a 3 um by 3 um gate reads 41.0 fF at 0 V and 40.6 fF at 1.5 V
+(typ). An NMOS gate to VSS, as in the first cut, is in depletion below its threshold
+and reads 14 fF there against 40 fF above it. The drawn delay node adds 8.1 fF
+(``xclock_one_delay``) and 7.8 fF (``xclock_two_delay``) of wiring, so the designed
+capacitance carries about three quarters of the node. The rising edge of a phase
+waits for that delay and the falling edge does not, so both transitions take the
+same path through two identical branches.
+
+The sharpening inverter has L = 1 um to limit its crowbar current on the slow edge,
+and it drives one minimum inverter in each branch, so both delay nodes and both
+sharpening outputs carry the same load. The output NAND of each branch is driven from
+an inverter, four stages after the delay node in both branches. The output NANDs
+(NMOS 3 um, PMOS 4 um) and inverters (NMOS 1.5 um, PMOS 4 um, all at L = 0.45 um)
+give edges of 1.4 to 3.9 ns into the drawn lines. The flip-flop uses minimum devices
+(0.3 um NMOS, 0.3 or 0.6 um PMOS). The first clock inverter is small (0.3 um and
+0.6 um) because it sees the pin's 5 ns edge through 1 kOhm.
+
+The output NANDs are gated by ``chop_late`` rather than by CHOP itself. When CHOP
+falls in phase 2, the phase request changes over through the branches, which put
+the dead time between P2 falling and P1 rising. ``chop_late`` follows CHOP through
+an always-on pair of pass devices (W = 0.3 um, L = 40 um) into 41 fF of PMOS gate,
+so its fall comes about 60 to 165 ns after CHOP's, some three times the change-over
+(P1 rises about 20 to 55 ns after CHOP falls), on the schematic with the drawn wiring
+added. A PMOS on the inverse of CHOP pulls it up within
+a few ns when CHOP rises. In DC ``chop_late`` equals CHOP through the pass devices,
+so with CHOP low the four phases are still set from the pin, whatever the divider
+and the latch do (see "Chopped front end without an operating point" and "Operating
+point lost with a delayed CHOP").
 
 The flip-flop's nodes are ``master``, ``master_bar`` and ``master_hold`` in the
 master, ``toggle_bar`` and ``toggle`` in the loop delay, and ``HALF``,
@@ -566,73 +589,129 @@ at any corner (row clock_nodeset_hold, printed only), so the bench with phase 2
 held sets the divider with a short transient instead (see "Phase 2 held in the
 operating point").
 
+In the drawn core the two delay nodes have two short rows of their own between the
+clock generator's NMOS and PMOS rows: the delay and sharpening NMOS of both branches
+in one, the charging PMOS, the capacitor and the sharpening PMOS of both branches in
+the other. The phase 2 branch is the mirror image of the phase 1 branch about the
+middle, and each delay node's trunk runs over its own devices instead of to the side
+of the block.
+
 Figures
 ~~~~~~~
 
-The figures below are schematic, from ``signoff sim signoff/kaoina.toml clockgen
--j 2`` with 280 fF on each phase line. CLK runs at 400 kHz with 50 % duty, CHOP
-rises at 8 us, and every figure is taken over four chop periods from 12 us on. The
-dead times are measured at VDD/2, and the imbalance is P1's high time minus P2's.
+The timing rows are taken on the whole front end with the extracted core, from
+``signoff sim -j 2 signoff/kaoina.toml chop_clock --corner
+typ,slow_cold,slow_hot,fast_cold,fast_hot``. CLK runs at 400 kHz with 50 % duty
+through 1 kOhm, CHOP rises at 0.3 us from the unchopped operating point, and the
+edges are read at VDD/2 over the next two chop periods (three transitions P1 to P2,
+two P2 to P1). CHOP is then lowered in phase 2 with CLK high, raised with CLK low,
+lowered in phase 1 with CLK high and raised with CLK high, and the mode overlap is
+the highest min(P1, P2) over that part. A corner costs about 90 CPU-seconds.
 
-.. list-table::
+.. list-table:: Extracted core in the whole front end (chop_clock)
    :header-rows: 1
 
    * - Corner
      - Dead time P1 to P2 (ns)
      - Dead time P2 to P1 (ns)
+     - Difference (ns)
      - Imbalance (ns)
-     - Overlap (mV)
-     - Slowest edge (ns)
-     - Supply current (uA)
      - P1 high (us)
+     - Overlap (mV)
+     - Mode overlap (mV)
    * - typ
-     - 28.83
-     - 29.32
-     - -0.79
-     - 0.12
-     - 2.51
-     - 1.21
-     - 2.471
+     - 31.28
+     - 30.38
+     - 0.90
+     - 0.57
+     - 2.470
+     - 39
+     - 39
    * - slow_cold
-     - 27.69
-     - 27.45
-     - -0.84
-     - 0.10
-     - 2.49
-     - 1.05
-     - 2.472
+     - 30.65
+     - 29.50
+     - 1.15
+     - 0.75
+     - 2.470
+     - 29
+     - 29
    * - slow_hot
-     - 45.73
-     - 46.24
-     - -0.95
-     - 0.10
-     - 4.10
-     - 1.12
-     - 2.454
+     - 50.01
+     - 48.73
+     - 1.28
+     - 2.21
+     - 2.452
+     - 36
+     - 36
    * - fast_cold
-     - 19.48
-     - 19.93
-     - -0.59
+     - 21.06
+     - 20.35
+     - 0.71
      - 0.15
-     - 1.69
-     - 1.35
-     - 2.480
+     - 2.479
+     - 43
+     - 44
    * - fast_hot
-     - 32.55
-     - 33.78
-     - -0.75
-     - 0.16
-     - 3.12
-     - 1.47
-     - 2.467
+     - 34.81
+     - 34.02
+     - 0.78
+     - 1.01
+     - 2.466
+     - 49
+     - 49
 
-Phase 1 stayed held with CHOP low while CLK ran at every corner. The figures of the
-first cut at 30 % and 70 % duty (``--at duty=0.3,0.7`` at typ and slow_hot) moved by
-less than 0.01 ns from those at 50 %, and they were not rerun after the changes below.
-About 0.8 uA of the current is the four 280 fF lines themselves (C VDD f at 200 kHz
-each), and the rest is mostly crossover current in the clock buffer and the phase
-inverters. The dead time is longest at slow_hot and shortest at fast_cold, following the mobility
-of the long delay PMOS.
+The overlap is the lift that each edge couples into the line held low, and the mode
+changes add nothing to it. The dead time is longest at slow_hot and shortest at
+fast_cold, following the mobility of the charging PMOS.
+
+The supply current, the edges and the held phase come from the clock generator alone
+on its schematic, ``signoff sim -j 2 signoff/kaoina.toml clockgen --corner
+typ,slow_cold,slow_hot,fast_cold,fast_hot``. Each phase line carries the extracted
+wiring, with the couplings between the lines kept as capacitors between them (P1 to
+P1B 102 fF, P2 to P2B 71 fF), and 33 fF of switch gates. CHOP rises at 8 us and the
+figures are taken over four chop periods from 12 us on.
+
+.. list-table:: Clock generator schematic with the drawn line loads (clockgen)
+   :header-rows: 1
+
+   * - Corner
+     - Supply current (uA)
+     - Slowest edge (ns)
+     - Phase 2 share
+     - Shorter dead time (ns)
+   * - typ
+     - 1.17
+     - 2.27
+     - 0.496
+     - 19.52
+   * - slow_cold
+     - 1.08
+     - 3.00
+     - 0.496
+     - 18.49
+   * - slow_hot
+     - 1.11
+     - 3.91
+     - 0.493
+     - 30.84
+   * - fast_cold
+     - 1.25
+     - 1.35
+     - 0.497
+     - 13.30
+   * - fast_hot
+     - 1.29
+     - 1.86
+     - 0.495
+     - 22.39
+
+Phase 1 stayed held with CHOP low while CLK ran at every corner. The schematic's dead
+times lack the 8 fF of wiring on each delay node and the wiring between the branch
+stages, so they read about 35 % short, and their difference reads 1.9 to 5.2 ns
+against 0.7 to 1.3 ns extracted. No row reads them. About 0.9 uA of the current at typ
+is the four phase lines themselves. The figures of the first cut at 30 % and 70 % duty
+(``--at duty=0.3,0.7`` at typ and slow_hot) moved by less than 0.01 ns from those at
+50 %, and they were not rerun after the changes below.
 
 On the first cut, at the crossings of ``benches/crossings.toml`` (``signoff sim
 benches/crossings.toml clockgen clockgen_hold``, schematic), slow_hot_bcs gave 44.98 ns, slow_cold_bcs 26.93
@@ -640,7 +719,87 @@ ns and fast_hot_wcs 32.80 ns of dead time, with imbalances within 0.03 ns and 1.
 at fast_hot_wcs. The transient stopped with "timestep too small" on node ``clk`` at
 fast_hot_low and fast_cold_wcs, so those two gave no figures. The nodeset held at
 slow_cold_bcs, fast_cold_wcs and fast_hot_wcs and was lost at fast_hot_low and
-slow_hot_bcs.
+slow_hot_bcs. The crossings have not been rerun on this cut.
+
+Delay nodes swamped by their wiring
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first cut set each dead time with a 24 um long PMOS charging a 2 um by 2 um NMOS
+gate, sized on the schematic. In the drawn core each delay node also carried 55 to
+60 fF of tracks and trunks, several times the designed gate, and inside the
+extracted core the dead times were 96 to 247 ns, with a difference of -2.8 to
+-14.2 ns. The node now carries a 34 fF PMOS gate to VDD and a charging PMOS of
+L = 9 um, and its devices sit in the delay rows described above. The extraction
+gives 8.1 fF and 7.8 fF on the two nodes, and the dead times on the extracted core
+are 20.3 to 50.0 ns with a difference of 0.7 to 1.3 ns. With L = 10 um they were
+22.2 to 54.5 ns, so L went to 9 um to keep the slow_hot figure near 50 ns. The PMOS
+gate capacitors charge and discharge once per chop period, and the shorter charging
+PMOS puts less gate on the set node, so the clock generator's current fell rather
+than rose.
+
+Phases tied together when CHOP fell in phase 2
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In the first cut CHOP drove the output NANDs directly, so a falling CHOP in phase 2
+drove P1 and P2B high at once while P2 fell one inverter later, and for a few ns
+INP, FBP and both pair gates were tied together. The NANDs are now gated by
+``chop_late``, and the change-over goes through the phase request and the branches,
+which make the dead time. On the extracted core the highest min(P1, P2) over the
+four mode changes of the chop_clock bench is 29 to 49 mV, equal to the figure while
+chopping.
+
+Operating point lost with a delayed CHOP
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first late copy of CHOP was two inverters, the first with a 24 um long PMOS
+charging a PMOS gate. With it the whole front end found no operating point at typ:
+dynamic and true gmin stepping and source stepping failed, and ngspice fell back to
+a transient start (stability bench and chop_clock, extracted core). Rewiring only the
+four NAND inputs from the late copy back to CHOP in the extracted netlist brought
+back convergence by dynamic gmin stepping, as it was before the change, so the
+weakly driven logic node was the cause, as with the phase lines of "Chopped front end
+without an operating point". The late copy is now CHOP itself through the always-on
+pass devices, which hold it at CHOP's voltage in DC whatever gmin does, with the
+PMOS on the inverse of CHOP for a fast rise. With it every corner of chop_clock solves its operating point
+by dynamic gmin stepping. The pass devices alone let ``chop_late`` rise as slowly as
+it falls, so P1 came down only as far as ``chop_late`` allowed while P2 rose: in a
+schematic trial the mode overlap was 0.26 to 0.46 V when CHOP rose with CLK high,
+and the PMOS on the inverse of CHOP removed it.
+
+P1 and P2 coupled in the chopper rows
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In each chopper row the phase tracks lay side by side between two supply tracks, so
+in the NMOS rows P1 ran next to P2 across both op-amps. The extraction gave them
+43 fF between each other, and each edge of one lifted the other, held low, so the
+overlap read 0.113 V at typ on the extracted core, over the row's 0.1 V. Every phase
+track now has a supply track on both sides (the rows grow by one track pitch a
+phase line). The coupling is 1.6 fF, the lines carry 241 to 292 fF each with their
+switch gates as before, and the overlap is 29 to 49 mV. The core grew from 316 um to
+336 um in height with this and the delay rows.
+
+P1's rising edge with the drawn line loads
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With each line loaded by its extracted wiring and its couplings in the clockgen
+bench, the slowest edge at slow_hot was P1's rise, 5.15 ns, over the row's 5 ns. The
+P1 NAND was driven straight from the sharpening inverter (W = 0.3 um, L = 1 um),
+which also carried its 46 fF of wiring, so P1 followed a slow input. The phase 1
+branch now has a drive inverter after its middle inverter, as the phase 2 branch
+drives its NAND from its middle inverter, and the slowest edge is 3.91 ns. The
+current at fast_hot fell from 1.44 uA to 1.29 uA, because the NAND no longer conducts
+through a slow input edge.
+
+Cost of the chopped clock bench
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first chop_clock deck ran 24 us with a 2 ns step limit and took 165 CPU-seconds at
+typ. A 5 ns limit read the same dead times within 0.02 ns in 97 CPU-seconds, and
+4 ns took 94, so the edges and not the limit set the cost. ``reltol=1e-3`` took 60
+CPU-seconds but moved the shorter dead time by 2.3 ns, so it was not used. The deck
+now runs 17.1 us (two chop periods and the four mode changes) at 5 ns, about 90
+CPU-seconds a corner on a shared machine, which is still over the 60 CPU-seconds
+aimed at.
 
 HALF first taken from the slave's output
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -677,7 +836,8 @@ gave 194 to 235 fF of wiring on each line, and the eight switch gates on a line 
 about 40 fF more. With 280 fF in the bench the slowest edge at slow_hot was 5.0 ns,
 at the row's 5 ns limit. The output NANDs went from 2 um to 3 um (NMOS) and 2.5 um to
 4 um (PMOS), and the inverters from 1 um to 1.5 um and 2.5 um to 4 um, which gives
-4.1 ns at slow_hot. The bench now loads each line with 280 fF.
+4.1 ns at slow_hot. The bench then loaded each line with 280 fF, and now carries each
+line's own extracted wiring (see "P1's rising edge with the drawn line loads").
 
 Divider toggling on both CLK edges
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -724,6 +884,14 @@ runs. A run is repeatable, so CI gives the same result each time, but any change
 the cell or the bench can bring the stop back at some corner. The chopped decks of
 the whole front end keep ``xmu=0.45`` and their own step limits, and the runs that
 stopped are named with their rows (see "Chopped rows on the drawn core").
+
+On the cut with the drawn delay capacitors, the clockgen bench ran all five corners,
+but a trial deck with the same options and another CHOP pattern stopped at slow_cold
+on ``clk``, 2.5 ns into the CLK rising edge at 7.5 us, so the stop is still there.
+The chop_clock bench (extracted core, KLU, ``xmu=0.45``, 5 ns) ran all five corners
+with no stop and no singular-matrix warning during its transients. Its operating
+point at fast_cold met one singular matrix at ``p1b`` in the first Newton solve and
+then converged by dynamic gmin stepping.
 
 Model rejection above 30 kHz and in single samples
 --------------------------------------------------
