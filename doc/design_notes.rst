@@ -606,7 +606,7 @@ through 1 kOhm, CHOP rises at 0.3 us from the unchopped operating point, and the
 edges are read at VDD/2 over the next two chop periods (three transitions P1 to P2,
 two P2 to P1). CHOP is then lowered in phase 2 with CLK high, raised with CLK low,
 lowered in phase 1 with CLK high and raised with CLK high, and the mode overlap is
-the highest min(P1, P2) over that part. A corner costs about 90 CPU-seconds.
+the highest min(P1, P2) over that part. A corner costs about 70 CPU-seconds.
 
 .. list-table:: Extracted core in the whole front end (chop_clock)
    :header-rows: 1
@@ -797,9 +797,9 @@ The first chop_clock deck ran 24 us with a 2 ns step limit and took 165 CPU-seco
 typ. A 5 ns limit read the same dead times within 0.02 ns in 97 CPU-seconds, and
 4 ns took 94, so the edges and not the limit set the cost. ``reltol=1e-3`` took 60
 CPU-seconds but moved the shorter dead time by 2.3 ns, so it was not used. The deck
-now runs 17.1 us (two chop periods and the four mode changes) at 5 ns, about 90
-CPU-seconds a corner on a shared machine, which is still over the 60 CPU-seconds
-aimed at.
+now runs 17.1 us (two chop periods and the four mode changes) at 5 ns and takes 69
+CPU-seconds at typ and 70 at slow_hot (``/usr/bin/time`` on ngspice, with the machine
+at a load of 13), still over the 60 CPU-seconds aimed at.
 
 HALF first taken from the slave's output
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
