@@ -824,6 +824,19 @@ slow_hot_bcs lost it too. This is not fixed. The held-phase stability runs will 
 either a phase logic that converges directly or a nodeset on the phase nodes as well.
 Row clock_nodeset_hold prints the figure and gates nothing.
 
+With the drawn delay capacitors, the late copy of CHOP and the drive inverter, the held
+copies find no operating point at all at typ and fast_cold (gmin and source stepping
+fail and the transient start stops), and they lose the nodeset at the other three
+corners (``signoff sim -j 2 signoff/kaoina.toml clockgen_hold``, schematic). Before
+these changes the operating point converged at every corner and lost the nodeset at
+all five. Trial netlists without the drive inverter, with a wider sharpening inverter,
+or with a matching unloaded inverter in the phase 2 branch each left one to three
+corners without a solution, and each at other corners, so the outcome follows the
+sizes of the live branch loop rather than one fault in it. Row clock_nodeset_hold is
+therefore unmeasured at typ and fast_cold. The held-phase stability bench sets the
+phases with a settling transient and is not affected (pm_held_input_p 70.5 deg and
+pm_held_input_n 69.3 deg at typ on the extracted core).
+
 The held copies were first in the transient deck. At slow_cold their failed operating
 point voided the whole run, so they now have a deck of their own.
 
