@@ -585,7 +585,7 @@ the slave's own loop (HALF, slave_bar, slave_hold) and drives the master through
 the open master gate. With CLK high the open slave gate joins it to ``toggle``, so
 it follows the master. Before the loop delay was added, a nodeset on HALF alone set
 every node of the flip-flop at typ and slow_cold. With the delay it no longer does
-at any corner (row clock_nodeset_hold, printed only), so the bench with phase 2
+at any corner (figure nodeset_hold of ``benches/clockgen_hold.sp``), so the bench with phase 2
 held sets the divider with a short transient instead (see "Phase 2 held in the
 operating point").
 
@@ -822,7 +822,6 @@ in ``benches/clockgen_hold.sp`` keep their state at four corners, but at slow_ho
 with HALF high and CLK high came out with HALF low, and at the crossings fast_hot_low and
 slow_hot_bcs lost it too. This is not fixed. The held-phase stability runs will need
 either a phase logic that converges directly or a nodeset on the phase nodes as well.
-Row clock_nodeset_hold prints the figure and gates nothing.
 
 With the drawn delay capacitors, the late copy of CHOP and the drive inverter, the held
 copies find no operating point at all at typ and fast_cold (gmin and source stepping
@@ -832,8 +831,11 @@ these changes the operating point converged at every corner and lost the nodeset
 all five. Trial netlists without the drive inverter, with a wider sharpening inverter,
 or with a matching unloaded inverter in the phase 2 branch each left one to three
 corners without a solution, and each at other corners, so the outcome follows the
-sizes of the live branch loop rather than one fault in it. Row clock_nodeset_hold is
-therefore unmeasured at typ and fast_cold. The held-phase stability bench sets the
+sizes of the live branch loop rather than one fault in it. The figure is therefore not
+measured at typ and fast_cold. It was a stretch row, which gates nothing and which the
+pending list did not name, so it is now a figure that ``signoff sim signoff/kaoina.toml
+clockgen_hold`` prints and no row reads, and ``signoff run`` leaves the bench out. The
+held phase is shown by the held-phase stability bench, which sets the
 phases with a settling transient and is not affected (pm_held_input_p 70.5 deg and
 pm_held_input_n 69.3 deg at typ on the extracted core).
 
