@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all cells tables sizing test typ signoff setup plots compare-tail opamp-cmrr crossings layout layout-plot rules model model-records model-plots chopped chop-records clean
+.PHONY: all cells tables sizing test typ signoff setup plots compare-tail opamp-cmrr crossings layout layout-plot rules model model-records model-plots chop-tran chop-records clean
 .PHONY: datasheet load-range psrr overload noise-sweep mismatch-samples datasheet-plots
 
 all: cells sizing layout model
@@ -151,15 +151,12 @@ crossings: cells
 		signoff sim benches/crossings.toml chop_offset --corner $$corner --samples 30; \
 	done; } 2>&1 | grep -v '^Not a sign-off' | tee runs/crossings.txt
 
-# Chopped rows at every corner on the extracted core, with 30 samples each, recorded with any misses
-# Each row runs at its own corners, so the 30 % duty case stays at slow_hot.
-CHOPPED_JOBS ?= 8
+# Chopped transient at 1 kHz with the 20 kHz tone, 1.25 ms at every corner, too long for CI:
+# the distortion, ripple and output spectrum
+CHOP_TRAN_CORNERS := typ,slow_cold,slow_hot,fast_cold,fast_hot
 
-chopped: cells layout
-	mkdir -p runs
-	{ signoff sim -j $(CHOPPED_JOBS) benches/chopped.toml chop_tran; \
-		signoff sim -j $(CHOPPED_JOBS) benches/chopped.toml chop_offset --samples 30; \
-	} 2>&1 | grep -v '^Not a sign-off' | tee runs/chopped.txt
+chop-tran: cells layout
+	$(call record,chop_tran,signoff sim -j 2 signoff/kaoina.toml chop_tran --corner $(CHOP_TRAN_CORNERS),Chopped transient at 1 kHz with the 20 kHz tone over 1.25 ms (make chop-tran))
 
 # Chopped mode at typ: recovery after CHOP is raised and lowered under the signal, nominal and
 # three mismatch samples, and the chopped rows for CLK from 200 kHz to 1 MHz. Each record keeps a
