@@ -1066,6 +1066,158 @@ they stay in signoff/pending with these figures. The stop is the one described u
 the phase lines' coupling after the shields, and the hot corners, where it is
 largest, leave 9 uV of margin at 3 sigma.
 
+Chopped benches cut to their windows
+------------------------------------
+
+A chopped transient of the extracted core spends its time steps on the clock. Each
+CLK edge sets off the divider, the dead-time branches, the phase buffers and the
+switches. The offset deck took about 360 accepted time points per CLK period with a
+20 ns step limit, which alone would ask for 125, and about 300 with a 50 ns limit. The
+cost of a run therefore follows the length of the clocked transient, and the chopped
+rows could only come into CI by running no more of it than the figures need. A DC
+figure needs a window of whole chop periods once the loops have settled, and nothing
+before it except the settling.
+
+Both chopped DC benches (benches/chop_offset.sp and benches/chop_gain.sp) now start
+from the unchopped operating point. Supplies, bridge, REF and IBIAS are DC sources,
+so the operating point is solved with CHOP low, where the clock generator holds
+phase 1 and HALF and the operating point has one solution. CHOP rises in the first
+5 ns and CLK starts at 1 us. The offset deck checks that the first point already
+draws over 20 uA with OUT within 0.5 V of REF, since a failed operating point would
+start the run unpowered, and it prints that first point's offset as
+``held_offset_uv`` (the unchopped offset with phase 1 held).
+
+Each window opens 40 us after the last step, eight closed-loop time constants of
+about 5 us. The offset window is two CLK periods, one chop period at any CLK rate
+and duty, computed from ``clock_period`` in the deck, so ``make chop-records`` can
+still sweep CLK. Neither deck's windows depend on the dead time.
+
+Cuts to the offset deck
+~~~~~~~~~~~~~~~~~~~~~~~
+
+We measured each cut against the deck as it was (power-up ramp over 20 us, bias
+current ramped in to 40 us, window from 50 to 100 us, 20 ns step limit) on samples 1
+to 4 at typ, extracted (``signoff sim -j 2 CONFIG BENCH --corner typ --samples 4``).
+Offsets are in uV. The CPU seconds were read from each ngspice process while the
+machine carried a load of 10 to 13 on its 8 cores, so they run about 2.3 times
+the 90 CPU-seconds that the old deck took on a quieter machine. The accepted time
+points compare the decks without that noise.
+
+====================================== ======= ======= ====== ======= ============ ==========
+Deck                                   Smp 1   Smp 2   Smp 3  Smp 4   Points       CPU-s
+====================================== ======= ======= ====== ======= ============ ==========
+as it was, 50 to 100 us, 20 ns         -49.08  -37.87  6.92   -28.27  12510-12640  about 210
+operating point, 41 to 91 us, 20 ns    -49.70  -38.87  5.89   -28.84  12980-13160  207-227
+operating point, 41 to 51 us, 20 ns    -49.70  -38.86  5.90   -28.86  7290-7390    109-134
+operating point, 41 to 51 us, 50 ns    -49.72  -38.84  5.87   -28.83  5950-6000    99-103
+operating point, 41 to 46 us, 50 ns    -49.72  -38.82  5.87   -28.83  5380-5410    105-126
+====================================== ======= ======= ====== ======= ============ ==========
+
+The last line is the deck now. Against the old deck the offset moved by -0.56 to
+-1.05 uV, all of it with the start from the operating point. Windows of one, two and
+ten chop periods read alike to 0.03 uV, and the 50 ns step limit
+moved no sample by more than 0.03 uV. The shift has one sign in all four samples. The
+old window opened only 10 us (two time constants) after its bias current stopped
+rising, so we read the shift as the old deck's settling. The supply current moved by
+under 0.01 uA (53.73 to 53.88 uA over the samples) and the ripple at OUT by under
+1.4 mV of 19 to 68 mV. The step limit stays under the dead times of the present
+clock generator (96 to 247 ns), so it must be measured again against the 20 ns deck
+once the dead times come down to 20 to 50 ns.
+
+The drift reruns at 125 C did move. At slow_cold samples 1 and 2 the old deck read
+-66.49 and -39.70 uV at 125 C, and the new one -75.27 and -51.06 uV, while the cold
+readings moved by 0.14 and 0.10 uV. Both decks were then run at slow_hot, whose
+process, supply and 125 C are those of the rerun, with windows further out. The old
+deck's own later windows (100 to 105, 150 to 155 and 195 to 200 us) read -75.41 to
+-75.42 and -50.91 to -50.92 uV, and the new deck's (61 to 146 us) -75.42 to -75.43
+and -50.91 to -50.93 uV. The new deck's 41 us window is settled to 0.15 uV, and the
+old deck's window at 125 C still held 9 to 11 uV of the power-up. The drift of
+samples 1 and 2 at slow_cold moves from 0.185 and 0.053 to 0.237 and 0.121 uV/C,
+still far inside 1 uV/C.
+
+This has a cost for the offset row. The old figures at the hot corners (means of
+-20.4 and -25.4 uV over 30 samples, runs/chopped.txt) came from the unsettled
+window. With the new deck, 4 samples a corner (``signoff sim -j 2
+signoff/kaoina.toml chop_offset --corner typ,slow_cold,slow_hot,fast_cold,fast_hot
+--samples 4``, extracted) read as below, in uV. The unchopped offset is the first
+point of the same runs, with phase 1 held.
+
+========== ======= ======= ====== ======= ====== ====== ============= ============
+Corner     Smp 1   Smp 2   Smp 3  Smp 4   Mean   Sigma  Unchopped     Drift (uV/C)
+========== ======= ======= ====== ======= ====== ====== ============= ============
+typ        -49.72  -38.82  5.87   -28.83  -27.9  24.1   -515 to 1016
+slow_cold  -36.11  -31.08  9.69   -19.19  -19.2  20.5   -473 to 980   0.033-0.237
+slow_hot   -75.27  -51.06  4.22   -43.45  -41.4  33.3   -547 to 1047
+fast_cold  -36.33  -32.18  6.41   -21.38  -20.9  19.3   -473 to 980   0.032-0.207
+fast_hot   -70.54  -50.01  1.20   -42.31  -40.4  30.2   -543 to 1043
+========== ======= ======= ====== ======= ====== ====== ============= ============
+
+Four samples give a poor sigma, but their hot means lie 15 to 21 uV below the old
+30-sample means, which had 9 uV of margin at 3 sigma, and 9 to 11 uV of that is the
+old window's error measured above. The offset row will most likely fail at slow_hot
+and fast_hot once its 30 samples run. The cause is the systematic mean (design
+review, the finding on the unlocated mean), which grows with temperature, so the fix
+belongs to the cell, not the bench.
+
+Cost and stops
+~~~~~~~~~~~~~~
+
+At the old deck's rate of about 90 CPU-seconds for 12560 points, the offset run of
+5400 points costs about 39 CPU-seconds, the 125 C rerun (5200 points) about 37, and
+the gain run (21800 points) about 156. The rows then take 150 offset runs, 60
+reruns and 5 runs at 30 % duty, about 140 CPU-minutes, and 5 gain runs, about 13
+CPU-minutes. That is more than the 200 CPU-minutes of CI less the 117 to 149
+CPU-minutes that the CI runs of dd7cd02 and a1f9421 took, so the unchopped benches
+must give room as well. The 60 reruns repeat the slow_hot and fast_hot runs of the
+same samples exactly (slow_hot sample 1 and the rerun of slow_cold sample 1 both read
+-75.2709 uV), about 37 CPU-minutes that a row reading two corners of one sample would
+save.
+
+Three transients of these runs stopped with "timestep too small", each exactly on a
+CLK rising edge: chop_gain at fast_cold (78.5 us, node ``bp``) and fast_hot (68.5 us,
+node ``clk``), and chop_offset at typ with CLK at 30 % duty, sample 2 (31.0 us, node
+``clk``). None of the 28 transients of the offset rows at 50 % duty stopped.
+
+Gain and tone bench
+~~~~~~~~~~~~~~~~~~~
+
+benches/chop_gain.sp applies +10 mV with the 100 mV, 20 kHz common-mode tone from the
+start, and steps to -10 mV in 100 ns at 100 us. The windows are 50 to 100 us and
+140.1 to 190.1 us, each one tone period and ten chop periods. The gain is the
+difference of the two window means of OUT - REF over that of INP - INN. The
+rejection is the input tone times that DC gain over the 20 kHz term at OUT, the
+transient bench's definition with the DC gain in place of the 1 kHz gain, and the
+row takes the worse of the two windows. The 1 kHz gain of the loops, at about 50 kHz
+bandwidth, differs from the DC gain by under 0.001 dB.
+
+At typ the first form of the bench, with the minus window two chop periods long and
+the tone off, read 39.821 dB at either step limit (20 and 50 ns), with 21085 and
+17201 time points, and its rejection at plus full scale moved by 0.004 dB between
+them. The bench as it stands (50 ns) gave the figures below (``signoff sim -j 2
+signoff/kaoina.toml chop_gain --corner typ,slow_cold,slow_hot,fast_cold,fast_hot``,
+extracted). The 1 kHz figures are those of the 1.25 ms chopped transient on the same
+cells (runs/chopped.txt).
+
+========== ========= ========= ========== ========== ========== ======= =======
+Corner     Gain (dB) 1 kHz     Rejection  Rejection  Rejection  Points  CPU-s
+                     gain (dB) +10 mV     -10 mV     1 kHz run
+========== ========= ========= ========== ========== ========== ======= =======
+typ        39.821    39.820    91.9       78.7       83.6       21794   425
+slow_cold  39.877    39.876    89.9       82.0       85.5       21736   429
+slow_hot   39.717    39.714    83.8       73.8       77.8       20968   406
+fast_cold  stopped                                   88.1
+fast_hot   stopped                                   80.6
+========== ========= ========= ========== ========== ========== ======= =======
+
+The DC gain agrees with the 1 kHz gain to 0.003 dB. The rejection moves by 8 to 13 dB
+between the two inputs, because A1 and A2 sit apart by the signal and their gain
+mismatch moves with it. The 1 kHz run averages the tone's term over the signal's
+swing, and its figure lies between the two, so the worse window is the row's figure
+and reads 3.5 to 4.9 dB under the 1 kHz run. At fast_cold the transient stopped with
+"timestep too small" at 78.5 us on node ``bp``, and at fast_hot at 68.5 us on node
+``clk``. Both times fall on a CLK rising edge (1 us plus a whole number of 2.5 us
+periods), not 100 to 157 ns after it as the old offset stops did.
+
 Recovery record after a mode change
 -----------------------------------
 

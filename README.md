@@ -49,7 +49,7 @@ On the schematic the mismatch run found no operating point for fast_cold sample 
 
 ### Chopped mode (CHOP high)
 
-The clock generator's rows run in CI on its schematic, with 280 fF on each phase line as drawn. CI also runs the margins with phase 2 held, the supply current with the clock running and the planted chopped fault. The chopped rows that need transients of the extracted core over 30 samples are in benches/chopped.toml, which `make chopped` runs, because they take about six CPU-hours. They stand in signoff/pending, and the figures below name their runs (doc/datasheet.rst, "Chopped mode"). The "make chopped" figures come from its last run, on the cells of this CI run (runs/chopped.txt).
+The clock generator's rows run in CI on its schematic, with 280 fF on each phase line as drawn. CI also runs the margins with phase 2 held and the planted chopped fault. The chopped rows of the extracted core are now in signoff/kaoina.toml as well, read from two short benches that start chopping from the unchopped operating point and read DC windows of whole chop periods 40 us later: chop_gain (gain and 20 kHz rejection, one run a corner) and chop_offset (offset, drift, supply current and the 30 % duty case). The 1.25 ms chopped transient at 1 kHz runs outside CI in `make chop-tran` (design notes, "Chopped benches cut to their windows"). These benches have not yet been through a CI run. Their figures below come from `signoff sim -j 2 signoff/kaoina.toml BENCH --corner typ,slow_cold,slow_hot,fast_cold,fast_hot`, chop_offset with 4 samples a corner ("rows, 4 samples"), and the older figures from the last run of the former `make chopped` (runs/chopped.txt).
 
 | Row or figure | Limit or aim | Figure | View, run |
 |---|---|---|---|
@@ -62,23 +62,23 @@ The clock generator's rows run in CI on its schematic, with 280 fF on each phase
 | clock_chopping, share of phase 2 with CHOP high | 0.45 to 0.55 | 0.491 to 0.496 | schematic, CI |
 | clock_supply, clock generator at 400 kHz | at most 1.5 uA | 1.47 uA (fast_hot) | schematic, CI |
 | clock_edge, slowest phase edge into 280 fF | at most 5 ns | 4.1 ns (slow_hot) | schematic, CI |
-| chop_offset, 3 sigma of 30 samples | within 100 uV | -91 to +50 uV over 29 or 30 samples a corner (3 of 150 transients stopped) | extracted, make chopped |
-| chop_offset_duty, CLK at 30 % duty | within 100 uV | -91 to +50 uV at slow_hot, within 0.02 uV of the 50 % samples | extracted, make chopped |
-| chop_drift, -40 C to 125 C | at most 1 uV/C | 0.185 uV/C over 58 samples (2 of 60 stopped) | extracted, make chopped |
-| chop_gain at 1 kHz | 39.5 to 40.5 dB | 39.70 to 39.88 dB | extracted, make chopped |
-| chop_cmrr_20k, the tone's rejection | at least 66 dB | 77.8 dB (slow_hot) | extracted, make chopped |
-| chop_supply, supply current at typ with the clock running | at most 60 uA | 53.7 uA | extracted, CI |
+| chop_offset, 3 sigma of 30 samples | within 100 uV | 30 samples not run. Over 4 samples a corner, means of -19 to -41 uV and sigma of 19 to 33 uV, -141 to +58 uV at 3 sigma (slow_hot worst). The former deck read -91 to +50 uV over 29 or 30 samples | extracted, rows, 4 samples |
+| chop_offset_duty, CLK at 30 % duty | within 100 uV | not run at slow_hot. At typ sample 1 within 0.003 uV of the 50 % run, and sample 2 stopped (see below) | extracted, rows, 4 samples |
+| chop_drift, -40 C to 125 C | at most 1 uV/C | 0.237 uV/C (slow_cold, 4 samples a corner) | extracted, rows, 4 samples |
+| chop_gain, from DC windows at plus and minus full scale | 39.5 to 40.5 dB | 39.717 to 39.877 dB at typ, slow_cold and slow_hot. Not measured at fast_cold and fast_hot, whose transients stopped | extracted, rows |
+| chop_cmrr_20k, the tone's rejection, the worse of the two full-scale windows | at least 66 dB | 73.8 dB (slow_hot), as chop_gain | extracted, rows |
+| chop_supply, supply current at typ with the clock running | at most 60 uA | 53.7 uA (53.73 to 53.88 uA over 4 samples) | extracted, CI and rows |
 | ripple at OUT, peak to peak | printed | 8 to 14 mV without mismatch, up to 111 mV over the samples | extracted, make chopped |
 | noise in the band, estimate from .noise | printed | 36 to 76 nV/rtHz | estimate, first drawn core, `signoff sim noise_sweep` |
 | pm_held_input_p, pm_held_input_n, phase 2 held | at least 55 deg | 59.4 deg (A1) and 58.4 deg (A2) at fast_hot | extracted, CI |
 
-The chopped offset stays within its aim at every corner over the samples that ran, after the phase tracks of the drawn core were shielded (design notes, "Chopped offset of the drawn core"). Three of the 150 offset transients stopped in ngspice a few ns after a CLK edge, so signoff reads rows chop_offset and chop_drift as not measured (design notes, "Chopped rows on the drawn core"). The noise figure is an estimate, because ngspice has no periodic noise analysis: it folds the unchopped front end's input-referred density at the odd harmonics of the chop frequency into the band.
+The former offset deck read the hot corners too early: its window at 125 C still held 9 to 11 uV of the power-up, and the settled hot means of the 4 samples run so far (-41 and -40 uV) put the chop_offset row at slow_hot and fast_hot past -100 uV at 3 sigma, so that row will most likely fail once its 30 samples run (design notes, "Chopped benches cut to their windows"). Three of the chopped transients run for these figures stopped with "timestep too small", each on a CLK rising edge (chop_gain at fast_cold and fast_hot, and one run at 30 % duty at typ), so chop_gain and chop_cmrr_20k stand in signoff/pending as not measured at the fast corners. The noise figure is an estimate, because ngspice has no periodic noise analysis: it folds the unchopped front end's input-referred density at the odd harmonics of the chop frequency into the band.
 
 The drawn core holds the chopped A1 and A2 with their input and mirror choppers, the bias with its mirror as a centroid, and the clock generator at the far end from the pairs (design notes, "Choppers and clock generator in the drawn core"). `signoff run signoff/core.toml` gives SIGNOFF PASS for it: DRC clean, LVS matched, 264 um by 316 um (83,572 um^2), pm_core 59.7 deg at fast_hot, and the planted layout fault (the Miller capacitors' plates swapped, tests/cases/faults/swapped_miller_plates.patch) caught by LVS. Note that signoff's table marks the rows of signoff/kaoina.toml "met on the schematic" although the core it simulates is the Magic extraction. `.ci/run` checks the header of that netlist after the run, and the item stays open in signoff/pending under a 'tool:' reason.
 
 signoff/kaoina.toml plants three circuit faults, each a patch in tests/cases/faults/ that signoff applies to a copy. In swapped_a3_bias A3's VBP and VBC are swapped at the top level, and the supply row caught it at 76.9 uA. In ref_on_outn the network's REF pin sits on OUTN, which the model fitted from the blocks cannot see, and row model_gain_nominal caught it at 1.17 to 1.18 dB at every corner, five runs in place of the 150 samples that the model's fault reran before. In chop_gating_inverted the clock generator's phase request takes the complement of CHOP, which only the chopped state shows, and row clock_chopping caught it with a phase 2 share of 0 at every corner.
 
-Both configurations end SIGNOFF PASS, so no row of signoff/kaoina.toml is open. signoff/pending still lists what CI does not cover: the chopped rows of benches/chopped.toml (chop_offset and chop_drift, each with a few samples whose transient stopped, and chop_offset_duty, chop_gain and chop_cmrr_20k, met in `make chopped`), the records of `make chop-records` (the CLK sweep and the chopped crossings not run, and the recovery run with a measure that did not settle), plain_tail_turn (out of reach after three recorded attempts) and the 'tool:' item on the view label. Only SIGNOFF PASS is signed off, and the chopped rows outside CI are not.
+The CI run quoted above ended SIGNOFF PASS on both configurations. Since then the chopped rows have joined signoff/kaoina.toml, and signoff/pending lists what is known to fail among them or has not run: chop_gain and chop_cmrr_20k at the fast corners (stopped transients), and the chopped offset rows, run so far with 4 samples a corner. It also lists the records of `make chop-records` (the CLK sweep and the chopped crossings not run, and the recovery run with a measure that did not settle), plain_tail_turn (out of reach after three recorded attempts) and the 'tool:' item on the view label. Only SIGNOFF PASS is signed off.
 
 ![Drawn core](doc/plots/core_layout.png)
 
@@ -127,9 +127,9 @@ The project needs ngspice (45), the IHP SG13G2 kit under `$PDK_ROOT`, KLayout (f
 | Folder | Contents |
 |---|---|
 | cells/ | hand-written SPICE: opamp (A3), chopamp (A1 and A2, opamp's devices with the choppers), chopper, clockgen, bias, core (A1, A2, the bias and the clock generator), network (typed out by network.py), kaoina (top level) |
-| benches/ | ngspice decks: tran, mismatch, noise, stability (and with phase 2 held), supply, the clock generator's, the chopped transient, offset and mode change, the core's stability, the rejection sweeps, the sample transfer's and the model's decks, and the datasheet's load range, supply rejection, overload and noise sweep; crossings.toml and chopped.toml for the make targets that CI does not run |
+| benches/ | ngspice decks: tran, mismatch, noise, stability (and with phase 2 held), supply, the clock generator's, the chopped gain and tone, offset, transient and mode change, the core's stability, the rejection sweeps, the sample transfer's and the model's decks, and the datasheet's load range, supply rejection, overload and noise sweep; crossings.toml for the make target that CI does not run |
 | model/ | the Verilog-A model of the front end (kaoina.va), compiled by OpenVAF into build/model |
-| kaoina/ | Python that sizes (gmid, sizing), fits the model (model) and measures (measure, post_tran, loop, held, tail, transfer, recovery, rules, datasheet, plots) |
+| kaoina/ | Python that sizes (gmid, sizing), fits the model (model) and measures (measure, post_tran, chop_tran, loop, held, tail, transfer, recovery, rules, datasheet, plots) |
 | layout/ | the core's layout script (core.py), the kit's PCells it places (pcells.py) and its plot (plot.py) |
 | runs/ | records of the make targets that CI does not run |
 | sizing/ | the deck that sweeps the gm/ID tables |
@@ -137,7 +137,7 @@ The project needs ngspice (45), the IHP SG13G2 kit under `$PDK_ROOT`, KLayout (f
 | tests/ | tests of the Python code, with their inputs in tests/cases/ |
 | doc/ | datasheet, model, design review table, design notes and plots |
 
-`make tables` sweeps both HV devices at the five corners, and `make sizing` prints the first cut that the netlists carry. `make chopped` runs the chopped rows of benches/chopped.toml on the extracted core and records them in runs/chopped.txt, and `make chop-records` records the recovery after CHOP is raised and lowered and the chopped rows for CLK from 200 kHz to 1 MHz.
+`make tables` sweeps both HV devices at the five corners, and `make sizing` prints the first cut that the netlists carry. `make chop-tran` runs the 1.25 ms chopped transient at 1 kHz at every corner and records its distortion, ripple and output spectrum in runs/chop_tran.txt, and `make chop-records` records the recovery after CHOP is raised and lowered and the chopped rows for CLK from 200 kHz to 1 MHz.
 
 ## Ports
 
