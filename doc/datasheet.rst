@@ -644,11 +644,12 @@ CLK period whatever CLK's duty cycle. The signal passes both choppers, while the
 offset and flicker noise of the input pairs and mirrors pass only the mirror
 chopper and come out at the chop frequency, 200 kHz for a 400 kHz CLK. A3 is not
 chopped, and its offset reaches the input divided by 20. The chopped rows are the
-project's own. Those that need chopped transients of the extracted core run in
-``make chopped`` rather than in CI (signoff/pending), so every figure below names the
-run that made it: "chopped" is the last run of ``make chopped`` (runs/chopped.txt),
-"CI" the CI run named in the README, and "clock" ``signoff sim signoff/kaoina.toml
-clockgen``.
+project's own. The figures below name the run that made them: "chopped" is the last
+run of the former ``make chopped`` (runs/chopped.txt), "CI" the CI run named in the
+README, and "clock" ``signoff sim signoff/kaoina.toml clockgen``. The chopped rows
+have since moved into signoff/kaoina.toml with shorter benches, whose first runs read
+the hot offsets about 10 uV lower than the "chopped" run (design notes, "Chopped
+benches cut to their windows"), and this table has not been redone from them.
 
 .. list-table::
    :header-rows: 1

@@ -1064,7 +1064,9 @@ on INP), so signoff reports rows chop_offset and chop_drift as not measured, and
 they stay in signoff/pending with these figures. The stop is the one described under
 "Step control in the transient". The mean offset of -10 to -25 uV is what remains of
 the phase lines' coupling after the shields, and the hot corners, where it is
-largest, leave 9 uV of margin at 3 sigma.
+largest, leave 9 uV of margin at 3 sigma. The rows have since moved into
+signoff/kaoina.toml, and the settled hot offsets read about 10 uV lower (see
+"Chopped benches cut to their windows").
 
 Chopped benches cut to their windows
 ------------------------------------
@@ -1157,7 +1159,16 @@ Four samples give a poor sigma, but their hot means lie 15 to 21 uV below the ol
 old window's error measured above. The offset row will most likely fail at slow_hot
 and fast_hot once its 30 samples run. The cause is the systematic mean (design
 review, the finding on the unlocated mean), which grows with temperature, so the fix
-belongs to the cell, not the bench.
+belongs to the cell, not the bench. Without mismatch the settled deck reads
+-31.7 uV at slow_hot.
+
+With CLK at 30 % duty the five slow_hot samples of chop_offset_duty read -75.3 to
++4.2 uV, each within 0.01 uV of its 50 % run (``signoff sim -j 2 signoff/kaoina.toml
+chop_offset --corner slow_hot --samples 5 --at duty=0.3``), and their unchopped
+offsets are -547 to +1047 uV. Phases that followed CLK's high and low times would
+leave 0.4 of the unchopped offset at 30 % duty, up to 419 uV in these five samples
+and about 0.7 mV at the unchopped 3 sigma of slow_hot. Samples 2 and 4 alone would
+leave 219 and 419 uV, so the row catches that fault whatever its sign.
 
 Cost and stops
 ~~~~~~~~~~~~~~

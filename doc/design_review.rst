@@ -272,9 +272,10 @@ and A3 and the network are schematic, unless a row says otherwise.
      - Rows clock_imbalance (worst -0.95 ns), clock_dead_match (worst
        -1.23 ns) and clock_phase1_length and clock_phase2_length (2.454 to
        2.481 us) at every corner, schematic, CI. Row chop_offset_duty, CLK
-       at 30 % duty, runs in ``make chopped`` and is not in CI. Its last run
-       read -91 to +50 uV at 3 sigma at slow_hot, within 0.02 uV of the 50 %
-       samples (extracted, runs/chopped.txt, signoff/pending).
+       at 30 % duty, 5 samples at slow_hot, is in signoff/kaoina.toml. Its
+       first samples read within 0.01 uV of the 50 % runs (extracted,
+       ``signoff sim -j 2 signoff/kaoina.toml chop_offset --corner slow_hot
+       --samples 5 --at duty=0.3``).
    * - 23
      - Four switches sit in series with the gates of A1 and A2, so their
        thermal noise adds to binding row 5 in both modes, and their
@@ -298,10 +299,11 @@ and A3 and the network are schematic, unless a row says otherwise.
      - Breaks CI's time
      - The planted chopped fault inverts CHOP's gating inside the clock
        generator, and the clock generator's short bench catches it in the
-       chopped state. The 240 chopped transients of the extracted core take
-       about 90 CPU-seconds each and the five 1.25 ms transients about 30
-       CPU-minutes each, so those rows run in ``make chopped`` and stand in
-       signoff/pending. CI keeps one chopped offset run at typ, for the
-       supply current with the clock running.
+       chopped state. The chopped rows are in signoff/kaoina.toml, from a
+       gain and tone bench and an offset bench that start chopping from the
+       unchopped operating point and read DC windows of whole chop periods,
+       about 156 and 39 CPU-seconds a run on a quiet machine, and the
+       1.25 ms transient is ``make chop-tran``, outside CI (design notes,
+       "Chopped benches cut to their windows").
      - Fault chop_gating_inverted, caught by row clock_chopping in the CI
        run. ``.ci/run`` prints each configuration's time.

@@ -63,7 +63,7 @@ The clock generator's rows run in CI on its schematic, with 280 fF on each phase
 | clock_supply, clock generator at 400 kHz | at most 1.5 uA | 1.47 uA (fast_hot) | schematic, CI |
 | clock_edge, slowest phase edge into 280 fF | at most 5 ns | 4.1 ns (slow_hot) | schematic, CI |
 | chop_offset, 3 sigma of 30 samples | within 100 uV | 30 samples not run. Over 4 samples a corner, means of -19 to -41 uV and sigma of 19 to 33 uV, -141 to +58 uV at 3 sigma (slow_hot worst). The former deck read -91 to +50 uV over 29 or 30 samples | extracted, rows, 4 samples |
-| chop_offset_duty, CLK at 30 % duty | within 100 uV | not run at slow_hot. At typ sample 1 within 0.003 uV of the 50 % run, and sample 2 stopped (see below) | extracted, rows, 4 samples |
+| chop_offset_duty, CLK at 30 % duty, 5 samples | within 100 uV | -75.3 to +4.2 uV at slow_hot, each sample within 0.01 uV of its 50 % run | extracted, rows, `--samples 5 --at duty=0.3` |
 | chop_drift, -40 C to 125 C | at most 1 uV/C | 0.237 uV/C (slow_cold, 4 samples a corner) | extracted, rows, 4 samples |
 | chop_gain, from DC windows at plus and minus full scale | 39.5 to 40.5 dB | 39.717 to 39.877 dB at typ, slow_cold and slow_hot. Not measured at fast_cold and fast_hot, whose transients stopped | extracted, rows |
 | chop_cmrr_20k, the tone's rejection, the worse of the two full-scale windows | at least 66 dB | 73.8 dB (slow_hot), as chop_gain | extracted, rows |
