@@ -1,9 +1,12 @@
 * kaoina chopped offset, one mismatch sample, and its drift to 125 C at the cold corners
 .include ../cells/kaoina.spice
 
-* KLU, because Sparse meets singular pivots in the chopped front end's operating point, and
-* trapezoidal steps with some damping, because gear stopped on the clock generator's edges
-.options klu method=trap xmu=0.45
+* Sparse rather than KLU. KLU refactors the whole transient with the pivot order of its first
+* factorization and catches only an exactly zero pivot. At the clock generator's edges that
+* order went singular, a Newton update ran past 1e10 V, and the NaN that followed stopped the
+* run. Every source starts at 0 V, so the operating point where Sparse met singular pivots is
+* not solved here. Trapezoidal steps with some damping, because gear stopped on the same edges.
+.options method=trap xmu=0.45
 
 * supply ramp
 vdd vdd 0 pwl(0 0 20u {vdd})
