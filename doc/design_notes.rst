@@ -1058,13 +1058,110 @@ gain at 1 kHz was 39.70 to 39.88 dB and the 20 kHz tone's rejection 77.8 to 88.1
 over the five corners (fast_hot and slow_hot worst), and the ripple at OUT 8 to 14 mV
 peak to peak without mismatch and up to 111 mV over the samples (fast_cold).
 
-Three of the 150 offset runs stopped with "timestep too small" a few ns after a CLK
-edge (typ sample 25 on the supply branch, slow_cold sample 27 and fast_cold sample 4
-on INP), so signoff reports rows chop_offset and chop_drift as not measured, and
-they stay in signoff/pending with these figures. The stop is the one described under
-"Step control in the transient". The mean offset of -10 to -25 uV is what remains of
+Three of the 150 offset runs stopped with "timestep too small" (typ sample 25 on the
+supply branch, slow_cold sample 27 and fast_cold sample 4 on INP), so signoff reports
+rows chop_offset and chop_drift as not measured, and they stay in signoff/pending with
+these figures. The cause and the fix are under "Stops in the chopped transients". The mean offset of -10 to -25 uV is what remains of
 the phase lines' coupling after the shields, and the hot corners, where it is
 largest, leave 9 uV of margin at 3 sigma.
+
+Stops in the chopped transients
+-------------------------------
+
+The three chopped offset runs that stopped in ``make chopped`` stop again at the same
+instant when run alone, so they can be studied one at a time. A single sample is cheap
+to rerun: ``signoff sim signoff/kaoina.toml chop_offset --corner CORNER --samples 1``
+writes its deck to build/signoff/kaoina.sim.chop_offset/spec/chop_offset/CORNER_sample_1, and setting
+``.option seed=`` in that deck to the sample's number and running ngspice on it in
+batch repeats the sample of the full row. The cold transient of fast_cold sample 4 stops
+after 30 us of simulated time, about one CPU-minute.
+
+None of the stops lies in the switches. Each begins inside the clock generator, on the
+extracted core:
+
+- fast_cold sample 4 (30.0999 us) and slow_cold sample 27 (55.1572 us) stopped 97 and
+  155 ns after a CLK rising edge, while phase 2's sharpening inverter switched
+  (``two_sharp`` crossing mid-supply and ``two_mid`` starting to rise), before P2 moved.
+- typ sample 25 (56.2550 us) stopped 5 ns after a CLK falling edge, while the master
+  latch opened onto HALF.
+
+With ngspice's ``set ngdebug`` the failing steps show what goes wrong. In fast_cold
+sample 4 the failing step starts as the network's rppd arms warn that they see more than ``vmax`` (9.9e9 V) against their body, so a Newton update has
+put nodes beyond 1e10 V. The models return NaN there, and ngspice starts each shorter
+retry from that iterate: every retry reports INP as NaN, down to steps of 2.5e-20 s. In
+slow_cold sample 27 the failing step begins with KLU's refactorization meeting a zero
+pivot in the order that it reuses, and the fresh factorization of the same matrix is
+singular too (numerical rank 231 of about 3400 unknowns) on every retry, which are the
+warnings at ``x238``'s internal source node. KLU keeps the pivot order of the
+transient's first factorization, taken with every source at 0 V, and catches only an
+exactly zero pivot. In the first 30 us of fast_cold sample 4 that order had gone
+singular 25 times before the stop, each time rescued by a fresh factorization. A pivot
+that is small but not zero is not caught, and gives the wild update. Typ sample 25
+shows neither NaN nor a singular pivot: the supply's branch current stops meeting its
+tolerance as the step shrinks, which we read as the same loss of accuracy. The node that
+ngspice names is therefore no lead. INP carries 55 fF of wiring and four switch
+junctions behind the bridge's 2.5 kOhm, and at 1e-20 s steps it could not move by its
+0.15 mV tolerance with any physical current.
+
+The decks now run on Sparse, which ngspice builds with diagonal pivoting on the nodal
+matrix. Every node's diagonal carries its capacitance over the step, which grows as a
+failed step is cut, so a reused order gets more accurate on shorter retries. KLU had
+been chosen for the operating point of the chopped core, where Sparse met singular
+pivots during gmin stepping. The chopped decks start with every source at 0 V, so that
+operating point is never solved there, and Sparse solved each start below.
+
+=========================== ====================== ===========================================
+Run (extracted core)        KLU                    Sparse
+=========================== ====================== ===========================================
+typ sample 25               stop at 56.2550 us     to 100 us, -25.46 uV
+slow_cold sample 27         stop at 55.1572 us     to 100 us, 1.08 uV, 0.045 uV/C to 125 C
+fast_cold sample 4          stop at 30.0999 us     to 100 us, -21.34 uV, 0.105 uV/C to 125 C
+fast_hot, +-5 mV steps      to 211 us, gain 96.662 to 211 us, gain 96.662
+typ, no mismatch            -16.7285 uV            -16.7323 uV
+=========================== ====================== ===========================================
+
+The mismatch runs are the signoff decks rerun by hand as above. The fast_hot row is
+``signoff sim -j 2 signoff/kaoina.toml chop_steps --corner fast_hot``, the offset bench's
+bridge with +2.5 mV and -2.5 mV in series with the two outputs, swapped at 111 us. A
+stop at 145.158 us was seen with a step deck of this kind, but its step timing was not
+kept, and this reconstruction ran to its end on both solvers, so that stop is not
+repeated here. The nominal typ pair ran side by side on the same load and took 242 and
+255 CPU-seconds, and the fast_hot steps 524 and 506, so Sparse costs about as much as
+KLU. On Sparse every corner starts and runs to its end without mismatch
+(``signoff sim -j 2 signoff/kaoina.toml chop_offset --corner
+typ,slow_cold,slow_hot,fast_cold,fast_hot``):
+
+========== ============ =============== ===================
+Corner     Offset (uV)  Ripple (mV pp)  Drift (uV/C)
+========== ============ =============== ===================
+typ        -16.73       2.52
+slow_cold  -8.66        1.68            0.074
+slow_hot   -20.93       10.64
+fast_cold  -9.97        2.17            0.096
+fast_hot   -25.84       6.84
+========== ============ =============== ===================
+
+What we ruled out. Replacing the clock generator by ideal phase sources with the
+extracted edges (P2 up 110 ns and P1 down 14 ns after CLK, 1 to 10 ns ramps) let
+fast_cold sample 4 run to its end on KLU, which places the trigger in the clock
+generator and not in the switches or INP. No device on a signal net has zero junction
+area in the extraction (as is 0 only on the dummies and the delay capacitors, for which
+the kit computes both areas), and the stacked nodes carry 8 to 24 fF. Raising the
+Newton limit (``itl4=100``) or favouring KLU's diagonal (``pivrel=1e-6``) left the stop
+at 30.0999 us, and ``pivrel=1`` moved it to 30.0992 us. The threshold cannot help where
+a column has no diagonal entry, as the network's rppd chain has (see the held-phase
+bench), and the first wild update appeared at those arms.
+
+The clock generator as drawn has two features at these instants that the redraw should
+remove, since they are the fastest and least damped events in the chopped core. Phase
+2's delay node has 19.0 fF of wiring to its set NAND's output ``two_set_bar`` and
+16.5 fF to ``two_sharp``, against 6.3 fF to ground, so each fall of ``two_set_bar``
+drives it to -0.68 to -0.75 V and forward-biases the delay NMOS's drain junction (phase
+1's node, with 30 fF to ``one_sharp`` and little to its set node, reaches -0.21 to
+-0.26 V). ``two_mid`` also couples 3.9 fF back into it in phase, a positive feedback
+around the two inverters. When the master latch opens at a CLK fall, HALF (71 fF)
+shares its charge with ``master`` (54 fF), and in typ sample 25 it dipped to 2.64 V
+before the slave's loop restored it.
 
 Recovery record after a mode change
 -----------------------------------
