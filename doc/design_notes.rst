@@ -1070,10 +1070,12 @@ Stops in the chopped transients
 
 The three chopped offset runs that stopped in ``make chopped`` stop again at the same
 instant when run alone, so they can be studied one at a time. A single sample is cheap
-to rerun: ``signoff sim signoff/kaoina.toml chop_offset --corner CORNER --samples 1``
-writes its deck to build/signoff/kaoina.sim.chop_offset/spec/chop_offset/CORNER_sample_1, and setting
-``.option seed=`` in that deck to the sample's number and running ngspice on it in
-batch repeats the sample of the full row. The cold transient of fast_cold sample 4 stops
+to rerun. ``signoff sim signoff/kaoina.toml chop_offset --corner CORNER --samples 1``
+writes its deck to spec/chop_offset/CORNER_sample_1 under
+build/signoff/kaoina.sim.chop_offset, and ngspice's start-up file to spice/ beside it.
+Setting ``.option seed=`` in that deck to the sample's number and running ``ngspice -b``
+on it, with ``SPICE_USERINIT_DIR`` on the spice folder, repeats the sample of the full
+row. The cold transient of fast_cold sample 4 stops
 after 30 us of simulated time, about one CPU-minute.
 
 None of the stops lies in the switches. Each begins inside the clock generator, on the
