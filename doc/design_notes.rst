@@ -1094,9 +1094,9 @@ retry from that iterate: every retry reports INP as NaN, down to steps of 2.5e-2
 slow_cold sample 27 the failing step begins with KLU's refactorization meeting a zero
 pivot in the order that it reuses, and the fresh factorization of the same matrix is
 singular too (numerical rank 231 of about 3400 unknowns) on every retry, which are the
-warnings at ``x238``'s internal source node. KLU keeps the pivot order of the
-transient's first factorization, taken with every source at 0 V, and catches only an
-exactly zero pivot. In the first 30 us of fast_cold sample 4 that order had gone
+warnings at ``x238``'s internal source node. KLU reuses the pivot order of its
+last full factorization, the first of which is taken with every source at 0 V, and
+catches only an exactly zero pivot. In the first 30 us of fast_cold sample 4 that order had gone
 singular 25 times before the stop, each time rescued by a fresh factorization. A pivot
 that is small but not zero is not caught, and gives the wild update. Typ sample 25
 shows neither NaN nor a singular pivot: the supply's branch current stops meeting its
