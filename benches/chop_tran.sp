@@ -3,8 +3,9 @@
 
 * Sparse rather than KLU. KLU reuses the pivot order of its last full factorization and
 * catches only an exactly zero pivot. At the clock generator's edges that order went
-* singular, a Newton update ran past 1e10 V, and the NaN that followed stopped the run. Every source starts at 0 V, so the operating point where Sparse met singular pivots is
-* not solved here. Trapezoidal steps with some damping, because gear stopped on the same edges.
+* singular, a Newton update ran past 1e10 V, and the NaN that followed stopped the run.
+* Every source starts at 0 V, so the operating point where Sparse met singular pivots is not
+* solved here. Trapezoidal steps with some damping, because gear stopped on the same edges.
 .options method=trap xmu=0.45
 
 * supply ramp
