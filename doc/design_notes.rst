@@ -1097,7 +1097,8 @@ singular too (numerical rank 231 of about 3400 unknowns) on every retry, which a
 warnings at ``x238``'s internal source node. KLU reuses the pivot order of its
 last full factorization, the first of which is taken with every source at 0 V, and
 catches only an exactly zero pivot. In the first 30 us of fast_cold sample 4 that order had gone
-singular 25 times before the stop, each time rescued by a fresh factorization. A pivot
+singular 25 times before the stop, each time rescued by a fresh factorization, while
+the typ run without mismatch met none in 100 us. A pivot
 that is small but not zero is not caught, and gives the wild update. Typ sample 25
 shows neither NaN nor a singular pivot: the supply's branch current stops meeting its
 tolerance as the step shrinks, which we read as the same loss of accuracy. The node that
