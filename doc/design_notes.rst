@@ -1123,7 +1123,8 @@ fast_hot, +-5 mV steps      to 211 us, gain 96.662 to 211 us, gain 96.662
 typ, no mismatch            -16.7285 uV            -16.7323 uV
 =========================== ====================== ===========================================
 
-The mismatch runs are the signoff decks rerun by hand as above. The fast_hot row is
+The mismatch runs are the signoff decks rerun by hand as above, and fast_cold samples 1
+to 3 also ran to their ends on Sparse (-36.27, -32.09 and 6.45 uV, cold runs only). The fast_hot row is
 ``signoff sim -j 2 signoff/kaoina.toml chop_steps --corner fast_hot``, the offset bench's
 bridge with +2.5 mV and -2.5 mV in series with the two outputs, swapped at 111 us. A
 stop at 145.158 us was seen with a step deck of this kind, but its step timing was not
