@@ -1130,8 +1130,10 @@ bridge with +2.5 mV and -2.5 mV in series with the two outputs, swapped at 111 u
 stop at 145.158 us was seen with a step deck of this kind, but its step timing was not
 kept, and this reconstruction ran to its end on both solvers, so that stop is not
 repeated here. The nominal typ pair ran side by side on the same load and took 242 and
-255 CPU-seconds, and the fast_hot steps 524 and 506, so Sparse costs about as much as
-KLU. On Sparse every corner starts and runs to its end without mismatch
+255 CPU-seconds, and the fast_hot steps 524 and 506, so on these decks Sparse costs
+about as much as KLU. The 1.25 ms chop_tran at typ on Sparse had not finished after 53
+CPU-minutes, against about 30 recorded for KLU on a lighter load, and was stopped, so
+its cost and figures on Sparse are still to be measured. On Sparse every corner starts and runs to its end without mismatch
 (``signoff sim -j 2 signoff/kaoina.toml chop_offset --corner
 typ,slow_cold,slow_hot,fast_cold,fast_hot``):
 
