@@ -1187,7 +1187,12 @@ save.
 Three transients of these runs stopped with "timestep too small", each exactly on a
 CLK rising edge: chop_gain at fast_cold (78.5 us, node ``bp``) and fast_hot (68.5 us,
 node ``clk``), and chop_offset at typ with CLK at 30 % duty, sample 2 (31.0 us, node
-``clk``). None of the 28 transients of the offset rows at 50 % duty stopped.
+``clk``). The offset row at typ with its 30 samples (``signoff sim -j 2
+signoff/kaoina.toml chop_offset --corner typ``) then stopped samples 25, 27 and 30,
+each at 31.0 us on node ``clk``, again a CLK rising edge. Sample 25 stopped in the old
+deck too, at 56.3 us. The 27 samples that ran read a mean of -17.7 uV and a sigma of
+19.1 uV, -75.2 to +39.7 uV at 3 sigma, and 53.37 to 54.05 uA of supply current. The
+other 28 transients of the 4-sample runs at 50 % duty ran to their end.
 
 Gain and tone bench
 ~~~~~~~~~~~~~~~~~~~

@@ -62,7 +62,7 @@ The clock generator's rows run in CI on its schematic, with 280 fF on each phase
 | clock_chopping, share of phase 2 with CHOP high | 0.45 to 0.55 | 0.491 to 0.496 | schematic, CI |
 | clock_supply, clock generator at 400 kHz | at most 1.5 uA | 1.47 uA (fast_hot) | schematic, CI |
 | clock_edge, slowest phase edge into 280 fF | at most 5 ns | 4.1 ns (slow_hot) | schematic, CI |
-| chop_offset, 3 sigma of 30 samples | within 100 uV | 30 samples not run. Over 4 samples a corner, means of -19 to -41 uV and sigma of 19 to 33 uV, -141 to +58 uV at 3 sigma (slow_hot worst). The former deck read -91 to +50 uV over 29 or 30 samples | extracted, rows, 4 samples |
+| chop_offset, 3 sigma of 30 samples | within 100 uV | At typ -75.2 to +39.7 uV over 27 of 30 samples (3 stopped). Over 4 samples a corner, means of -19 to -41 uV and sigma of 19 to 33 uV, -141 to +58 uV at 3 sigma (slow_hot worst). The former deck read -91 to +50 uV over 29 or 30 samples | extracted, rows, 4 samples |
 | chop_offset_duty, CLK at 30 % duty, 5 samples | within 100 uV | -75.3 to +4.2 uV at slow_hot, each sample within 0.01 uV of its 50 % run | extracted, rows, `--samples 5 --at duty=0.3` |
 | chop_drift, -40 C to 125 C | at most 1 uV/C | 0.237 uV/C (slow_cold, 4 samples a corner) | extracted, rows, 4 samples |
 | chop_gain, from DC windows at plus and minus full scale | 39.5 to 40.5 dB | 39.717 to 39.877 dB at typ, slow_cold and slow_hot. Not measured at fast_cold and fast_hot, whose transients stopped | extracted, rows |
@@ -72,7 +72,7 @@ The clock generator's rows run in CI on its schematic, with 280 fF on each phase
 | noise in the band, estimate from .noise | printed | 36 to 76 nV/rtHz | estimate, first drawn core, `signoff sim noise_sweep` |
 | pm_held_input_p, pm_held_input_n, phase 2 held | at least 55 deg | 59.4 deg (A1) and 58.4 deg (A2) at fast_hot | extracted, CI |
 
-The former offset deck read the hot corners too early: its window at 125 C still held 9 to 11 uV of the power-up, and the settled hot means of the 4 samples run so far (-41 and -40 uV) put the chop_offset row at slow_hot and fast_hot past -100 uV at 3 sigma, so that row will most likely fail once its 30 samples run (design notes, "Chopped benches cut to their windows"). Three of the chopped transients run for these figures stopped with "timestep too small", each on a CLK rising edge (chop_gain at fast_cold and fast_hot, and one run at 30 % duty at typ), so chop_gain and chop_cmrr_20k stand in signoff/pending as not measured at the fast corners. The noise figure is an estimate, because ngspice has no periodic noise analysis: it folds the unchopped front end's input-referred density at the odd harmonics of the chop frequency into the band.
+The former offset deck read the hot corners too early: its window at 125 C still held 9 to 11 uV of the power-up, and the settled hot means of the 4 samples run so far (-41 and -40 uV) put the chop_offset row at slow_hot and fast_hot past -100 uV at 3 sigma, so that row will most likely fail once its 30 samples run (design notes, "Chopped benches cut to their windows"). Six of the chopped transients run for these figures stopped with "timestep too small", each on a CLK rising edge (chop_gain at fast_cold and fast_hot, and chop_offset at typ samples 25, 27 and 30 and one run at 30 % duty at typ), so chop_gain and chop_cmrr_20k stand in signoff/pending as not measured at the fast corners, and chop_offset at typ. The noise figure is an estimate, because ngspice has no periodic noise analysis: it folds the unchopped front end's input-referred density at the odd harmonics of the chop frequency into the band.
 
 The drawn core holds the chopped A1 and A2 with their input and mirror choppers, the bias with its mirror as a centroid, and the clock generator at the far end from the pairs (design notes, "Choppers and clock generator in the drawn core"). `signoff run signoff/core.toml` gives SIGNOFF PASS for it: DRC clean, LVS matched, 264 um by 316 um (83,572 um^2), pm_core 59.7 deg at fast_hot, and the planted layout fault (the Miller capacitors' plates swapped, tests/cases/faults/swapped_miller_plates.patch) caught by LVS. Note that signoff's table marks the rows of signoff/kaoina.toml "met on the schematic" although the core it simulates is the Magic extraction. `.ci/run` checks the header of that netlist after the run, and the item stays open in signoff/pending under a 'tool:' reason.
 
