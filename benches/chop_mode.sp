@@ -1,9 +1,13 @@
 * kaoina mode change: CHOP raised and lowered while the 1 kHz signal runs
 .include ../cells/kaoina.spice
 
-* KLU, because Sparse meets singular pivots in the chopped front end's operating point, and
-* trapezoidal steps with some damping, because gear stopped on the clock generator's edges
-.options klu method=trap xmu=0.45
+* KLU, with 1 fF from every node to ground. KLU reuses the pivot order of its last full
+* factorization and catches only an exactly zero pivot, so at a clock edge a small pivot let a
+* Newton update run past 1e10 V and the run stopped on the NaN that followed. The shunt puts
+* C/h on every diagonal, which grows as a failed step is cut, and 1 fF is below the wiring of
+* any drawn net. Sparse, which had run those cases, missed the operating point of some samples.
+* Trapezoidal steps with some damping, because gear stopped on the clock generator's edges.
+.options klu method=trap xmu=0.45 cshunt=1e-15
 
 * supply ramp
 vdd vdd 0 pwl(0 0 20u {vdd})

@@ -1,12 +1,13 @@
 * kaoina chopped transient: power-up with the clock running, 1 kHz signal and 20 kHz tone
 .include ../cells/kaoina.spice
 
-* Sparse rather than KLU. KLU reuses the pivot order of its last full factorization and
-* catches only an exactly zero pivot. At the clock generator's edges that order went
-* singular, a Newton update ran past 1e10 V, and the NaN that followed stopped the run.
-* Every source starts at 0 V, so the operating point where Sparse met singular pivots is not
-* solved here. Trapezoidal steps with some damping, because gear stopped on the same edges.
-.options method=trap xmu=0.45
+* KLU, with 1 fF from every node to ground. KLU reuses the pivot order of its last full
+* factorization and catches only an exactly zero pivot, so at a clock edge a small pivot let a
+* Newton update run past 1e10 V and the run stopped on the NaN that followed. The shunt puts
+* C/h on every diagonal, which grows as a failed step is cut, and 1 fF is below the wiring of
+* any drawn net. Sparse, which had run those cases, missed the operating point of some samples.
+* Trapezoidal steps with some damping, because gear stopped on the clock generator's edges.
+.options klu method=trap xmu=0.45 cshunt=1e-15
 
 * supply ramp
 vdd vdd 0 pwl(0 0 20u {vdd})

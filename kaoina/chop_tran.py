@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from kaoina.measure import MeasureError, amplitude_spectrum, columns, decibels, phasor, read_wrdata
-from kaoina.post_tran import CHOPPED_START, CHOPPED_STOP, SIGNAL_HZ, WAVES, chopped
+from kaoina.post_tran import SIGNAL_HZ, START, STOP, WAVES, chopped
 
 SPECTRUM = "chop_spectrum.txt"
 HARMONICS = (2, 3, 4, 5)
@@ -16,7 +16,7 @@ CHOP_HZ = 200e3
 SPUR_BAND = (1.5e3, 100e3)
 
 
-def spectrum_figures(waves, start=CHOPPED_START, stop=CHOPPED_STOP, chop_hz=CHOP_HZ):
+def spectrum_figures(waves, start=START, stop=STOP, chop_hz=CHOP_HZ):
     """Harmonics of the 1 kHz signal, the chop lines and the largest spur at OUT - REF."""
     time, output = columns(waves, ("time", "output"), WAVES)
     fundamental = abs(phasor(time, output, SIGNAL_HZ, start, stop))
