@@ -1304,9 +1304,19 @@ moved no sample by more than 0.03 uV. The shift has one sign in all four samples
 old window opened only 10 us (two time constants) after its bias current stopped
 rising, so we read the shift as the old deck's settling. The supply current moved by
 under 0.01 uA (53.73 to 53.88 uA over the samples) and the ripple at OUT by under
-1.4 mV of 19 to 68 mV. The step limit stays under the dead times of the present
-clock generator (96 to 247 ns), so it must be measured again against the 20 ns deck
-once the dead times come down to 20 to 50 ns.
+1.4 mV of 19 to 68 mV. The step limit stayed under the dead times of the clock
+generator as it then was (96 to 247 ns), so it was measured again against the 20 ns
+deck once the redrawn clock generator brought them to 21 to 51 ns. On slow_cold
+samples 1 to 3, each with its rerun at 125 C (``signoff sim signoff/kaoina.toml
+chop_offset --corner slow_cold --samples 3``, extracted, KLU with the shunt
+capacitance), the 50 ns limit read within 0.03 uV of the 20 ns one:
+
+=========== ==================== ==================== ====================
+Step limit  Sample 1, cold / hot Sample 2, cold / hot Sample 3, cold / hot
+=========== ==================== ==================== ====================
+20 ns       -3.170 / -27.384     43.280 / 32.455      42.859 / 44.334
+50 ns       -3.179 / -27.404     43.292 / 32.466      42.881 / 44.317
+=========== ==================== ==================== ====================
 
 The drift reruns at 125 C did move. At slow_cold samples 1 and 2 the old deck read
 -66.49 and -39.70 uV at 125 C, and the new one -75.27 and -51.06 uV, while the cold
@@ -1519,6 +1529,55 @@ drives it to -0.68 to -0.75 V and forward-biases the delay NMOS's drain junction
 around the two inverters. When the master latch opens at a CLK fall, HALF (71 fF)
 shares its charge with ``master`` (54 fF), and in typ sample 25 it dipped to 2.64 V
 before the slave's loop restored it.
+
+Sparse at the operating point, and the shunt capacitance
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The move to Sparse was made on decks that power up from 0 V. The offset, gain and clock
+benches now start from the unchopped operating point, and with the redrawn clock
+generator the first 30 typ samples of the offset row on Sparse (``signoff sim -j 5
+signoff/kaoina.toml chop_offset``, extracted) gave two failures. Sample 2 stopped at
+31.0 us, on a CLK rising edge ("trouble with node clk", after a singular-matrix warning at
+A2's ``zero`` node), and the operating point of sample 11 came out with the supply
+sourcing 149 uA, which the deck's start check refused. On KLU the older clock generator
+had stopped at the same instant in typ samples 25, 27 and 30 and in sample 2 at 30 %
+duty ("Chopped benches cut to their windows"). A stop on a CLK edge therefore follows
+neither solver.
+
+The chopped decks now run KLU with ``cshunt = 1e-15``, which puts 1 fF from every node
+to ground. Its admittance C/h grows as a failed step is cut, so every diagonal entry of
+the matrix, including the internal nodes of the models and the rppd arms, which carry
+none of their own, becomes large on the retries where KLU's reused pivot order went
+singular. 1 fF is smaller than the wiring of any drawn net. Samples 2 and 11 were
+rerun by hand from signoff's decks with only the options changed:
+
+===================== ============================== ==============================
+Options               typ sample 2                   typ sample 11
+===================== ============================== ==============================
+Sparse                stop at 31.0 us                no operating point
+Sparse, cshunt 1 fF   no operating point             runs to its end, -25.908 uV
+KLU, cshunt 1 fF      runs to its end, 38.450 uV     runs to its end, -25.902 uV
+===================== ============================== ==============================
+
+Without mismatch the shunt moved the figures by under 0.1 uV (KLU, with and without it,
+``signoff sim -j 2 signoff/kaoina.toml chop_offset --corner typ,slow_cold --samples 0``,
+extracted):
+
+=================================== ============== ==============
+Figure                              KLU            KLU, cshunt
+=================================== ============== ==============
+offset at typ (uV)                  -11.266        -11.173
+offset at slow_cold (uV)            -2.983         -2.960
+offset at 125 C, slow_cold (uV)     -22.167        -22.084
+drift at slow_cold (uV/C)           0.1163         0.1159
+supply current at typ (uA)          51.653         51.675
+=================================== ============== ==============
+
+The dead times of ``chop_clock`` grew by about 0.6 ns with the shunt (31.86 and 30.97 ns
+at typ, against 31.28 and 30.38 ns without it). With the shunt, chop_gain ran to its
+end at every corner, where on KLU without it the older clock generator had stopped at
+fast_cold and fast_hot. That a stop no longer occurs is shown only by full runs of the
+rows, and the README names them.
 
 Recovery record after a mode change
 -----------------------------------

@@ -7,7 +7,8 @@ they could show. A second reading of the plan and the specification added
 rows 11 and 12, and a review of the first cut added rows 13 and 14. Rows 15
 to 21 were found while the model, the planted faults and the datasheet were
 built, and rows 22 to 24 come from a review of the chopped mode before it was
-built. The table
+built. Rows 25 to 30 come from a review of the chopped mode as built, which ran
+its own decks on the schematic and on the extracted core. The table
 keeps each finding with its failing case, its severity, the fix that went into
 the design and the test or run that covers it. Figures named here come from
 ``signoff run signoff/kaoina.toml`` in the CI run, where the core is extracted
@@ -307,3 +308,81 @@ and A3 and the network are schematic, unless a row says otherwise.
        "Chopped benches cut to their windows").
      - Fault chop_gating_inverted, caught by row clock_chopping in the CI
        run. ``.ci/run`` prints each configuration's time.
+   * - 25
+     - The drawn core put 55 to 60 fF of wiring on each delay node of the
+       clock generator, several times its designed gate, so inside the
+       extracted core the dead times were 96 to 247 ns and differed by -2.8
+       to -14.2 ns, outside the 5 ns of clock_dead_match at four corners.
+       The rows in CI read 19.5 to 46 ns, because they ran the clock
+       generator's schematic.
+     - A met row that the drawn circuit breaks
+     - Each delay node carries a 34 fF PMOS gate tied to VDD (2.5 um by
+       3 um), which stays in inversion over the rise, charged by a PMOS of
+       L = 9 um. Both nodes are drawn alike in two short rows of their own,
+       with 8.1 and 7.8 fF of wiring. The timing rows are taken from the
+       whole front end with the extracted core.
+     - Rows clock_dead_min, clock_dead_match, clock_imbalance,
+       clock_phase1_length, clock_phase2_length and clock_overlap from
+       benches/chop_clock.sp at every corner, extracted: dead times 20.7 to
+       51.0 ns, difference 0.71 to 1.27 ns, imbalance 0.11 to 2.16 ns.
+   * - 26
+     - Lowering CHOP in phase 2 drove P1 and P2B high at once through their
+       NAND gates while P2 fell one inverter later, so for a few ns INP,
+       FBP and both pair gates were tied together. No bench lowered CHOP
+       in phase 2.
+     - A glitch at every mode change from phase 2
+     - CHOP's fall reaches the phases through the phase request, so the
+       branches make the dead time. The output NANDs are gated by a late
+       copy of CHOP that falls 60 to 165 ns after it, through two always-on
+       long pass devices and a 41 fF gate, and rises within a few ns. In DC
+       it equals CHOP, so the operating point is unchanged.
+     - Row clock_mode_overlap, the highest min(P1, P2) while
+       benches/chop_clock.sp lowers CHOP in the middle of phase 2 and of
+       phase 1 and raises it in each: 29 to 49 mV at every corner,
+       extracted. Fault chop_gating_inverted, still caught by row
+       clock_chopping.
+   * - 27
+     - The chopped rows ran outside CI, six to eight CPU-hours, and 3 of 150
+       offset transients and 2 of 60 drift reruns stopped, so chop_offset
+       and chop_drift were not measured.
+     - A mode that is not signed off
+     - The benches were cut (rows 28 and 29) and the rows moved into
+       signoff/kaoina.toml, every corner on the extracted core, 30 samples
+       where the row is statistical.
+     - CI_ROW27
+   * - 28
+     - Five 1.25 ms chopped runs cost about 30 CPU-minutes each, and the
+       offset, drift and duty runs came to 341 to 460 CPU-minutes in all.
+     - Breaks CI's time
+     - The chopped gain comes from DC windows at plus and minus full scale,
+       and the 20 kHz rejection from one tone period in each
+       (benches/chop_gain.sp). The offset bench starts chopping from the
+       unchopped operating point and reads one chop period 40 us later,
+       and the hot corners' offsets are read from the cold corners' reruns
+       at 125 C, which repeat those runs exactly. The 1.25 ms run is ``make
+       chop-tran``, and the unchopped tran bench runs 1.25 ms instead of
+       3 ms. Each cut was measured against the figure it could move
+       (design notes, "Chopped benches cut to their windows" and "Shorter
+       unchopped transient").
+     - CI_ROW28
+   * - 29
+     - Five of 210 chopped transients stopped with "timestep too small",
+       so with some 220 a landing all of them would finish about once in
+       200 landings.
+     - CI that fails by chance
+     - The stops began in the clock generator's edges, where KLU's reused
+       pivot order went singular and a Newton update ran past 1e10 V. The
+       chopped decks run KLU with 1 fF from every node to ground, which
+       makes every diagonal grow as a failed step is cut (design notes,
+       "Stops in the chopped transients").
+     - CI_ROW29
+   * - 30
+     - Capacitors of several times 60 fF on the delay nodes would add 0.14
+       to 0.25 uA to the clock generator, which drew 1.47 of its 1.5 uA at
+       fast_hot, and the choppers' gates add to each phase line.
+     - A met row would fail
+     - The designed 34 fF sits on a node with 8 fF of wiring instead of 55
+       to 60 fF. The clock generator's bench loads each phase line with its
+       extracted wiring and couplings and 33 fF of switch gates.
+     - Rows clock_supply, 1.29 uA at worst (fast_hot), and clock_edge,
+       3.91 ns at worst (slow_hot), schematic with the extracted line loads.
