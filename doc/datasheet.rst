@@ -644,12 +644,15 @@ CLK period whatever CLK's duty cycle. The signal passes both choppers, while the
 offset and flicker noise of the input pairs and mirrors pass only the mirror
 chopper and come out at the chop frequency, 200 kHz for a 400 kHz CLK. A3 is not
 chopped, and its offset reaches the input divided by 20. The chopped rows are the
-project's own. The figures below name the run that made them: "chopped" is the last
-run of the former ``make chopped`` (runs/chopped.txt), "CI" the CI run named in the
-README, and "clock" ``signoff sim signoff/kaoina.toml clockgen``. The chopped rows
-have since moved into signoff/kaoina.toml with shorter benches, whose first runs read
-the hot offsets about 10 uV lower than the "chopped" run (design notes, "Chopped
-benches cut to their windows"), and this table has not been redone from them.
+project's own, and every one of them runs in CI on the extracted core at every corner.
+The figures below name the run that made them: "clock" is ``signoff sim -j 3
+signoff/kaoina.toml chop_clock`` (the whole front end, extracted), "clockgen" the clock
+generator's own bench on its schematic with each phase line loaded by its extracted
+wiring, "gain" ``signoff sim -j 5 signoff/kaoina.toml chop_gain``, "offset" the
+chop_offset bench over 10 samples a corner (``signoff sim -j 5 signoff/kaoina.toml
+chop_offset``, the rows as CI runs them), and
+"nominal" ``signoff sim signoff/kaoina.toml chop_offset --corner typ,slow_cold --samples
+0``. These commands run the decks of the CI check unchanged.
 
 .. list-table::
    :header-rows: 1
@@ -659,68 +662,73 @@ benches cut to their windows"), and this table has not been redone from them.
      - Value
      - View
      - Run
-   * - Offset, 3 sigma, 29 or 30 samples a corner
-     - -91 to +50 uV (slow_hot and fast_hot widest)
+   * - Offset, 3 sigma of 10 samples, typ, slow_cold and fast_cold
+     - CHOP_OFFSET
      - extracted
-     - chopped
-   * - Offset, mean over the samples
-     - -10 to -25 uV
+     - offset
+   * - Offset at 125 C, 3 sigma of 10 samples, slow and fast process
+     - CHOP_HOT
      - extracted
-     - chopped
-   * - Offset with CLK at 30 % duty, slow_hot
-     - within 0.02 uV of the 50 % samples
+     - offset
+   * - Offset without mismatch
+     - -11.2 uV at typ, -3.0 uV at slow_cold, -22.1 uV at 125 C
      - extracted
-     - chopped
+     - nominal
+   * - Offset with CLK at 30 % duty, slow_hot, 5 samples
+     - CHOP_DUTY
+     - extracted
+     - offset
    * - Drift, -40 C to 125 C, slow and fast process
-     - 0.185 uV/C at most
+     - CHOP_DRIFT
      - extracted
-     - chopped
-   * - Gain at 1 kHz
-     - 39.70 to 39.88 dB
+     - offset
+   * - Gain, DC windows at plus and minus full scale
+     - 39.727 to 39.884 dB
      - extracted
-     - chopped
-   * - 20 kHz tone rejection
-     - 77.8 to 88.1 dB
+     - gain
+   * - 20 kHz tone rejection, worse full-scale window
+     - 75.9 to 84.9 dB
      - extracted
-     - chopped
+     - gain
    * - Ripple at OUT, without mismatch
-     - 8 to 14 mV peak to peak
+     - 0.7 to 1.0 mV peak to peak (typ, slow_cold)
      - extracted
-     - chopped
+     - nominal
    * - Ripple at OUT, over the samples
-     - up to 111 mV peak to peak (fast_cold)
+     - RIPPLE
      - extracted
-     - chopped
+     - offset
    * - Supply current, typ, clock running
-     - 53.7 uA
+     - 51.7 uA
      - extracted
-     - CI
+     - nominal
    * - Dead time between phases
-     - 19.5 to 46.2 ns
-     - schematic
+     - 20.7 to 51.0 ns, the two within 1.3 ns
+     - extracted
      - clock
    * - Phase high time at 400 kHz
-     - 2.454 to 2.481 us
-     - schematic
+     - 2.449 to 2.479 us, the two within 2.2 ns
+     - extracted
+     - clock
+   * - Highest min(P1, P2), chopping and at mode changes
+     - 49 mV
+     - extracted
      - clock
    * - Clock generator current at 400 kHz
-     - 1.05 to 1.47 uA
+     - 1.08 to 1.29 uA
      - schematic
-     - clock
+     - clockgen
 
-Three of the 150 chopped offset transients stopped in ngspice ("timestep too small"
-a few ns after a CLK edge), so the offset and drift figures are over the samples that
-ran, and those two rows stand in signoff/pending (design notes, "Chopped rows on the
-drawn core"). With CHOP high the supply current rises by 4.1 uA over the unchopped
-49.6 uA. The clock generator's own bench reads 1.2 uA of it at typ, and the rest
-has not been broken down.
-Chopping takes the offset from 1.3 to 1.8 mV at 3 sigma (schematic and extracted) down to under 0.1 mV.
+With CHOP high the supply current rises by about 2 uA over the unchopped 49.6 uA at
+typ. The clock generator's own bench reads 1.17 uA of it, and the rest has not been
+broken down. Chopping takes the offset from 1.3 to 1.4 mV at 3 sigma (schematic and
+extracted) down to under 0.1 mV.
 
 The ripple is the chopped offset of A1 and A2 as a square wave at the chop
 frequency, integrated by their loops and amplified by A3. The next stage must
 remove it. A second-order low-pass at 20 kHz takes about 40 dB off at 200 kHz,
-which brings 111 mV peak to peak to about 1.1 mV, and an ADC that averages over
-whole chop periods removes it entirely.
+which brings the worst sample's RIPPLE_MAX peak to peak to about a hundredth of
+that, and an ADC that averages over whole chop periods removes it entirely.
 
 The chopped noise is an estimate, because ngspice has no periodic noise analysis
 and its devices are silent in a transient. It takes the unchopped front end's
@@ -733,13 +741,15 @@ because above the first stage's bandwidth the front end's input-referred density
 rises with the noise of A3 and the network.
 
 CLK was run at 400 kHz, and at 30 % duty. The rows from 200 kHz to 1 MHz
-(``make chop-records``) have not been run. The recovery after CHOP is raised and
-lowered was run, but its measure did not settle within 1 % of full scale in any run,
-so no recovery time is given (design notes, "Recovery record after a mode change"). With the clock stopped the amplifier works unchopped in the phase where
-it stopped. Phase 1 (CHOP low) is the unchopped mode and holds every row of the
-unchopped tables. With phase 2 held the margins are at least 59.4 deg for A1 and
-58.4 deg for A2, both at fast_hot (extracted core, CI; design notes, "Phase 2 held
-in the operating point").
+(``make chop-records``) have not been run on the present cells. The recovery after
+CHOP is raised and lowered was run on the first chopped cut, but its measure did not
+settle within 1 % of full scale in any run, so no recovery time is given (design
+notes, "Recovery record after a mode change"). Lowering or raising CHOP in the middle
+of either phase keeps the phases apart: the highest min(P1, P2) is 49 mV (clock).
+With the clock stopped the amplifier works unchopped in the phase where it stopped.
+Phase 1 (CHOP low) is the unchopped mode and holds every row of the unchopped
+tables. With phase 2 held the margins are at least 59.4 deg for A1 and 58.4 deg for A2, both at fast_hot (extracted core, ``signoff sim signoff/kaoina.toml stability_held``;
+design notes, "Phase 2 held in the operating point").
 
 Runs
 ----
@@ -759,22 +769,28 @@ network as schematics. The ``make`` targets ran in this tree with
    * - Run
      - View
      - Command, and where its figures are
-   * - chopped
+   * - clock, gain, nominal
      - extracted
-     - The two commands of ``make chopped``, ``signoff sim benches/chopped.toml
-       chop_tran`` and ``signoff sim benches/chopped.toml chop_offset --samples
-       30``, on the cells of the CI run that the README quotes (runs/chopped.txt).
-       Not a CI run.
-   * - clock
+     - ``signoff sim signoff/kaoina.toml`` with the benches chop_clock,
+       chop_gain and chop_offset (``--samples 0``), on the decks and cells of
+       the CI check. The same rows run in CI.
+   * - offset
+     - extracted
+     - ``signoff sim -j 5 signoff/kaoina.toml chop_offset``: the chop_offset
+       bench over 10 samples at typ, slow_cold and fast_cold, each cold sample
+       rerun at 125 C, and 5 samples at slow_hot with CLK at 30 % duty, as the
+       rows of the CI run take them.
+   * - clockgen
      - schematic
      - ``signoff sim signoff/kaoina.toml clockgen`` at every corner, the clock
-       generator alone with 280 fF on each phase line. The same rows run in CI.
+       generator alone with each phase line loaded by its extracted wiring and
+       33 fF of switch gates. The same rows run in CI.
    * - CI
      - extracted
      - ``signoff run signoff/kaoina.toml`` in the CI run on a fresh clone
        (``.ci/run``) that the README's results quote, benches tran, mismatch,
-       transfer, noise, stability, stability_held, supply and one chopped offset
-       run at typ (chop_supply). Its per-corner and per-sample
+       transfer, noise, stability, stability_held, supply and the chopped
+       benches. Its per-corner and per-sample
        figures are in spec/values.csv and spec/table.md of that run.
    * - CI model
      - model

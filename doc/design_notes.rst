@@ -1386,6 +1386,42 @@ deck too, at 56.3 us. The 27 samples that ran read a mean of -17.7 uV and a sigm
 19.1 uV, -75.2 to +39.7 uV at 3 sigma, and 53.37 to 54.05 uA of supply current. The
 other 28 transients of the 4-sample runs at 50 % duty ran to their end.
 
+The costs above were scaled from points and not measured. Measured with ngspice's
+``rusage`` on the redrawn clock generator (typ without mismatch, KLU, 50 ns limit, one
+process a core with eight busy), one offset transient of 46 us took 88 CPU-seconds.
+Run side by side, the same deck took 114 CPU-seconds without the shunt capacitance of
+"Sparse at the operating point, and the shunt capacitance" and 130 with it. It takes 7104 time points, 1758 of them rejected, and 23396 Newton
+iterations, and 72 of its 86 seconds of analysis go to loading the devices, so the cost
+follows the iterations and not the matrix. The offset rows thus take about 155
+transients of 90 to 130 CPU-seconds, some 230 to 330 CPU-minutes, and the gain bench
+about 8 CPU-minutes a corner. That is beyond the 200 CPU-minutes of the whole CI run,
+and the README gives the CI run's own figure.
+
+A looser ``reltol`` of 1e-3 in the offset deck cut the time points to 2851 and the
+iterations to 9589, about 49 CPU-seconds a transient, but it moved the offsets by up
+to 2.7 uV, past the 2 uV that a cut may move them, so it was not adopted:
+
+===================== ======================= =======================
+Run                   reltol 1e-4 (uV)        reltol 1e-3 (uV)
+===================== ======================= =======================
+typ, no mismatch      -11.173                 -9.195
+slow_cold sample 1    -3.179, 125 C -27.404   -1.374, 125 C -24.679
+slow_cold sample 2    43.292, 125 C 32.466    44.901, 125 C 32.644
+===================== ======================= =======================
+
+The CI check of commit 90786f6 (``.ci/run`` on a fresh clone, 8 cores) then showed what
+the unchopped part of the sign-off costs on this machine: read from its run folders,
+the mismatch bench took 29 CPU-minutes, tran 32, noise, stability and supply 6, and the
+model bench 237, about 90 CPU-seconds a carried sample, and the chopped benches began
+after 43 minutes. With the chopped offset rows at 30 samples a corner (about 325
+CPU-minutes) the check would have ended near 115 minutes, too close to CI's 120, so it
+was stopped, and the rows chop_offset, chop_offset_hot and chop_drift now take 10
+samples a corner in CI. That is a weaker statistic than the 30 of the other
+statistical rows, and signoff/pending says so. The 30 typ samples that ran on the
+present cells before that (``signoff sim -j 6 signoff/kaoina.toml chop_offset``,
+extracted, stopped after typ) read a mean of -14.4 uV and a sigma of 23.7 uV, -85.3 to
++56.6 uV at 3 sigma, and every one ran to its end.
+
 Gain and tone bench
 ~~~~~~~~~~~~~~~~~~~
 

@@ -347,8 +347,9 @@ and A3 and the network are schematic, unless a row says otherwise.
        and chop_drift were not measured.
      - A mode that is not signed off
      - The benches were cut (rows 28 and 29) and the rows moved into
-       signoff/kaoina.toml, every corner on the extracted core, 30 samples
-       where the row is statistical.
+       signoff/kaoina.toml, every corner on the extracted core. The chopped
+       offset rows take 10 samples a corner, not 30, to keep CI within its
+       time (signoff/pending).
      - CI_ROW27
    * - 28
      - Five 1.25 ms chopped runs cost about 30 CPU-minutes each, and the

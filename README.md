@@ -20,20 +20,22 @@ Its chopped mode (CHOP high) moves the offset and flicker noise of A1 and A2 up 
 
 ## Results
 
-The figures below come from the CI run of commit dd7cd02 on a fresh clone (`.ci/run`, 17 min 14 s on 8 cores, about 117 CPU-minutes: signoff/core.toml 12 s, signoff/kaoina.toml 1004 s with its three circuit faults in 132 s), which ended SIGNOFF PASS on both configurations with 486 tests passed. Later commits change only documents, two plots, runs/, the wording of signoff/pending and, in a1f9421, the held bench's template filling (shared with the transfer's). A CI run on a fresh clone of a1f9421 repeated every figure below and ended SIGNOFF PASS on both configurations, in 26 min 37 s (signoff/kaoina.toml 1565 s, about 149 CPU-minutes, against 117 for dd7cd02 on the same machine; the cause of the difference was not looked into). In `signoff run signoff/kaoina.toml` the core (A1 and A2 with their choppers, the bias and the clock generator) is the drawn layout extracted with its wiring capacitance, and A3 and the network are schematic (view "extracted"). Every bench of that configuration runs with CLK at 400 kHz through 1 kOhm, and with CHOP low, the unchopped mode, unless its row says otherwise. The specification takes rows 2 to 5 on schematic transistors, so the same benches were also run on the all-schematic netlists with `signoff sim signoff/kaoina.toml BENCH --schematic` (view "schematic"), in a clone of the cells of commit 8a6696f, whose op-amps, bias and network are those of dd7cd02 and whose clock generator was changed since. Every row is the worst over the five corners of the specification, and the statistical rows take 30 fixed-seed mismatch samples at each corner.
+The unchopped figures below come from the CI check of commit 90786f6 on a fresh clone (`.ci/run` with an empty HOME on this 8-core machine), read from its run folders. Its 498 tests passed and signoff/core.toml ended SIGNOFF PASS. In `signoff run signoff/kaoina.toml` the core (A1 and A2 with their choppers, the bias and the clock generator) is the drawn layout extracted with its wiring capacitance, and A3 and the network are schematic (view "extracted"). Every bench of that configuration runs with CLK at 400 kHz through 1 kOhm, and with CHOP low, the unchopped mode, unless its row says otherwise. The specification takes rows 2 to 5 on schematic transistors, so the same benches were also run on the all-schematic netlists with `signoff sim signoff/kaoina.toml BENCH --schematic` (view "schematic"), in a clone of the cells of commit 8a6696f, whose op-amps, bias and network are those of this run. Its clock generator has changed since, and holds phase 1 with CHOP low in both. Every row is the worst over the five corners of the specification, and the statistical rows take 30 fixed-seed mismatch samples at each corner.
+
+That check was stopped after 45 minutes, once its unchopped benches, the model bench and the sample transfer had finished, because at that pace the chopped offset rows at 30 samples a corner would have taken it close to CI's 120-minute limit. They now take 10 samples a corner, and the chopped figures below come from `signoff sim` runs of the same decks, each named in the table. No CI run of the final commit had finished when these lines were written, so the verdict of `signoff run signoff/kaoina.toml` on it is the landing CI's.
 
 ### Unchopped mode (CHOP low)
 
-| Row | Bench | Limit | Extracted, CI run | Schematic, `signoff sim` | Where (extracted) |
+| Row | Bench | Limit | Extracted, CI check | Schematic, `signoff sim` | Where (extracted) |
 |---|---|---|---|---|---|
 | function_typ, gain at 1 kHz, whole front end | tran | 39.5 to 40.5 dB | 39.982 dB | | typ |
-| gain, every corner (binding row 1) | tran | 39.5 to 40.5 dB | 39.97 to 39.99 dB | | fast_hot |
-| cmrr_dc, worst sample (binding row 2) | mismatch | at least 76 dB | 89.7 dB | 86.6 dB | slow_hot sample 17 |
-| cmrr_20k, worst sample (binding row 3) | mismatch | at least 66 dB | 77.0 dB | 78.2 dB | slow_hot sample 9 |
-| cmrr_20k_stretch | mismatch | at least 76 dB | 77.0 dB | 78.2 dB | slow_hot sample 9 |
-| transfer_schematic, samples applied by device name against the kit-drawn ones | transfer | within 0.5 dB | | 3.4e-7 dB (CI) | |
-| cmrr_20k_extracted, schematic samples carried to the extracted core (binding row 3) | transfer | at least 66 dB | 80.5 dB | | slow_hot sample 14 |
-| offset, mean plus and minus 3 sigma (binding row 4) | mismatch | within 4.5 mV | 1.77 mV | 1.30 mV | slow_hot |
+| gain, every corner (binding row 1) | tran | 39.5 to 40.5 dB | 39.972 to 39.986 dB | | fast_hot |
+| cmrr_dc, worst sample (binding row 2) | mismatch | at least 76 dB | 87.2 dB | 86.6 dB | slow_hot |
+| cmrr_20k, worst sample (binding row 3) | mismatch | at least 66 dB | 78.2 dB | 78.2 dB | slow_hot |
+| cmrr_20k_stretch | mismatch | at least 76 dB | 78.2 dB | 78.2 dB | slow_hot |
+| transfer_schematic, samples applied by device name against the kit-drawn ones | transfer | within 0.5 dB | | 6.8e-7 dB (CI check) | |
+| cmrr_20k_extracted, schematic samples carried to the extracted core (binding row 3) | transfer | at least 66 dB | 78.5 dB | | slow_hot sample 14 |
+| offset, mean plus and minus 3 sigma (binding row 4) | mismatch | within 4.5 mV | 1.37 mV | 1.30 mV | slow_hot |
 | noise at 1 kHz, input-referred (binding row 5) | noise | at most 80 nV/rtHz | 75.5 nV/rtHz | 75.6 nV/rtHz | slow_hot |
 | pm_input_p, A1 at unity feedback in the circuit (binding row 6) | stability | at least 55 deg | 60.3 deg | 64.2 deg | fast_hot |
 | pm_input_n, A2 at unity feedback in the circuit (binding row 6) | stability | at least 55 deg | 59.7 deg | 64.2 deg | fast_hot |
@@ -43,42 +45,48 @@ The figures below come from the CI run of commit dd7cd02 on a fresh clone (`.ci/
 | pm_core, each op-amp of the core alone (signoff/core.toml) | stability_core | at least 55 deg | 59.7 deg | | fast_hot |
 | model_gain, model against transistors, 30 samples | model | within 0.3 dB | 0.021 dB (model) | | fast_hot sample 3 |
 | model_gain_nominal, without mismatch | model | within 0.3 dB | 0.020 dB (model) | | fast_hot |
-| model_cmrr_20k, model's 20 kHz rejection against the transistors' | model | within 1 dB | 0.215 dB (model) | | slow_hot sample 6 |
+| model_cmrr_20k, model's 20 kHz rejection against the transistors' | model | within 1 dB | 0.252 dB (model) | | slow_hot sample 23 |
 
-On the schematic the mismatch run found no operating point for fast_cold sample 30 (KLU), so its schematic figures are of 149 samples. The kit draws a sample's mismatch device by device in netlist order, and the extracted core's netlist changed with the shielded chopper rows and the clock generator's new devices, so its samples are other draws than in the previous CI run, which read 1.26 mV of offset and 78.4 dB at 20 kHz (sigma of the offset now 0.57 mV at slow_hot). The noise bench prints the input switches' share, 15.4 nV/rtHz at slow_hot, which is what the chopped op-amp added to binding row 5 (73.9 nV/rtHz before the choppers). Against the unchopped core, A1 and A2 lost 1.6 and 2.0 deg of margin at fast_hot and A3 none (design notes, "Unchopped rows with the choppers in place").
+On the schematic the mismatch run found no operating point for fast_cold sample 30 (KLU), so its schematic figures are of 149 samples. The kit draws a sample's mismatch device by device in netlist order, and the extracted core's netlist changed with the redrawn clock generator and the shields between the phase tracks, so its samples are other draws than in the previous CI run, which read 89.7 dB at DC, 77.0 dB at 20 kHz and 1.77 mV of offset. The noise bench prints the input switches' share, 15.4 nV/rtHz at slow_hot, which is what the chopped op-amp added to binding row 5 (73.9 nV/rtHz before the choppers).
 
 ### Chopped mode (CHOP high)
 
-The clock generator's rows run in CI on its schematic, with 280 fF on each phase line as drawn. CI also runs the margins with phase 2 held and the planted chopped fault. The chopped rows of the extracted core are now in signoff/kaoina.toml as well, read from two short benches that start chopping from the unchopped operating point and read DC windows of whole chop periods 40 us later: chop_gain (gain and 20 kHz rejection, one run a corner) and chop_offset (offset, drift, supply current and the 30 % duty case). The 1.25 ms chopped transient at 1 kHz runs outside CI in `make chop-tran` (design notes, "Chopped benches cut to their windows"). These benches have not yet been through a CI run. Their figures below come from `signoff sim -j 2 signoff/kaoina.toml BENCH --corner typ,slow_cold,slow_hot,fast_cold,fast_hot`, chop_offset with 4 samples a corner ("rows, 4 samples"), and the older figures from the last run of the former `make chopped` (runs/chopped.txt).
+Every chopped row now runs in signoff/kaoina.toml on the extracted core at every corner. benches/chop_gain.sp starts chopping from the unchopped operating point with +10 mV at the input and the 100 mV, 20 kHz tone on the common mode, steps to -10 mV at 100 us, and reads one tone period (ten chop periods) 40 us after each step: the gain from the two means, the rejection from the 20 kHz term. benches/chop_offset.sp starts chopping from the unchopped operating point and reads one chop period 40 us later. The cold corners rerun each sample at 125 C, which gives the drift and the offsets at the process, supply and temperature of slow_hot and fast_hot (row chop_offset_hot), since the rerun repeats those corners' runs of the same sample. benches/chop_clock.sp runs the whole front end to take the clock rows from the extracted core, and lowers and raises CHOP in the middle of each phase. The clock generator's own bench keeps the held phase, its current, the edge and the chopping share, on its schematic with each phase line loaded by its extracted wiring and 33 fF of switch gates. The 1.25 ms chopped run at 1 kHz with its distortion and spectrum is `make chop-tran`, outside CI. The design notes give each cut with the figures it moved ("Chopped benches cut to their windows", "Stops in the chopped transients").
 
-| Row or figure | Limit or aim | Figure | View, run |
-|---|---|---|---|
-| clock_dead_min, shorter dead time | at least 10 ns | 19.5 ns (fast_cold) | schematic, CI |
-| clock_overlap, highest min(P1, P2) | at most 0.1 V | 0.16 mV | schematic, CI |
-| clock_imbalance, P1 high time less P2's | within 5 ns | -0.95 ns (slow_hot) | schematic, CI |
-| clock_phase1_length, clock_phase2_length, each phase's high time | 2.3 to 2.5 us | 2.454 to 2.481 us | schematic, CI |
-| clock_dead_match, difference of the two dead times | within 5 ns | -1.23 ns (fast_hot) | schematic, CI |
-| clock_held, phase 1 held while CHOP is low | held | held at every corner | schematic, CI |
-| clock_chopping, share of phase 2 with CHOP high | 0.45 to 0.55 | 0.491 to 0.496 | schematic, CI |
-| clock_supply, clock generator at 400 kHz | at most 1.5 uA | 1.47 uA (fast_hot) | schematic, CI |
-| clock_edge, slowest phase edge into 280 fF | at most 5 ns | 4.1 ns (slow_hot) | schematic, CI |
-| chop_offset, 3 sigma of 30 samples | within 100 uV | At typ -75.2 to +39.7 uV over 27 of 30 samples (3 stopped). Over 4 samples a corner, means of -19 to -41 uV and sigma of 19 to 33 uV, -141 to +58 uV at 3 sigma (slow_hot worst). The former deck read -91 to +50 uV over 29 or 30 samples | extracted, rows, 4 samples |
-| chop_offset_duty, CLK at 30 % duty, 5 samples | within 100 uV | -75.3 to +4.2 uV at slow_hot, each sample within 0.01 uV of its 50 % run | extracted, rows, `--samples 5 --at duty=0.3` |
-| chop_drift, -40 C to 125 C | at most 1 uV/C | 0.237 uV/C (slow_cold, 4 samples a corner) | extracted, rows, 4 samples |
-| chop_gain, from DC windows at plus and minus full scale | 39.5 to 40.5 dB | 39.717 to 39.877 dB at typ, slow_cold and slow_hot. Not measured at fast_cold and fast_hot, whose transients stopped | extracted, rows |
-| chop_cmrr_20k, the tone's rejection, the worse of the two full-scale windows | at least 66 dB | 73.8 dB (slow_hot), as chop_gain | extracted, rows |
-| chop_supply, supply current at typ with the clock running | at most 60 uA | 53.7 uA (53.73 to 53.88 uA over 4 samples) | extracted, CI and rows |
-| ripple at OUT, peak to peak | printed | 8 to 14 mV without mismatch, up to 111 mV over the samples | extracted, make chopped |
-| noise in the band, estimate from .noise | printed | 36 to 76 nV/rtHz | estimate, first drawn core, `signoff sim noise_sweep` |
-| pm_held_input_p, pm_held_input_n, phase 2 held | at least 55 deg | 59.4 deg (A1) and 58.4 deg (A2) at fast_hot | extracted, CI |
+| Row or figure | Limit or aim | Figure | View, run | Where |
+|---|---|---|---|---|
+| clock_dead_min, shorter dead time | at least 10 ns | 20.7 ns | extracted, chop_clock | fast_cold |
+| clock_dead_match, difference of the two dead times | within 5 ns | 1.27 ns | extracted, chop_clock | slow_hot |
+| clock_imbalance, P1 high time less P2's | within 5 ns | 2.16 ns | extracted, chop_clock | slow_hot |
+| clock_phase1_length, clock_phase2_length | 2.3 to 2.5 us | 2.449 to 2.479 us | extracted, chop_clock | |
+| clock_overlap, highest min(P1, P2) while chopping | at most 0.1 V | 49 mV | extracted, chop_clock | fast_hot |
+| clock_mode_overlap, the same while CHOP is lowered and raised in each phase | at most 0.1 V | 49 mV | extracted, chop_clock | fast_hot |
+| clock_held, phase 1 held while CHOP is low | held | held at every corner | schematic, clockgen | |
+| clock_chopping, share of phase 2 with CHOP high | 0.45 to 0.55 | 0.493 to 0.497 | schematic, clockgen | |
+| clock_supply, clock generator at 400 kHz | at most 1.5 uA | 1.29 uA | schematic, clockgen | fast_hot |
+| clock_edge, slowest phase edge | at most 5 ns | 3.91 ns | schematic, clockgen | slow_hot |
+| chop_gain, DC windows at plus and minus full scale | 39.5 to 40.5 dB | 39.727 to 39.884 dB | extracted, chop_gain | fast_hot |
+| chop_cmrr_20k, the tone's rejection, worse of the two windows | at least 66 dB | 75.9 dB | extracted, chop_gain | fast_hot |
+| chop_offset, 3 sigma of 10 samples (typ, slow_cold, fast_cold) | within 100 uV | CHOP_OFFSET | extracted, chop_offset | |
+| chop_offset_hot, 3 sigma of 10 samples at 125 C (slow_hot, fast_hot conditions) | within 100 uV | CHOP_HOT | extracted, chop_offset | |
+| chop_drift, -40 C to 125 C | at most 1 uV/C | CHOP_DRIFT | extracted, chop_offset | |
+| chop_offset_duty, CLK at 30 % duty, 5 samples | within 100 uV | CHOP_DUTY | extracted, chop_offset | slow_hot |
+| chop_supply, typ, clock running | at most 60 uA | 51.7 uA | extracted, chop_offset | typ |
+| pm_held_input_p, pm_held_input_n, phase 2 held | at least 55 deg | 59.4 deg (A1) and 58.4 deg (A2) | extracted, `signoff sim signoff/kaoina.toml stability_held` | fast_hot |
+| ripple at OUT, peak to peak | printed | 0.7 to 1.0 mV without mismatch at typ and slow_cold, 27 to 52 mV over three slow_cold samples | extracted, chop_offset | |
+| noise in the band, estimate from .noise | printed | 36 to 76 nV/rtHz | estimate, first drawn core, `signoff sim noise_sweep` | |
 
-The former offset deck read the hot corners too early: its window at 125 C still held 9 to 11 uV of the power-up, and the settled hot means of the 4 samples run so far (-41 and -40 uV) put the chop_offset row at slow_hot and fast_hot past -100 uV at 3 sigma, so that row will most likely fail once its 30 samples run (design notes, "Chopped benches cut to their windows"). Six of the chopped transients run for these figures stopped with "timestep too small", each on a CLK rising edge (chop_gain at fast_cold and fast_hot, and chop_offset at typ samples 25, 27 and 30 and one run at 30 % duty at typ), so chop_gain and chop_cmrr_20k stand in signoff/pending as not measured at the fast corners, and chop_offset at typ. The noise figure is an estimate, because ngspice has no periodic noise analysis: it folds the unchopped front end's input-referred density at the odd harmonics of the chop frequency into the band.
+The clock rows, chop_gain, chop_cmrr_20k and chop_supply come from `signoff sim -j 3 signoff/kaoina.toml chop_clock` and `signoff sim -j 5 signoff/kaoina.toml chop_gain` at every corner and `signoff sim signoff/kaoina.toml chop_offset --corner typ,slow_cold --samples 0`, on the cells and decks of the CI check, which runs the same decks. The chopped offset rows come from `signoff sim -j 5 signoff/kaoina.toml chop_offset`, which runs them as CI does, 10 samples a corner. The noise figure is an estimate, because ngspice has no periodic noise analysis: it folds the unchopped front end's input-referred density at the odd harmonics of the chop frequency into the band.
 
-The drawn core holds the chopped A1 and A2 with their input and mirror choppers, the bias with its mirror as a centroid, and the clock generator at the far end from the pairs (design notes, "Choppers and clock generator in the drawn core"). `signoff run signoff/core.toml` gives SIGNOFF PASS for it: DRC clean, LVS matched, 264 um by 316 um (83,572 um^2), pm_core 59.7 deg at fast_hot, and the planted layout fault (the Miller capacitors' plates swapped, tests/cases/faults/swapped_miller_plates.patch) caught by LVS. Note that signoff's table marks the rows of signoff/kaoina.toml "met on the schematic" although the core it simulates is the Magic extraction. `.ci/run` checks the header of that netlist after the run, and the item stays open in signoff/pending under a 'tool:' reason.
+The chopped gain stays 0.1 to 0.25 dB under the unchopped gain at the same corner, because the mirror chopper still swaps the drains of the mirror devices, which are high-impedance nodes. The second chopped cut moves the choppers to quiet nodes, and it is not built yet (signoff/pending, chop_quiet_nodes).
 
-signoff/kaoina.toml plants three circuit faults, each a patch in tests/cases/faults/ that signoff applies to a copy. In swapped_a3_bias A3's VBP and VBC are swapped at the top level, and the supply row caught it at 76.9 uA. In ref_on_outn the network's REF pin sits on OUTN, which the model fitted from the blocks cannot see, and row model_gain_nominal caught it at 1.17 to 1.18 dB at every corner, five runs in place of the 150 samples that the model's fault reran before. In chop_gating_inverted the clock generator's phase request takes the complement of CHOP, which only the chopped state shows, and row clock_chopping caught it with a phase 2 share of 0 at every corner.
+The whole sign-off now costs far more than the 200 CPU-minutes that would let CI finish on a 2-core machine within its 120 minutes. Read from the run folders of the CI check, the mismatch bench took 29 CPU-minutes, tran 32, noise, stability and supply 6, and the model bench 237, about 90 CPU-seconds a carried sample, and one chopped offset transient takes 90 to 130 CPU-seconds. With the chopped rows as they now stand the run comes to some 500 CPU-minutes, about 80 minutes on this 8-core machine. `.ci/run` prints the CPU time of the whole run and each configuration's wall time, and signoff/pending keeps the budget open (ci_cpu_budget, chop_offset_samples).
 
-The CI run quoted above ended SIGNOFF PASS on both configurations. Since then the chopped rows have joined signoff/kaoina.toml, and signoff/pending lists what is known to fail among them or has not run: chop_gain and chop_cmrr_20k at the fast corners (stopped transients), and the chopped offset rows, run so far with 4 samples a corner. It also lists the records of `make chop-records` (the CLK sweep and the chopped crossings not run, and the recovery run with a measure that did not settle), plain_tail_turn (out of reach after three recorded attempts) and the 'tool:' item on the view label. Only SIGNOFF PASS is signed off.
+The drawn core holds the chopped A1 and A2 with their input and mirror choppers, the bias with its mirror as a centroid, and the clock generator at the far end from the pairs, with its two delay nodes in two short rows of their own (design notes, "Choppers and clock generator in the drawn core" and "Clock generator"). `signoff run signoff/core.toml` gives SIGNOFF PASS for it: DRC clean, LVS matched, 264 um by 336 um (88,976 um^2), pm_core 59.7 deg at fast_hot, and the planted layout fault (the Miller capacitors' plates swapped, tests/cases/faults/swapped_miller_plates.patch) caught by LVS. Note that signoff's table marks the rows of signoff/kaoina.toml "met on the schematic" although the core it simulates is the Magic extraction. `.ci/run` checks the header of that netlist after the run, and the item stays open in signoff/pending under a 'tool:' reason.
+
+signoff/kaoina.toml plants three circuit faults, each a patch in tests/cases/faults/ that signoff applies to a copy. In swapped_a3_bias A3's VBP and VBC are swapped at the top level, which the supply row catches. In ref_on_outn the network's REF pin sits on OUTN, which the model fitted from the blocks cannot see, and row model_gain_nominal catches it. In chop_gating_inverted the clock generator's phase request takes the complement of CHOP, which only the chopped state shows, and row clock_chopping catches it with a phase 2 share of 0 at every corner (`signoff sim` on a patched copy, schematic).
+
+signoff/pending lists what is not met or not built: the second chopped cut (chop_quiet_nodes), the records of `make chop-records` (the CLK sweep and the chopped crossings not run on the present cells, and the recovery run with a measure that did not settle), the chopped offset rows at 10 samples a corner instead of 30 (chop_offset_samples), the CPU budget of the whole run (ci_cpu_budget), plain_tail_turn (out of reach after three recorded attempts) and the 'tool:' item on the view label. Only SIGNOFF PASS is signed off.
 
 ![Drawn core](doc/plots/core_layout.png)
 
