@@ -663,11 +663,11 @@ chop_offset``, the rows as CI runs them), and
      - View
      - Run
    * - Offset, 3 sigma of 10 samples, typ, slow_cold and fast_cold
-     - CHOP_OFFSET
+     - -89.0 to +82.6 uV (typ widest)
      - extracted
      - offset
    * - Offset at 125 C, 3 sigma of 10 samples, slow and fast process
-     - CHOP_HOT
+     - -116.5 to +88.6 uV (slow process), past the 100 uV aim
      - extracted
      - offset
    * - Offset without mismatch
@@ -675,11 +675,11 @@ chop_offset``, the rows as CI runs them), and
      - extracted
      - nominal
    * - Offset with CLK at 30 % duty, slow_hot, 5 samples
-     - CHOP_DUTY
+     - -27.4 to +44.3 uV
      - extracted
      - offset
    * - Drift, -40 C to 125 C, slow and fast process
-     - CHOP_DRIFT
+     - 0.169 uV/C at most
      - extracted
      - offset
    * - Gain, DC windows at plus and minus full scale
@@ -695,7 +695,7 @@ chop_offset``, the rows as CI runs them), and
      - extracted
      - nominal
    * - Ripple at OUT, over the samples
-     - RIPPLE
+     - up to 68.9 mV peak to peak (fast_cold)
      - extracted
      - offset
    * - Supply current, typ, clock running
@@ -722,12 +722,13 @@ chop_offset``, the rows as CI runs them), and
 With CHOP high the supply current rises by about 2 uA over the unchopped 49.6 uA at
 typ. The clock generator's own bench reads 1.17 uA of it, and the rest has not been
 broken down. Chopping takes the offset from 1.3 to 1.4 mV at 3 sigma (schematic and
-extracted) down to under 0.1 mV.
+extracted) down to 0.09 mV at typ and -40 C and 0.12 mV at 125 C, where it misses the
+100 uV aim (signoff/pending).
 
 The ripple is the chopped offset of A1 and A2 as a square wave at the chop
 frequency, integrated by their loops and amplified by A3. The next stage must
 remove it. A second-order low-pass at 20 kHz takes about 40 dB off at 200 kHz,
-which brings the worst sample's RIPPLE_MAX peak to peak to about a hundredth of
+which brings the worst sample's 68.9 mV peak to peak to about a hundredth of
 that, and an ADC that averages over whole chop periods removes it entirely.
 
 The chopped noise is an estimate, because ngspice has no periodic noise analysis

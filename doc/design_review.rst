@@ -350,7 +350,12 @@ and A3 and the network are schematic, unless a row says otherwise.
        signoff/kaoina.toml, every corner on the extracted core. The chopped
        offset rows take 10 samples a corner, not 30, to keep CI within its
        time (signoff/pending).
-     - CI_ROW27
+     - Rows chop_gain (39.727 to 39.884 dB), chop_cmrr_20k (75.9 dB at
+       worst), chop_offset (-89.0 to +82.6 uV), chop_drift (0.169 uV/C at
+       most), chop_offset_duty (-27.4 to +44.3 uV) and chop_supply
+       (51.7 uA) met, extracted, from ``signoff sim`` runs of the CI decks
+       (README). Row chop_offset_hot misses, -116.5 uV at 3 sigma at the
+       conditions of slow_hot, and stands in signoff/pending.
    * - 28
      - Five 1.25 ms chopped runs cost about 30 CPU-minutes each, and the
        offset, drift and duty runs came to 341 to 460 CPU-minutes in all.
@@ -365,7 +370,11 @@ and A3 and the network are schematic, unless a row says otherwise.
        3 ms. Each cut was measured against the figure it could move
        (design notes, "Chopped benches cut to their windows" and "Shorter
        unchopped transient").
-     - CI_ROW28
+     - ``.ci/run`` prints the CPU time of the whole run and each
+       configuration's wall time. The sign-off still costs some 500
+       CPU-minutes on this machine, 237 of them in the model bench, so the
+       budget stays open in signoff/pending (ci_cpu_budget,
+       chop_offset_samples).
    * - 29
      - Five of 210 chopped transients stopped with "timestep too small",
        so with some 220 a landing all of them would finish about once in
@@ -376,7 +385,11 @@ and A3 and the network are schematic, unless a row says otherwise.
        chopped decks run KLU with 1 fF from every node to ground, which
        makes every diagonal grow as a failed step is cut (design notes,
        "Stops in the chopped transients").
-     - CI_ROW29
+     - Every chopped transient run since ran to its end: chop_clock and
+       chop_gain at every corner, chop_offset without mismatch at typ and
+       slow_cold, its 30 typ samples, and the offset rows at 10 samples a
+       corner with their reruns (56 transients). That is one full run of the
+       rows as CI takes them, not two, and the landing CI is the second.
    * - 30
      - Capacitors of several times 60 fF on the delay nodes would add 0.14
        to 0.25 uA to the clock generator, which drew 1.47 of its 1.5 uA at

@@ -20,7 +20,7 @@ Its chopped mode (CHOP high) moves the offset and flicker noise of A1 and A2 up 
 
 ## Results
 
-The unchopped figures below come from the CI check of commit 90786f6 on a fresh clone (`.ci/run` with an empty HOME on this 8-core machine), read from its run folders. Its 498 tests passed and signoff/core.toml ended SIGNOFF PASS. In `signoff run signoff/kaoina.toml` the core (A1 and A2 with their choppers, the bias and the clock generator) is the drawn layout extracted with its wiring capacitance, and A3 and the network are schematic (view "extracted"). Every bench of that configuration runs with CLK at 400 kHz through 1 kOhm, and with CHOP low, the unchopped mode, unless its row says otherwise. The specification takes rows 2 to 5 on schematic transistors, so the same benches were also run on the all-schematic netlists with `signoff sim signoff/kaoina.toml BENCH --schematic` (view "schematic"), in a clone of the cells of commit 8a6696f, whose op-amps, bias and network are those of this run. Its clock generator has changed since, and holds phase 1 with CHOP low in both. Every row is the worst over the five corners of the specification, and the statistical rows take 30 fixed-seed mismatch samples at each corner.
+The unchopped figures below come from the CI check of commit 90786f6 on a fresh clone (`.ci/run` with an empty HOME on this 8-core machine), read from its run folders. Its 498 tests passed and signoff/core.toml ended SIGNOFF PASS. In `signoff run signoff/kaoina.toml` the core (A1 and A2 with their choppers, the bias and the clock generator) is the drawn layout extracted with its wiring capacitance, and A3 and the network are schematic (view "extracted"). Every bench of that configuration runs with CLK at 400 kHz through 1 kOhm, and with CHOP low, the unchopped mode, unless its row says otherwise. The specification takes rows 2 to 5 on schematic transistors, so the same benches were also run on the all-schematic netlists with `signoff sim signoff/kaoina.toml BENCH --schematic` (view "schematic"), in a clone of the cells of commit 8a6696f, whose op-amps, bias and network are those of this run. Its clock generator has changed since, and holds phase 1 with CHOP low in both. Every row is the worst over the five corners of the specification, and the statistical rows take 30 fixed-seed mismatch samples at each corner, the chopped offset rows 10.
 
 That check was stopped after 45 minutes, once its unchopped benches, the model bench and the sample transfer had finished, because at that pace the chopped offset rows at 30 samples a corner would have taken it close to CI's 120-minute limit. They now take 10 samples a corner, and the chopped figures below come from `signoff sim` runs of the same decks, each named in the table. No CI run of the final commit had finished when these lines were written, so the verdict of `signoff run signoff/kaoina.toml` on it is the landing CI's.
 
@@ -67,13 +67,13 @@ Every chopped row now runs in signoff/kaoina.toml on the extracted core at every
 | clock_edge, slowest phase edge | at most 5 ns | 3.91 ns | schematic, clockgen | slow_hot |
 | chop_gain, DC windows at plus and minus full scale | 39.5 to 40.5 dB | 39.727 to 39.884 dB | extracted, chop_gain | fast_hot |
 | chop_cmrr_20k, the tone's rejection, worse of the two windows | at least 66 dB | 75.9 dB | extracted, chop_gain | fast_hot |
-| chop_offset, 3 sigma of 10 samples (typ, slow_cold, fast_cold) | within 100 uV | CHOP_OFFSET | extracted, chop_offset | |
-| chop_offset_hot, 3 sigma of 10 samples at 125 C (slow_hot, fast_hot conditions) | within 100 uV | CHOP_HOT | extracted, chop_offset | |
-| chop_drift, -40 C to 125 C | at most 1 uV/C | CHOP_DRIFT | extracted, chop_offset | |
-| chop_offset_duty, CLK at 30 % duty, 5 samples | within 100 uV | CHOP_DUTY | extracted, chop_offset | slow_hot |
+| chop_offset, 3 sigma of 10 samples (typ, slow_cold, fast_cold) | within 100 uV | -89.0 to +82.6 uV | extracted, chop_offset | typ |
+| chop_offset_hot, 3 sigma of 10 samples at 125 C (slow_hot, fast_hot conditions) | within 100 uV | -116.5 to +88.6 uV, missed (signoff/pending) | extracted, chop_offset | slow_cold rerun at 125 C |
+| chop_drift, -40 C to 125 C | at most 1 uV/C | 0.169 uV/C | extracted, chop_offset | slow_cold sample 9 |
+| chop_offset_duty, CLK at 30 % duty, 5 samples | within 100 uV | -27.4 to +44.3 uV, every sample | extracted, chop_offset | slow_hot |
 | chop_supply, typ, clock running | at most 60 uA | 51.7 uA | extracted, chop_offset | typ |
 | pm_held_input_p, pm_held_input_n, phase 2 held | at least 55 deg | 59.4 deg (A1) and 58.4 deg (A2) | extracted, `signoff sim signoff/kaoina.toml stability_held` | fast_hot |
-| ripple at OUT, peak to peak | printed | 0.7 to 1.0 mV without mismatch at typ and slow_cold, 27 to 52 mV over three slow_cold samples | extracted, chop_offset | |
+| ripple at OUT, peak to peak | printed | 0.7 to 1.0 mV without mismatch at typ and slow_cold, up to 68.9 mV over the samples | extracted, chop_offset | fast_cold |
 | noise in the band, estimate from .noise | printed | 36 to 76 nV/rtHz | estimate, first drawn core, `signoff sim noise_sweep` | |
 
 The clock rows, chop_gain, chop_cmrr_20k and chop_supply come from `signoff sim -j 3 signoff/kaoina.toml chop_clock` and `signoff sim -j 5 signoff/kaoina.toml chop_gain` at every corner and `signoff sim signoff/kaoina.toml chop_offset --corner typ,slow_cold --samples 0`, on the cells and decks of the CI check, which runs the same decks. The chopped offset rows come from `signoff sim -j 5 signoff/kaoina.toml chop_offset`, which runs them as CI does, 10 samples a corner. The noise figure is an estimate, because ngspice has no periodic noise analysis: it folds the unchopped front end's input-referred density at the odd harmonics of the chop frequency into the band.
@@ -86,7 +86,7 @@ The drawn core holds the chopped A1 and A2 with their input and mirror choppers,
 
 signoff/kaoina.toml plants three circuit faults, each a patch in tests/cases/faults/ that signoff applies to a copy. In swapped_a3_bias A3's VBP and VBC are swapped at the top level, which the supply row catches. In ref_on_outn the network's REF pin sits on OUTN, which the model fitted from the blocks cannot see, and row model_gain_nominal catches it. In chop_gating_inverted the clock generator's phase request takes the complement of CHOP, which only the chopped state shows, and row clock_chopping catches it with a phase 2 share of 0 at every corner (`signoff sim` on a patched copy, schematic).
 
-signoff/pending lists what is not met or not built: the second chopped cut (chop_quiet_nodes), the records of `make chop-records` (the CLK sweep and the chopped crossings not run on the present cells, and the recovery run with a measure that did not settle), the chopped offset rows at 10 samples a corner instead of 30 (chop_offset_samples), the CPU budget of the whole run (ci_cpu_budget), plain_tail_turn (out of reach after three recorded attempts) and the 'tool:' item on the view label. Only SIGNOFF PASS is signed off.
+signoff/pending lists what is not met or not built: the second chopped cut (chop_quiet_nodes), the records of `make chop-records` (the CLK sweep and the chopped crossings not run on the present cells, and the recovery run with a measure that did not settle), the chopped offset at 125 C, which misses its 100 uV (kaoina:spec:chop_offset_hot), the chopped offset rows at 10 samples a corner instead of 30 (chop_offset_samples), the CPU budget of the whole run (ci_cpu_budget), plain_tail_turn (out of reach after three recorded attempts) and the 'tool:' item on the view label. Only SIGNOFF PASS is signed off.
 
 ![Drawn core](doc/plots/core_layout.png)
 
