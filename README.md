@@ -135,7 +135,7 @@ The project needs ngspice (45), the IHP SG13G2 kit under `$PDK_ROOT`, KLayout (f
 | Folder | Contents |
 |---|---|
 | cells/ | hand-written SPICE: opamp (A3), chopamp (A1 and A2, opamp's devices with the choppers), chopper, clockgen, bias, core (A1, A2, the bias and the clock generator), network (typed out by network.py), kaoina (top level) |
-| benches/ | ngspice decks: tran, mismatch, noise, stability (and with phase 2 held), supply, the clock generator's, the chopped gain and tone, offset, transient and mode change, the core's stability, the rejection sweeps, the sample transfer's and the model's decks, and the datasheet's load range, supply rejection, overload and noise sweep; crossings.toml for the make target that CI does not run |
+| benches/ | ngspice decks: tran, mismatch, noise, stability (and with phase 2 held), supply, the clock generator's, the chopped clock phases, gain and tone, offset, transient, step case and mode change, the core's stability, the rejection sweeps, the sample transfer's and the model's decks, and the datasheet's load range, supply rejection, overload and noise sweep; crossings.toml for the make target that CI does not run |
 | model/ | the Verilog-A model of the front end (kaoina.va), compiled by OpenVAF into build/model |
 | kaoina/ | Python that sizes (gmid, sizing), fits the model (model) and measures (measure, post_tran, chop_tran, loop, held, tail, transfer, recovery, rules, datasheet, plots) |
 | layout/ | the core's layout script (core.py), the kit's PCells it places (pcells.py) and its plot (plot.py) |
