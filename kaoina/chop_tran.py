@@ -19,7 +19,8 @@ SPUR_BAND = (1.5e3, 100e3)
 def spectrum_figures(waves, start=START, stop=STOP, chop_hz=CHOP_HZ):
     """Harmonics of the 1 kHz signal, the chop lines and the largest spur at OUT - REF."""
     time, output = columns(waves, ("time", "output"), WAVES)
-    fundamental = abs(phasor(time, output, SIGNAL_HZ, start, stop))
+    signal = phasor(time, output, SIGNAL_HZ, start, stop)
+    fundamental = abs(signal)
     if fundamental == 0:
         raise MeasureError("the output holds no 1 kHz term at all")
 
@@ -32,7 +33,6 @@ def spectrum_figures(waves, start=START, stop=STOP, chop_hz=CHOP_HZ):
 
     # largest line in the band other than the signal
     # The signal is taken out first, because the Hann window spreads it into the next bin.
-    signal = phasor(time, output, SIGNAL_HZ, start, stop)
     rest = output - np.real(signal * np.exp(2j * math.pi * SIGNAL_HZ * np.asarray(time)))
     frequency, amplitude = amplitude_spectrum(time, rest, start, stop)
     band = (frequency >= SPUR_BAND[0]) & (frequency <= SPUR_BAND[1])
