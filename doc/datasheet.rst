@@ -48,7 +48,9 @@ Pins
      - REF + 100 (INP - INN)
    * - CLK
      - input
-     - chop clock, 0 to VDD, twice the chop frequency (400 kHz nominal)
+     - chop clock, 0 to VDD, twice the chop frequency; 400 kHz, the
+       frequency at which the chopped rows hold (all but the offset at
+       125 C, signoff/pending)
    * - CHOP
      - input
      - high chops A1 and A2, low leaves them unchopped in phase 1
@@ -690,11 +692,11 @@ chop_offset``, the rows as CI runs them), and
      - 75.9 to 84.9 dB
      - extracted
      - gain
-   * - Ripple at OUT, without mismatch
+   * - Ripple at OUT, zero input, without mismatch
      - 0.7 to 1.0 mV peak to peak (typ, slow_cold)
      - extracted
      - nominal
-   * - Ripple at OUT, over the samples
+   * - Ripple at OUT, zero input, over the samples
      - up to 68.9 mV peak to peak (fast_cold)
      - extracted
      - offset
@@ -725,11 +727,17 @@ broken down. Chopping takes the offset from 1.3 to 1.4 mV at 3 sigma (schematic 
 extracted) down to 0.09 mV at typ and -40 C and 0.12 mV at 125 C, where it misses the
 100 uV aim (signoff/pending).
 
-The ripple is the chopped offset of A1 and A2 as a square wave at the chop
-frequency, integrated by their loops and amplified by A3. The next stage must
+At zero input the ripple is the chopped offset of A1 and A2 as a square wave at
+the chop frequency, integrated by their loops and amplified by A3. The next stage must
 remove it. A second-order low-pass at 20 kHz takes about 40 dB off at 200 kHz,
 which brings the worst sample's 68.9 mV peak to peak to about a hundredth of
 that, and an ADC that averages over whole chop periods removes it entirely.
+The ripple grows with the signal, because each phase change recharges the swapped
+mirror drains by an amount that follows it: with the 1 kHz signal at full scale and
+the 20 kHz tone, and both taken out of OUT, it read 8.3 to 14.3 mV peak to peak over
+the corners without mismatch (chop_tran in runs/chopped.txt, extracted, made on an
+earlier cut, the cells of commit dd7cd02, before the clock generator's delay nodes
+had their drawn capacitors). Full scale with mismatch has not been run.
 
 The chopped noise is an estimate, because ngspice has no periodic noise analysis
 and its devices are silent in a transient. It takes the unchopped front end's
@@ -741,8 +749,14 @@ flat in the band, against 400 to 610 nV/rtHz at 10 Hz unchopped. It reads high,
 because above the first stage's bandwidth the front end's input-referred density
 rises with the noise of A3 and the network.
 
-CLK was run at 400 kHz, and at 30 % duty. The rows from 200 kHz to 1 MHz
-(``make chop-records``) have not been run on the present cells. The recovery after
+The chopped rows run with CLK at 400 kHz, chop_offset_duty at 30 % duty, and
+400 kHz is the frequency at which they hold, all but chop_offset_hot. With CLK at
+800 kHz and at 1 MHz the chopped gain at fast_hot fails binding row 1 (gain on
+extracted transistors at every corner), because the mirror chopper recharges the
+swapped mirror drains at every phase change, so the load that it puts on the first
+stage grows with the CLK frequency (signoff/pending, chop_quiet_nodes). Those two
+runs are not kept in runs/. The rest of the sweep from 200 kHz to 1 MHz
+(``make chop-records``) has not been run on the present cells. The recovery after
 CHOP is raised and lowered was run on the first chopped cut, but its measure did not
 settle within 1 % of full scale in any run, so no recovery time is given (design
 notes, "Recovery record after a mode change"). Lowering or raising CHOP in the middle

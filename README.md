@@ -73,7 +73,7 @@ Every chopped row now runs in signoff/kaoina.toml on the extracted core at every
 | chop_offset_duty, CLK at 30 % duty, 5 samples | within 100 uV | -27.4 to +44.3 uV, every sample | extracted, chop_offset | slow_hot |
 | chop_supply, typ, clock running | at most 60 uA | 51.7 uA | extracted, chop_offset | typ |
 | pm_held_input_p, pm_held_input_n, phase 2 held | at least 55 deg | 59.4 deg (A1) and 58.4 deg (A2) | extracted, `signoff sim signoff/kaoina.toml stability_held` | fast_hot |
-| ripple at OUT, peak to peak | printed | 0.7 to 1.0 mV without mismatch at typ and slow_cold, up to 68.9 mV over the samples | extracted, chop_offset | fast_cold |
+| ripple at OUT, peak to peak | printed | at zero input, 0.7 to 1.0 mV without mismatch at typ and slow_cold, up to 68.9 mV over the samples | extracted, chop_offset | fast_cold |
 | noise in the band, estimate from .noise | printed | 36 to 76 nV/rtHz | estimate, first drawn core, `signoff sim noise_sweep` | |
 
 The clock rows, chop_gain, chop_cmrr_20k and chop_supply come from `signoff sim -j 3 signoff/kaoina.toml chop_clock` and `signoff sim -j 5 signoff/kaoina.toml chop_gain` at every corner and `signoff sim signoff/kaoina.toml chop_offset --corner typ,slow_cold --samples 0`, on the cells and decks of the CI check, which runs the same decks. The chopped offset rows come from `signoff sim -j 5 signoff/kaoina.toml chop_offset`, which runs them as CI does, 10 samples a corner. The noise figure is an estimate, because ngspice has no periodic noise analysis: it folds the unchopped front end's input-referred density at the odd harmonics of the chop frequency into the band.
@@ -86,7 +86,7 @@ The drawn core holds the chopped A1 and A2 with their input and mirror choppers,
 
 signoff/kaoina.toml plants three circuit faults, each a patch in tests/cases/faults/ that signoff applies to a copy. In swapped_a3_bias A3's VBP and VBC are swapped at the top level, which the supply row catches. In ref_on_outn the network's REF pin sits on OUTN, which the model fitted from the blocks cannot see, and row model_gain_nominal catches it. In chop_gating_inverted the clock generator's phase request takes the complement of CHOP, which only the chopped state shows, and row clock_chopping catches it with a phase 2 share of 0 at every corner (`signoff sim` on a patched copy, schematic).
 
-signoff/pending lists what is not met or not built: the second chopped cut (chop_quiet_nodes), the records of `make chop-records` (the CLK sweep and the chopped crossings not run on the present cells, and the recovery run with a measure that did not settle), the chopped offset at 125 C, which misses its 100 uV (kaoina:spec:chop_offset_hot), the chopped offset rows at 10 samples a corner instead of 30 (chop_offset_samples), the CPU budget of the whole run (ci_cpu_budget), plain_tail_turn (out of reach after three recorded attempts) and the 'tool:' item on the view label. Only SIGNOFF PASS is signed off.
+signoff/pending lists what is not met or not built: the second chopped cut (chop_quiet_nodes), the records of `make chop-records` (the chopped gain at fast_hot failing binding row 1 with CLK at 800 kHz and at 1 MHz, the rest of the CLK sweep and the chopped crossings not run on the present cells, and the recovery run with a measure that did not settle), the chopped offset at 125 C, which misses its 100 uV (kaoina:spec:chop_offset_hot), the chopped offset rows at 10 samples a corner instead of 30 (chop_offset_samples), the CPU budget of the whole run (ci_cpu_budget), plain_tail_turn (out of reach after three recorded attempts) and the 'tool:' item on the view label. Only SIGNOFF PASS is signed off.
 
 ![Drawn core](doc/plots/core_layout.png)
 
@@ -156,5 +156,5 @@ The project needs ngspice (45), the IHP SG13G2 kit under `$PDK_ROOT`, KLayout (f
 | REF | output reference | VDD/2 from a buffered source |
 | IBIAS | bias current | 2 uA sunk off chip, counted in the supply current |
 | OUT | output | REF +- 1 V into 5 pF |
-| CLK | chop clock | 0 to VDD, 400 kHz nominal (chop frequency 200 kHz), 30 to 70 % duty; the benches drive it through 1 kOhm with 5 ns edges |
+| CLK | chop clock | 0 to VDD, 400 kHz (chop frequency 200 kHz), the frequency at which the chopped rows hold (all but the offset at 125 C, signoff/pending), 30 to 70 % duty; the benches drive it through 1 kOhm with 5 ns edges |
 | CHOP | mode | high chops A1 and A2; low, or CLK stopped, leaves them unchopped in one phase |
