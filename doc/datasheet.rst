@@ -728,8 +728,8 @@ extracted) down to 0.09 mV at typ and -40 C and 0.12 mV at 125 C, where it misse
 100 uV aim (signoff/pending).
 
 At zero input the ripple is the chopped offset of A1 and A2 as a square wave at
-the chop frequency, integrated by their loops and amplified by A3. The next stage must
-remove it. A second-order low-pass at 20 kHz takes about 40 dB off at 200 kHz,
+the chop frequency, integrated by their loops and amplified by A3. The next stage
+must remove it. A second-order low-pass at 20 kHz takes about 40 dB off at 200 kHz,
 which brings the worst sample's 68.9 mV peak to peak to about a hundredth of
 that, and an ADC that averages over whole chop periods removes it entirely.
 The ripple grows with the signal, because each phase change recharges the swapped
@@ -749,18 +749,17 @@ flat in the band, against 400 to 610 nV/rtHz at 10 Hz unchopped. It reads high,
 because above the first stage's bandwidth the front end's input-referred density
 rises with the noise of A3 and the network.
 
-The chopped rows run with CLK at 400 kHz, chop_offset_duty at 30 % duty, and
-400 kHz is the frequency at which they hold, all but chop_offset_hot. With CLK at
-800 kHz and at 1 MHz the chopped gain at fast_hot fails binding row 1 (gain on
-extracted transistors at every corner), because the mirror chopper recharges the
-swapped mirror drains at every phase change, so the load that it puts on the first
-stage grows with the CLK frequency (signoff/pending, chop_quiet_nodes). Those two
-runs are not kept in runs/. The rest of the sweep from 200 kHz to 1 MHz
-(``make chop-records``) has not been run on the present cells. The recovery after
-CHOP is raised and lowered was run on the first chopped cut, but its measure did not
-settle within 1 % of full scale in any run, so no recovery time is given (design
-notes, "Recovery record after a mode change"). Lowering or raising CHOP in the middle
-of either phase keeps the phases apart: the highest min(P1, P2) is 49 mV (clock).
+The chopped rows run with CLK at 400 kHz, chop_offset_duty at 30 % duty. With CLK
+at 800 kHz and at 1 MHz the chopped gain at fast_hot fails binding row 1 (gain on
+extracted transistors at every corner), because the load that the mirror chopper's
+recharging puts on the first stage grows with the CLK frequency (signoff/pending,
+chop_quiet_nodes). Those two runs are not kept in runs/. The rest of the sweep from
+200 kHz to 1 MHz (``make chop-records``) has not been run on the present cells. The
+recovery after CHOP is raised and lowered was run on the first chopped cut, but its
+measure did not settle within 1 % of full scale in any run, so no recovery time is
+given (design notes, "Recovery record after a mode change"). Lowering or raising
+CHOP in the middle of either phase keeps the phases apart: the highest min(P1, P2)
+is 49 mV (clock).
 With the clock stopped the amplifier works unchopped in the phase where it stopped.
 Phase 1 (CHOP low) is the unchopped mode and holds every row of the unchopped
 tables. With phase 2 held the margins are at least 59.4 deg for A1 and 58.4 deg for A2, both at fast_hot (extracted core, ``signoff sim signoff/kaoina.toml stability_held``;
